@@ -1,0 +1,40 @@
+CONFIG  := signoff/knisto.toml
+BENCHES := dc int1_loop int2_loop psrr comparator clockgen
+CORNERS := tt ss_cold ss_hot ff_cold
+BENCH   ?= dc
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: all dc sim test unit signoff pending ron clean
+
+all: dc
+
+# MAIN JOB
+dc:
+	$(MAKE) sim BENCH=dc CORNER=tt
+
+# ONE BENCH AT ONE CORNER
+sim:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: no bench '$(BENCH)'; benches are: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: no corner '$(CORNER)'; corners are: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TESTS
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

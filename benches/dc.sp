@@ -1,0 +1,79 @@
+Knisto whole modulator, DC input at a quarter of the reference
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+.include ../cells/knisto.spice
+
+.param period=15.625n
+.param tramp=100n
+.param tstart=300n
+.param ncycles=240
+.param tstop={tstart + ncycles*period + 1n}
+.param vcm={vdd/2}
+.csparam tstart={tstart}
+.csparam period={period}
+.csparam ncycles={ncycles}
+.csparam tstop={tstop}
+.csparam vsupply={vdd}
+
+* SUPPLY, REFERENCES AND INPUT
+* Every source ramps with the supply from zero, so all capacitors start discharged.
+vdd vdds 0 pwl(0 0 {tramp} {vdd})
+rdd vdds vddp 0.5
+vss vss 0 0
+vrp refps 0 pwl(0 0 {tramp} {vcm+0.5})
+vrn refns 0 pwl(0 0 {tramp} {vcm-0.5})
+vcm vcms 0 pwl(0 0 {tramp} {vcm})
+rrp refps refp 20
+rrn refns refn 20
+rcm vcms vcm 20
+vip vips 0 pwl(0 0 {tramp} {vcm+0.125})
+vin vins 0 pwl(0 0 {tramp} {vcm-0.125})
+rip vips vinp 100
+rin vins vinn 100
+iib vdds ibias pwl(0 0 {tramp} 10u)
+rib vdds ibias 10meg
+
+* CLOCK
+* Parked high through the ramp, then 64 MHz from tstart, first low half at tstart + period/2.
+vck1 clkm 0 pwl(0 0 {tramp} {vdd})
+vck2 clks clkm pulse(0 {-vdd} {tstart+period/2} 100p 100p {period/2-100p} {period})
+rck clks clk 50
+
+* DEVICE UNDER TEST
+xdut vddp vss vinp vinn refp refn vcm ibias clk dout knisto
+cdout dout 0 100f
+
+.save v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
+.save i(vdd) i(vrp) i(vrn) i(vcm) v(ibias) v(vdds) v(refps) v(refns) v(vcms)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 20p $&tstop 0 20p
+shell python3 $ROOT/benches/cpu_time.py dc_cpu.txt
+
+* POWER, cycles 41 to 240
+let t1 = tstart + 40*period
+let t2 = tstart + ncycles*period
+let p_dd = -v(vdds)*i(vdd)
+let p_rp = -v(refps)*i(vrp)
+let p_rn = -v(refns)*i(vrn)
+let p_cm = -v(vcms)*i(vcm)
+let p_ib = 10e-6*(v(vdds) - v(ibias))
+meas tran pdd avg p_dd from=$&t1 to=$&t2
+meas tran prp avg p_rp from=$&t1 to=$&t2
+meas tran prn avg p_rn from=$&t1 to=$&t2
+meas tran pcm avg p_cm from=$&t1 to=$&t2
+meas tran pib avg p_ib from=$&t1 to=$&t2
+let power = 1e3*(pdd + prp + prn + pcm + pib)
+echo "power_mw = $&power"
+let supply = 1e3*pdd
+echo "supply_mw = $&supply"
+
+* WAVEFORMS FOR THE POST SCRIPT
+linearize v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
+wrdata dc_wave.txt v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
+echo "timing tstart=$&tstart period=$&period ncycles=$&ncycles vdd=$&vsupply" > dc_timing.txt
+.endc
+.end

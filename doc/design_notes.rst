@@ -1,0 +1,6 @@
+Design notes
+============
+
+Each design failure met while building the modulator, with its cause and
+the fix. Newest last.
+
