@@ -1,0 +1,189 @@
+Knisto clock generator with its switch loads
+
+* SUPPLY AND REFERENCES
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+vcommon vcm_source 0 {vdd/2}
+rcommon vcm_source vcm 20
+
+* CLOCK
+vclock clk_source 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)
+rclock clk_source clk 50
+
+* DEVICE UNDER TEST
+* RST is tied to P2L by a wire until the dac and ffsum gating join the bench.
+xdut clk p2l p1 p1b p1d p1db p2 p2b p2d p2db p2l latch vdd 0 clkgen
+
+* P1 LOADS
+* INT1 and INT2 top plates to VCM, CMFB sampling
+xs1a vcm t1a p1 p1b vdd 0 sw_int1
+xs1b vcm t1b p1 p1b vdd 0 sw_int1
+xs1c vcm t1c p1 p1b vdd 0 sw_int1
+xs1d vcm t1d p1 p1b vdd 0 sw_int1
+xs1e vcm t2a p1 p1b vdd 0 sw_int2
+xs1f vcm t2b p1 p1b vdd 0 sw_int2
+xs1g vcm t2c p1 p1b vdd 0 sw_int2
+xs1h vcm t2d p1 p1b vdd 0 sw_int2
+* summing-network input plates
+xs1i vcm f1 p1 p1b vdd 0 sw_int2
+xs1j vcm f2 p1 p1b vdd 0 sw_int2
+xs1k vcm f3 p1 p1b vdd 0 sw_int2
+xs1l vcm f4 p1 p1b vdd 0 sw_int2
+xs1m vcm f5 p1 p1b vdd 0 sw_int2
+xs1n vcm f6 p1 p1b vdd 0 sw_int2
+* CMFB switches of both OTAs, eight small ones
+cl1 p1 0 40f
+cl1b p1b 0 40f
+* far ends
+ct1a t1a 0 100f
+ct1b t1b 0 100f
+ct1c t1c 0 100f
+ct1d t1d 0 100f
+ct2a t2a 0 50f
+ct2b t2b 0 50f
+ct2c t2c 0 50f
+ct2d t2d 0 50f
+cf1 f1 0 25f
+cf2 f2 0 25f
+cf3 f3 0 25f
+cf4 f4 0 25f
+cf5 f5 0 25f
+cf6 f6 0 25f
+
+* P1D LOADS
+* INT1 input sampling and INT2 sampling of I1
+xs3a vcm s1a p1d p1db vdd 0 sw_int1
+xs3b vcm s1b p1d p1db vdd 0 sw_int1
+xs3c vcm s2a p1d p1db vdd 0 sw_int2
+xs3d vcm s2b p1d p1db vdd 0 sw_int2
+* far ends
+cs1a s1a 0 100f
+cs1b s1b 0 100f
+cs2a s2a 0 50f
+cs2b s2b 0 50f
+
+* P2 LOADS
+* INT1 and INT2 top plates to the OTA inputs
+xs2a vcm o1a p2 p2b vdd 0 sw_int1
+xs2b vcm o1b p2 p2b vdd 0 sw_int1
+xs2c vcm o2a p2 p2b vdd 0 sw_int2
+xs2d vcm o2b p2 p2b vdd 0 sw_int2
+* CMFB switches
+cl2 p2 0 40f
+cl2b p2b 0 40f
+* far ends
+co1a o1a 0 100f
+co1b o1b 0 100f
+co2a o2a 0 50f
+co2b o2b 0 50f
+
+* P2D LOADS
+* INT2 bottom plates to VCM, DAC gating inputs
+xs4a vcm b2a p2d p2db vdd 0 sw_int2
+xs4b vcm b2b p2d p2db vdd 0 sw_int2
+cl4 p2d 0 10f
+* far ends
+cb2a b2a 0 50f
+cb2b b2b 0 50f
+
+* OTHER LOADS
+* one gate on P2L, the StrongARM clock on LATCH
+cl5 p2l 0 5f
+cl6 latch 0 20f
+
+.save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch)
+
+.control
+tran 5p 97n 0 20p
+let supply = v(vdd_source)[0]
+let low = 0.25 * supply
+let half = 0.5 * supply
+let edge_low = 0.1 * supply
+let edge_high = 0.9 * supply
+
+* Edges are found after each clock transition starts, not by count, so the
+* start-up state cannot shift a cycle. Every measure is unlet first, and a
+* cycle counts only when all of its measures were found.
+let gap = 1
+let lag = 1
+let edge = 0
+let p2l_delay = 0
+let latch_after = 0
+let good = 0
+let edges_found = 0
+let cycle = 0
+while cycle < 6
+  let rise_start = 1n + cycle * 15.625n
+  let fall_start = rise_start + 7.8125n
+
+  * P2 off to P1 on, with RST on the falling side
+  unlet p2_off p2d_off reset_off p1_on
+  meas tran p2_off when v(p2)=$&low fall=1 td=$&rise_start
+  meas tran p2d_off when v(p2d)=$&low fall=1 td=$&rise_start
+  meas tran reset_off when v(p2l)=$&low fall=1 td=$&rise_start
+  meas tran p1_on when v(p1)=$&low rise=1 td=$&rise_start
+  let gap_on = p1_on - max(max(p2_off, p2d_off), reset_off)
+
+  * P1 off to P2 on
+  unlet p1_off p1d_off p2_on
+  meas tran p1_off when v(p1)=$&low fall=1 td=$&fall_start
+  meas tran p1d_off when v(p1d)=$&low fall=1 td=$&fall_start
+  meas tran p2_on when v(p2)=$&low rise=1 td=$&fall_start
+  let gap_off = p2_on - max(p1_off, p1d_off)
+
+  * delayed copies at mid-rail
+  unlet p1_fall p1d_fall p2_fall p2d_fall
+  meas tran p1_fall when v(p1)=$&half fall=1 td=$&fall_start
+  meas tran p1d_fall when v(p1d)=$&half fall=1 td=$&fall_start
+  meas tran p2_fall when v(p2)=$&half fall=1 td=$&rise_start
+  meas tran p2d_fall when v(p2d)=$&half fall=1 td=$&rise_start
+  let lag_cycle = min(p1d_fall - p1_fall, p2d_fall - p2_fall)
+
+  * late P2 and LATCH
+  unlet p2_rise p2l_rise latch_rise
+  meas tran p2_rise when v(p2)=$&half rise=1 td=$&fall_start
+  meas tran p2l_rise when v(p2l)=$&half rise=1 td=$&fall_start
+  meas tran latch_rise when v(latch)=$&half rise=1 td=$&fall_start
+  let p2l_cycle = p2l_rise - p2_rise
+  let latch_cycle = latch_rise - p1_fall
+
+  * 10-90% edges at the switch gates
+  let edge_cycle = 0
+  foreach net p1 p1b p1d p1db p2 p2b p2d p2db
+    unlet rise_time fall_time
+    meas tran rise_time trig v($net) val=$&edge_low rise=1 td=$&rise_start targ v($net) val=$&edge_high rise=1 td=$&rise_start
+    meas tran fall_time trig v($net) val=$&edge_high fall=1 td=$&rise_start targ v($net) val=$&edge_low fall=1 td=$&rise_start
+    let edge_cycle = max(edge_cycle, max(rise_time, fall_time))
+    let edges_found = edges_found + 1 + 0 * (rise_time + fall_time)
+  end
+
+  let gap = min(gap, min(gap_on, gap_off))
+  let lag = min(lag, lag_cycle)
+  let edge = max(edge, edge_cycle)
+  let p2l_delay = max(p2l_delay, p2l_cycle)
+  let latch_after = max(latch_after, latch_cycle)
+  let good = good + 1 + 0 * (gap_on + gap_off + lag_cycle + p2l_cycle + latch_cycle)
+  let cycle = cycle + 1
+end
+
+if good + edges_found = 54
+  let gap_ns = gap * 1e9
+  let lag_ns = lag * 1e9
+  let edge_ns = edge * 1e9
+  let p2l_delay_ns = p2l_delay * 1e9
+  let latch_after_ns = latch_after * 1e9
+  echo "gap_ns = $&gap_ns"
+  echo "lag_ns = $&lag_ns"
+  echo "edge_ns = $&edge_ns"
+  echo "p2l_delay_ns = $&p2l_delay_ns"
+  echo "latch_after_p1_ns = $&latch_after_ns"
+else
+  echo "gap_ns = failed"
+  echo "lag_ns = failed"
+  echo "edge_ns = failed"
+  echo "p2l_delay_ns = failed"
+  echo "latch_after_p1_ns = failed"
+end
+.endc
+
+.end
