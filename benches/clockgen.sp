@@ -10,9 +10,30 @@ rcommon vcm_source vcm 20
 vclock clk_source 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)
 rclock clk_source clk 50
 
+* REFERENCES AND SUMMING INPUT
+* X alternates in sign every cycle, so ENP and ENN both toggle.
+vrefp refp_source 0 {vdd/2+0.5}
+rrefp refp_source refp 20
+vrefn refn_source 0 {vdd/2-0.5}
+rrefn refn_source refn 20
+vxp xp_source vcm pulse(-0.05 0.05 1n 100p 100p 15.525n 31.25n)
+vxn xn_source vcm pulse(0.05 -0.05 1n 100p 100p 15.525n 31.25n)
+rxp xp_source xp 100
+rxn xn_source xn 100
+
 * DEVICE UNDER TEST
-* RST is tied to P2L by a wire until the dac and ffsum gating join the bench.
-xdut clk p2l p1 p1b p1d p1db p2 p2b p2d p2db p2l latch vdd 0 clkgen
+xdut clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch vdd 0 clkgen
+
+* GATING THAT FEEDS RST BACK
+* The real comparator, DAC gating and summing network, because RST, ENP and ENN fall
+* a few gates after P2D and P1 must wait for them.
+xsum enp enn p2l p1 p1b vcm xp xn vcm vcm vcm vcm pxp pxn pap pan pbp pbn sp sn rst vdd 0 ffsum
+xcap sp sn pxp pxn pap pan pbp pbn 0 ffcap
+xcmp sp sn latch outp outn vdd 0 comparator
+xdac outp outn p2d refp refn cbp cbn enp enn vdd 0 dac
+xcsp vcm cbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn vcm cbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+cwrst rst 0 10f
 
 * P1 LOADS
 * INT1 and INT2 top plates to VCM, CMFB sampling
@@ -24,13 +45,6 @@ xs1e vcm t2a p1 p1b vdd 0 sw_int2
 xs1f vcm t2b p1 p1b vdd 0 sw_int2
 xs1g vcm t2c p1 p1b vdd 0 sw_int2
 xs1h vcm t2d p1 p1b vdd 0 sw_int2
-* summing-network input plates
-xs1i vcm f1 p1 p1b vdd 0 sw_int2
-xs1j vcm f2 p1 p1b vdd 0 sw_int2
-xs1k vcm f3 p1 p1b vdd 0 sw_int2
-xs1l vcm f4 p1 p1b vdd 0 sw_int2
-xs1m vcm f5 p1 p1b vdd 0 sw_int2
-xs1n vcm f6 p1 p1b vdd 0 sw_int2
 * CMFB switches of both OTAs, eight small ones
 cl1 p1 0 40f
 cl1b p1b 0 40f
@@ -43,12 +57,6 @@ ct2a t2a 0 50f
 ct2b t2b 0 50f
 ct2c t2c 0 50f
 ct2d t2d 0 50f
-cf1 f1 0 25f
-cf2 f2 0 25f
-cf3 f3 0 25f
-cf4 f4 0 25f
-cf5 f5 0 25f
-cf6 f6 0 25f
 
 * P1D LOADS
 * INT1 input sampling and INT2 sampling of I1
@@ -78,20 +86,16 @@ co2a o2a 0 50f
 co2b o2b 0 50f
 
 * P2D LOADS
-* INT2 bottom plates to VCM, DAC gating inputs
+* INT2 bottom plates to VCM
 xs4a vcm b2a p2d p2db vdd 0 sw_int2
 xs4b vcm b2b p2d p2db vdd 0 sw_int2
-cl4 p2d 0 10f
 * far ends
 cb2a b2a 0 50f
 cb2b b2b 0 50f
 
 * OTHER LOADS
-* one gate on P2L, the StrongARM clock on LATCH
-cl5 p2l 0 5f
-cl6 latch 0 20f
 
-.save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch)
+.save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch) v(rst) v(enp) v(enn)
 
 .control
 tran 5p 97n 0 20p
@@ -100,6 +104,7 @@ let low = 0.25 * supply
 let half = 0.5 * supply
 let edge_low = 0.1 * supply
 let edge_high = 0.9 * supply
+let enable = (v(enp) + v(enn) + abs(v(enp) - v(enn))) / 2
 
 * Edges are found after each clock transition starts, not by count, so the
 * start-up state cannot shift a cycle. Every measure is unlet first, and a
@@ -116,13 +121,14 @@ while cycle < 6
   let rise_start = 1n + cycle * 15.625n
   let fall_start = rise_start + 7.8125n
 
-  * P2 off to P1 on, with RST on the falling side
-  unlet p2_off p2d_off reset_off p1_on
+  * P2 off to P1 on, with the enables and RST on the falling side
+  unlet p2_off p2d_off enable_off reset_off p1_on
   meas tran p2_off when v(p2)=$&low fall=1 td=$&rise_start
   meas tran p2d_off when v(p2d)=$&low fall=1 td=$&rise_start
-  meas tran reset_off when v(p2l)=$&low fall=1 td=$&rise_start
+  meas tran enable_off when enable=$&low fall=1 td=$&rise_start
+  meas tran reset_off when v(rst)=$&low fall=1 td=$&rise_start
   meas tran p1_on when v(p1)=$&low rise=1 td=$&rise_start
-  let gap_on = p1_on - max(max(p2_off, p2d_off), reset_off)
+  let gap_on = p1_on - max(max(p2_off, p2d_off), max(enable_off, reset_off))
 
   * P1 off to P2 on
   unlet p1_off p1d_off p2_on

@@ -20,12 +20,12 @@ rclk clk_src CLK 50
 * Each value changes in mid P2 and is sampled in the following P1. Cycle 1 has every plate at VCM,
 * cycles 2 to 6 alternate near 2 mV at the summing nodes, 7 to 9 are near ties, and 10 is near 10 mV.
 vcmx cmx 0 {vdd/2}
-vxp xp_src cmx pwl(0n 0 7n 0 7.1n 0.0111 22.625n 0.0111 22.725n -0.0111 38.25n -0.0111 38.35n 0.0111
-+ 53.875n 0.0111 53.975n -0.0111 69.5n -0.0111 69.6n 0.0111 85.125n 0.0111 85.225n 0.00015
-+ 100.75n 0.00015 100.85n 0 116.375n 0 116.475n -0.00015 132n -0.00015 132.1n 0.055)
-vxn xn_src cmx pwl(0n 0 7n 0 7.1n -0.0111 22.625n -0.0111 22.725n 0.0111 38.25n 0.0111 38.35n -0.0111
-+ 53.875n -0.0111 53.975n 0.0111 69.5n 0.0111 69.6n -0.0111 85.125n -0.0111 85.225n -0.00015
-+ 100.75n -0.00015 100.85n 0 116.375n 0 116.475n 0.00015 132n 0.00015 132.1n -0.055)
+vxp xp_src cmx pwl(0n 0 7n 0 7.1n 0.0075 22.625n 0.0075 22.725n -0.0075 38.25n -0.0075 38.35n 0.0075
++ 53.875n 0.0075 53.975n -0.0075 69.5n -0.0075 69.6n 0.0075 85.125n 0.0075 85.225n 0.00015
++ 100.75n 0.00015 100.85n 0 116.375n 0 116.475n -0.00015 132n -0.00015 132.1n 0.037)
+vxn xn_src cmx pwl(0n 0 7n 0 7.1n -0.0075 22.625n -0.0075 22.725n 0.0075 38.25n 0.0075 38.35n -0.0075
++ 53.875n -0.0075 53.975n 0.0075 69.5n 0.0075 69.6n -0.0075 85.125n -0.0075 85.225n -0.00015
++ 100.75n -0.00015 100.85n 0 116.375n 0 116.475n 0.00015 132n 0.00015 132.1n -0.037)
 rxp xp_src XP 100
 rxn xn_src XN 100
 vap ap_src cmx pwl(0n 0 7n 0 7.1n 0.05)
