@@ -50,7 +50,7 @@ cdout dout 0 100f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 50p
 shell python3 $ROOT/benches/cpu_time.py dc_cpu.txt
 
 * POWER, cycles 41 to 240
