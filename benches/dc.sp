@@ -5,7 +5,7 @@ Knisto whole modulator, DC input at a quarter of the reference
 
 .param period=15.625n
 .param tramp=100n
-.param tstart=300n
+.param tstart=500n
 .param ncycles=240
 .param tstop={tstart + ncycles*period + 1n}
 .param vcm={vdd/2}

@@ -22,9 +22,9 @@ rn hn cmc {r}
 ibias 0 ibias 10u
 rbias ibias 0 10meg
 xbias ibias vbp vbpc vbnc vbn vcmb vdd 0 bias
-xota1 gp gn outp outn cg vbp vbpc vbnc vbn vdd 0 ota1
-xcmfb1 outp outn cn vcm vcmb 0 vdd vdd 0 vdd 0 cmfb1
-xdc outp outn cn vcm vcmb cmdc
+xota1 gp gn outp outn cg vbp vbpc vbnc vbn vcmb vdd 0 ota1
+xcmfb1 outp outn cn vcm vbn 0 vdd vdd 0 vdd 0 cmfb1
+xdc outp outn cn vcm vbn cmdc
 xcip1 nn outp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 xcip2 nn outp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 xcin1 np outn sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
@@ -50,9 +50,9 @@ ctn tn 0 2f
 ibias 0 ibias 10u
 rbias ibias 0 10meg
 xbias ibias vbp vbpc vbnc vbn vcmb vdd 0 bias
-xota1 gp gn outp outn cg vbp vbpc vbnc vbn vdd 0 ota1
-xcmfb1 outp outn cn vcm vcmb vdd 0 0 vdd vdd 0 cmfb1
-xdc outp outn cn vcm vcmb cmdc
+xota1 gp gn outp outn cg vbp vbpc vbnc vbn vcmb vdd 0 ota1
+xcmfb1 outp outn cn vcm vbn vdd 0 0 vdd vdd 0 cmfb1
+xdc outp outn cn vcm vbn cmdc
 xcip1 nn outp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 xcip2 nn outp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 xcin1 np outn sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
@@ -123,10 +123,10 @@ iic1i 0 jc1i dc 0 ac 1
 ibias 0 ibias 10u
 rbias ibias 0 10meg
 xbias ibias vbp vbpc vbnc vbn vcmb vdd 0 bias
-xota1 gp gn outp outn cmc vbp vbpc vbnc vbn vdd 0 ota1
+xota1 gp gn outp outn cmc vbp vbpc vbnc vbn vcmb vdd 0 ota1
 ecm1 cmd cm1 outp 0 0.5
 ecm2 cm1 cm2 outn 0 0.5
-ecm3 cm2 0 vcmb vcm 1
+ecm3 cm2 0 vbn vcm 1
 rcm cmd cmc 100k
 r1p inp gn 1meg
 r2p outp gn 100meg
@@ -190,6 +190,7 @@ set ok = $&op_ok
 set gm_ms = $&gm
 
 * LOOP GAINS, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* cph may start a turn away from the principal branch, so each margin is folded into -180 to 180 degrees.
 ac dec 40 10k 20g
 let tv = -(v(np2v) - v(nn2v))/(v(gp2v) - v(gn2v))
 let ti = -(i(vyp2i) - i(vyn2i))/(i(vxp2i) - i(vxn2i))
@@ -217,6 +218,7 @@ while k lt n
   end
   let k = k + 1
 end
+let pm_d2 = pm_d2 - 360*floor((pm_d2 + 180)/360)
 let dc_d2 = mag_d2[0]
 echo "loop d2: pm $&pm_d2 deg at $&f_d2 Hz, dc $&dc_d2 dB"
 let mag_d1 = db(t_d1)
@@ -233,6 +235,7 @@ while k lt n
   end
   let k = k + 1
 end
+let pm_d1 = pm_d1 - 360*floor((pm_d1 + 180)/360)
 let dc_d1 = mag_d1[0]
 echo "loop d1: pm $&pm_d1 deg at $&f_d1 Hz, dc $&dc_d1 dB"
 let mag_c2 = db(t_c2)
@@ -249,6 +252,7 @@ while k lt n
   end
   let k = k + 1
 end
+let pm_c2 = pm_c2 - 360*floor((pm_c2 + 180)/360)
 let dc_c2 = mag_c2[0]
 echo "loop c2: pm $&pm_c2 deg at $&f_c2 Hz, dc $&dc_c2 dB"
 let mag_c1 = db(t_c1)
@@ -265,6 +269,7 @@ while k lt n
   end
   let k = k + 1
 end
+let pm_c1 = pm_c1 - 360*floor((pm_c1 + 180)/360)
 let dc_c1 = mag_c1[0]
 echo "loop c1: pm $&pm_c1 deg at $&f_c1 Hz, dc $&dc_c1 dB"
 let pm = min(pm_d2, pm_d1)

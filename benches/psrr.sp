@@ -16,9 +16,9 @@ rn hn cmc {r}
 ibias 0 ibias 10u
 rbias ibias 0 10meg
 xbias ibias vbp vbpc vbnc vbn vcmb vdd 0 bias
-xota1 gp gn outp outn cg vbp vbpc vbnc vbn vdd 0 ota1
-xcmfb1 outp outn cn vcm vcmb 0 vdd vdd 0 vdd 0 cmfb1
-xdc outp outn cn vcm vcmb cmdc
+xota1 gp gn outp outn cg vbp vbpc vbnc vbn vcmb vdd 0 ota1
+xcmfb1 outp outn cn vcm vbn 0 vdd vdd 0 vdd 0 cmfb1
+xdc outp outn cn vcm vbn cmdc
 xcip1 nn outp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 xcip2 nn outp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 xcin1 np outn sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58

@@ -3,28 +3,29 @@
 * INPUT REFERENCE
 xdiode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA reference
 * TOP SOURCE REFERENCE
-xsinkp VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasp VBP VBPC topd VDD sky130_fd_pr__pfet_01v8 l=0.2 w=3.846 nf=1 ad=1.115 as=1.115 pd=8.272 ps=8.272
-xtop topd VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; one 10 uA unit of the OTA1 top source, cascoded to match its vds
+xsinkp VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; ten units, so VBP settles on the OTA gates within the start-up time
+xcasp VBP VBPC topd VDD sky130_fd_pr__pfet_01v8 l=0.2 w=38.46 nf=1 ad=11.15 as=11.15 pd=77.5 ps=77.5
+xtop topd VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=140 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  ; ten 10 uA units of the OTA1 top source, cascoded to match its vds
 
 * TAIL GATE
-xsrcbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xdiodebn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; one 10 uA unit of the OTA1 tail
+xsrcbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58  ; three units to charge the tail gates quickly
+xdiodebn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; three 10 uA units of the OTA1 tail
 
 * CASCODE GATES
-xsinkc VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiodepc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.38 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sized for 0.35 V across the top sources
-xsrcnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xdiodenc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sized for 0.3 V across the sinks
+* Three units each, so the decoupled cascode gates settle within the start-up time.
+xsinkc VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdiodepc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.38 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; sized for 0.35 V across the top sources
+xsrcnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xdiodenc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; sized for 0.3 V across the sinks
 
 * CMFB REFERENCE REPLICA
-* One 26th of an OTA1 half: top source, cascodes, half the tail and a sink whose gate
+* A fifth of an OTA1 half (top source, cascodes, half the tail and a sink) whose gate
 * settles where the real sinks balance the currents at VCM, so VCMB tracks every corner.
-xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=3.846 nf=1 ad=1.115 as=1.115 pd=8.272 ps=8.272
-xreptail VCMB VBN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrepcasn VCMB VBNC repsink VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=1.154 nf=1 ad=0.3346 as=0.3346 pd=2.888 ps=2.888
-xrepsink repsink VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=140 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6
+xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=19.23 nf=1 ad=5.577 as=5.577 pd=39.04 ps=39.04
+xreptail VCMB VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepcasn VCMB VBNC repsink VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=5.77 nf=1 ad=1.673 as=1.673 pd=12.12 ps=12.12
+xrepsink repsink VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=37.5 nf=1 ad=10.88 as=10.88 pd=75.58 ps=75.58
 
 * DECOUPLING
 xdecp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; PMOS gates ride on VDD for supply rejection

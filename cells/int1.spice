@@ -21,8 +21,8 @@ xs3p tpp inn P2 P2B VDD VSS sw_int1        ; positive side into INN, so I1 gains
 xs3n tpn inp P2 P2B VDD VSS sw_int1
 
 * AMPLIFIER
-xota inp inn I1P I1N cmc VBP VBPC VBNC VBN VDD VSS ota1
-xcmfb I1P I1N cmc VCM VCMB P1 P1B P2 P2B VDD VSS cmfb1
+xota inp inn I1P I1N cmc VBP VBPC VBNC VBN VCMB VDD VSS ota1
+xcmfb I1P I1N cmc VCM VBN P1 P1B P2 P2B VDD VSS cmfb1           ; the CMFB tail device is referred to VBN
 
 * WIRE LOADS
 cwtp tpp VSS 2f

@@ -23,8 +23,8 @@ xs4p bpp VCM P2D P2DB VDD VSS sw_int2      ; bottom plates to VCM
 xs4n bpn VCM P2D P2DB VDD VSS sw_int2
 
 * AMPLIFIER
-xota inp inn I2P I2N cmc VBP VBPC VBNC VBN VDD VSS ota2
-xcmfb I2P I2N cmc VCM VCMB P1 P1B P2 P2B VDD VSS cmfb2
+xota inp inn I2P I2N cmc VBP VBPC VBNC VBN VCMB VDD VSS ota2
+xcmfb I2P I2N cmc VCM VBN P1 P1B P2 P2B VDD VSS cmfb2
 
 * WIRE LOADS
 cwtp tpp VSS 2f

@@ -1,7 +1,8 @@
-.subckt ota1 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VDD VSS
+.subckt ota1 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=832 nf=1 ad=241.3 as=241.3 pd=1665 ps=1665  ; L=1 for CM output resistance, wide so vdsat stays near 80 mV at VCM = 0.81 V
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=333 nf=1 ad=96.57 as=96.57 pd=666.6 ps=666.6  ; four fifths of the tail, fixed
+xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=83 nf=1 ad=24.07 as=24.07 pd=166.6 ps=166.6  ; CMFB share of the tail, a small gate so the sense caps keep their swing
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; 3.8 mS at ss_hot; body on the source in its own p-well keeps the tail saturated at ss_cold
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
@@ -14,8 +15,8 @@ xpcn OUTN VBPC foldn VDD sky130_fd_pr__pfet_01v8 l=0.2 w=100 nf=1 ad=29 as=29 pd
 * NMOS CASCODES AND SINKS
 xncp OUTP VBNC sinkp VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; L=0.3 for output resistance
 xncn OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xsinkp sinkp CMC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=195 nf=1 ad=56.55 as=56.55 pd=390.6 ps=390.6  ; L=4 for flicker, 260 uA, all on CMC
-xsinkn sinkn CMC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=195 nf=1 ad=56.55 as=56.55 pd=390.6 ps=390.6
+xsinkp sinkp VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=195 nf=1 ad=56.55 as=56.55 pd=390.6 ps=390.6  ; L=4 for flicker, gate on the replica bias
+xsinkn sinkn VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=195 nf=1 ad=56.55 as=56.55 pd=390.6 ps=390.6
 
 * WIRING
 cfoldp foldp VSS 2f

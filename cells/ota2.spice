@@ -1,7 +1,8 @@
-.subckt ota2 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VDD VSS
+.subckt ota2 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=416 nf=1 ad=120.6 as=120.6 pd=832.6 ps=832.6  ; half of ota1, same lengths and bias voltages
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=166.5 nf=1 ad=48.28 as=48.28 pd=333.6 ps=333.6  ; four fifths of the tail, fixed
+xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=41.5 nf=1 ad=12.03 as=12.03 pd=83.58 ps=83.58  ; CMFB share of the tail, a small gate so the sense caps keep their swing
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -14,8 +15,8 @@ xpcn OUTN VBPC foldn VDD sky130_fd_pr__pfet_01v8 l=0.2 w=50 nf=1 ad=14.5 as=14.5
 * NMOS CASCODES AND SINKS
 xncp OUTP VBNC sinkp VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xncn OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xsinkp sinkp CMC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=97.5 nf=1 ad=28.27 as=28.27 pd=195.6 ps=195.6
-xsinkn sinkn CMC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=97.5 nf=1 ad=28.27 as=28.27 pd=195.6 ps=195.6
+xsinkp sinkp VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=97.5 nf=1 ad=28.27 as=28.27 pd=195.6 ps=195.6
+xsinkn sinkn VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=97.5 nf=1 ad=28.27 as=28.27 pd=195.6 ps=195.6
 
 * WIRING
 cfoldp foldp VSS 2f
