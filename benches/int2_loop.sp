@@ -120,6 +120,7 @@ ecm1 cmd cm1 outp 0 0.5
 ecm2 cm1 cm2 outn 0 0.5
 ecm3 cm2 0 vbn vcm 1
 rcm cmd cmc 100k
+ccm cmc 0 10p                  ; dominant pole, so the ideal common-mode loop of the fixture cannot ring
 r1p inp gn 1meg
 r2p outp gn 100meg
 r1n inn gp 1meg

@@ -14,9 +14,13 @@ xdiodebn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=1 ad=6.96 as=6.96
 * CASCODE GATES
 * Three units each, so the decoupled cascode gates settle within the start-up time.
 xsinkc VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdiodepc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.38 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; sized for 0.35 V across the top sources
+xdiodepc1 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.38 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sized for 0.35 V across the top sources, repeated because narrow devices shift
+xdiodepc2 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.38 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiodepc3 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.38 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsrcnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xdiodenc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  ; sized for 0.3 V across the sinks
+xdiodenc1 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; sized for 0.3 V across the sinks, repeated because narrow devices shift
+xdiodenc2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiodenc3 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CMFB REFERENCE REPLICA
 * A fifth of an OTA1 half (top source, cascodes, half the tail and a sink) whose gate
