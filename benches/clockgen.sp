@@ -98,7 +98,7 @@ cb2b b2b 0 50f
 .save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch) v(rst) v(enp) v(enn)
 
 .control
-tran 5p 97n 0 20p
+tran 5p 113n 0 20p
 let supply = v(vdd_source)[0]
 let low = 0.25 * supply
 let half = 0.5 * supply
@@ -106,6 +106,7 @@ let edge_low = 0.1 * supply
 let edge_high = 0.9 * supply
 let enable = (v(enp) + v(enn) + abs(v(enp) - v(enn))) / 2
 
+* The clock starts with a 1 ns low half, too short for a decision, so cycle 0 is left out.
 * Edges are found after each clock transition starts, not by count, so the
 * start-up state cannot shift a cycle. Every measure is unlet first, and a
 * cycle counts only when all of its measures were found.
@@ -116,8 +117,8 @@ let p2l_delay = 0
 let latch_after = 0
 let good = 0
 let edges_found = 0
-let cycle = 0
-while cycle < 6
+let cycle = 1
+while cycle < 7
   let rise_start = 1n + cycle * 15.625n
   let fall_start = rise_start + 7.8125n
 

@@ -143,10 +143,16 @@ echo "u_10mv_mv = $&u_10mv_mv"
 echo "t_enable_10mv_ns = $&t_enable_10mv_ns"
 echo "en_overlap_ns = $&en_overlap_ns"
 echo "lowcm_error_mv = $&lowcm_error_mv"
+* A resolve time only counts when the enables never overlap and the summing nodes
+* recover from the start at 0 V, so either failure withholds it.
 if en_overlap_ns > 0
   echo "t_resolve_ns is withheld because ENP and ENN overlapped"
 else
-  echo "t_resolve_ns = $&t_resolve_ns"
+  if lowcm_error_mv > 20
+    echo "t_resolve_ns is withheld because the summing nodes did not return to VCM"
+  else
+    echo "t_resolve_ns = $&t_resolve_ns"
+  end
 end
 .endc
 

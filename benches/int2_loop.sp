@@ -127,7 +127,7 @@ r1n inn gp 1meg
 r2n outn gp 100meg
 .ends dcfix
 xdcfix dgp dgn dop don dip din vcm vdd dcfix
-vdiff dd 0 pwl(0 0 1u -9.6m 61u 9.6m)
+vdiff dd 0 pwl(0 0 1u -15m 61u 15m)
 edp dip vcm dd 0 0.5
 edn din vcm dd 0 -0.5
 

@@ -27,7 +27,8 @@ xdiodenc3 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=0.42 nf=1 ad=0.1
 * settles where the real sinks balance the currents at VCM, so VCMB tracks every corner.
 xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=140 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6
 xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=19.23 nf=1 ad=5.577 as=5.577 pd=39.04 ps=39.04
-xreptail VCMB VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepin VCMB VCMB reptail reptail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=15.4 nf=1 ad=4.466 as=4.466 pd=31.38 ps=31.38  ; input device copy, so the tail copy sees about the OTA tail's vds
+xreptail reptail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepcasn VCMB VBNC repsink VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=5.77 nf=1 ad=1.673 as=1.673 pd=12.12 ps=12.12
 xrepsink repsink VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=37.5 nf=1 ad=10.88 as=10.88 pd=75.58 ps=75.58
 
@@ -41,5 +42,6 @@ xdeccm VCMB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; absorbs the refresh kick
 * WIRING
 ctopd topd VSS 2f
 creptop reptop VSS 2f
+creptail reptail VSS 2f
 crepsink repsink VSS 2f
 .ends bias

@@ -1,8 +1,8 @@
 .subckt ota1 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=333 nf=1 ad=96.57 as=96.57 pd=666.6 ps=666.6  ; four fifths of the tail, fixed
-xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=83 nf=1 ad=24.07 as=24.07 pd=166.6 ps=166.6  ; CMFB share of the tail, a small gate so the sense caps keep their swing
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=208 nf=1 ad=60.32 as=60.32 pd=416.6 ps=416.6  ; fixed half of the tail
+xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=208 nf=1 ad=60.32 as=60.32 pd=416.6 ps=416.6  ; CMFB half, its gm keeps the output common mode within a few mV of VCM
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; 3.8 mS at ss_hot; body on the source in its own p-well keeps the tail saturated at ss_cold
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 

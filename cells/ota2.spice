@@ -1,8 +1,8 @@
 .subckt ota2 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=166.5 nf=1 ad=48.28 as=48.28 pd=333.6 ps=333.6  ; four fifths of the tail, fixed
-xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=41.5 nf=1 ad=12.03 as=12.03 pd=83.58 ps=83.58  ; CMFB share of the tail, a small gate so the sense caps keep their swing
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.6 ps=208.6  ; fixed half of the tail
+xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.6 ps=208.6  ; CMFB half, its gm keeps the output common mode within a few mV of VCM
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
