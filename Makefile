@@ -5,12 +5,16 @@ BENCH   ?= dc
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all dc sim test unit signoff pending ron clean
+.PHONY: all deps dc sim test unit signoff pending ron clean
 
 all: dc
 
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # MAIN JOB
-dc:
+dc: deps
 	$(MAKE) sim BENCH=dc CORNER=tt
 
 # ONE BENCH AT ONE CORNER
@@ -20,7 +24,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: unit signoff pending
+test: deps unit signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -38,3 +42,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# SWITCH RESISTANCE, ALL CORNERS
+ron:
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) ron --corner $$corner || exit $$?; done

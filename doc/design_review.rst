@@ -36,8 +36,9 @@ First review
      - OTA1 gm of at least 2.4 mS and 250 uA of slew current per side at
        ss_hot. DAC and top-plate switch within 700 ohm in series.
        Comparator and gating within 1.1 ns at 10 mV.
-     - int1_loop step errors at three sizes, ``ron`` deck, comparator bench.
-       The model's use of them is not built yet.
+     - int1_loop step errors at three sizes, the ``ron`` deck (by hand,
+       ``make ron``), comparator bench. The model's use of them is not
+       built yet.
    * - R3
      - high
      - At exactly REF/4 the ideal loop ties on 15 of 240 cycles, and the
@@ -113,16 +114,18 @@ Second review
        comes, and the loop stays frozen.
      - A late copy of P2 (P2L) also resets the plates and summing nodes
        every cycle, whatever the decision.
-     - comparator bench, start with the summing nodes at 0 V
-       (``lowcm_error_mv``)
+     - comparator bench, start with the summing nodes at 0 V. It prints
+       ``lowcm_error_mv`` and withholds ``t_resolve_ns`` above 20 mV, so
+       comparator_resolve fails.
    * - S3
      - high
      - Near a tie both StrongARM outputs fall together, and both decision
        gates could read true, connecting both references.
      - A metastability filter passes a decision only once the outputs have
        separated.
-     - comparator bench, near-zero input (``en_overlap_ns``, which also
-       withholds ``t_resolve_ns``)
+     - comparator bench, near-zero input. It prints ``en_overlap_ns`` and
+       withholds ``t_resolve_ns`` when it is not 0, so comparator_resolve
+       fails.
    * - S4
      - medium
      - Peak SNDR would be judged with the schematic comparator, although
