@@ -106,3 +106,40 @@ Benches
   input in a slow transient.
 - One shared bias carried the AC injection of one fixture into all others.
   Each fixture now has its own bias.
+
+Output common mode of the loop benches
+--------------------------------------
+
+With a fifth of the tail on CMC, the loop benches put the output common
+mode 15 to 27 mV above VCM, past the 20 mV bound, at ss_cold, ss_hot and in
+half the PSRR samples. The switched-capacitor CMFB holds CMC at VBN plus the
+output's offset from VCM, so any current error of the OTA against the bias
+replica reaches the output as that error over the CMFB device's gm. Two
+causes were mended. The replica's tail copy had its drain at VCMB, about
+0.45 V above the OTA's tail node, so an input-device copy now sits on it.
+The CMFB now drives half of the tail, which raises its gm. The offsets are
+now -3 to -14 mV at the four corners, and every PSRR sample passes.
+
+Narrow bias diodes
+------------------
+
+Widening the 0.42 um VBPC and VBNC diodes three times, to carry three units,
+moved VBNC to 1.06 V, because narrow devices have a different threshold.
+The NMOS cascodes then left the sinks with 0.6 V and the linear swing fell
+from 0.80 to 0.66 V. The diodes are now three repeated 0.42 um devices.
+
+Bench fixes
+-----------
+
+- The linear-swing ramp of the loop benches ended at 0.96 V of output, so at
+  ff_cold the gain never fell 6 dB, the measure failed and voided the run.
+  The ramp now reaches 1.5 V.
+- The ideal common-mode loop of that fixture (100 kohm into CMC) rang and
+  stretched int2_loop to minutes. A 10 pF capacitor on CMC gives it a
+  dominant pole.
+- The clock bench starts with a 1 ns low half. At ss_cold no decision came
+  in it, so the search for the enables' fall found the next cycle and
+  reported a gap of -15 ns. The short first cycle is now left out.
+- signoff's goals take only the figures of rows, so the enable overlap and
+  the recovery from summing nodes at 0 V now withhold the comparator's
+  resolve time instead of standing as goals of their own.
