@@ -3,7 +3,7 @@
 * INPUT PAIR AND TAIL
 xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=208 nf=1 ad=60.32 as=60.32 pd=416.6 ps=416.6  ; fixed half of the tail
 xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=208 nf=1 ad=60.32 as=60.32 pd=416.6 ps=416.6  ; CMFB half, its gm keeps the output common mode within a few mV of VCM
-xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; 3.8 mS at ss_hot; body on the source in its own p-well keeps the tail saturated at ss_cold
+xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6  ; 3.8 mS at ss_hot, body on its source in an isolated p-well so the tail keeps its headroom at ss_cold
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * PMOS SOURCES AND CASCODES
