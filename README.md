@@ -29,11 +29,12 @@ shaped quantization error. The noise transfer function is (1 - z^-1)^2.
 ## Results
 
 All figures below are from transistor schematics in ngspice (none from the
-model, none from an extracted layout). They come from the CI run
-`bash .ci/run` on a clean clone, that is `signoff run signoff/knisto.toml`,
+model, none from an extracted layout). They come from `bash .ci/run` on a
+clean clone, that is `signoff run signoff/knisto.toml`, run at commits
+7394377 and 1689a18 with the same circuits and benches and the same figures,
 at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 20 mismatch samples for
-PSRR. The verdict of that run is SIGNOFF OPEN: every row that is not met
+PSRR. The verdict of both runs is SIGNOFF OPEN: every row that is not met
 is listed in `signoff/pending`.
 
 | row | limit | worst | where | status |
@@ -80,9 +81,11 @@ largest on-resistance of 321 ohm for sw_int1 and 643 ohm for sw_int2 at
 ss_cold, against budgets of 350 and 700 ohm. The DAC switch was swept once
 at ss_cold in a scratch deck (306 ohm), which is not part of the project.
 
-Run time of that CI run: 820 s of wall time on 8 cores, 63 CPU-minutes in
-all. The dc transient took 736 CPU seconds at tt (707 to 813 s at the other
-corners), each on one thread with the four corners running together.
+Run time of the CI run at 1689a18: 882 s of wall time on 8 cores, 67
+CPU-minutes in all. The dc transient took 876 CPU seconds at tt (777 to
+828 s at the other corners), each on one thread with the four corners
+running together. The run at 7394377 took 820 s, and its dc transient 736
+CPU seconds at tt.
 
 ## Getting started
 
