@@ -173,6 +173,7 @@ let margin = 1
 let margin = min(margin, abs(@m.xd2v.xota1.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xd2v.xota1.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota1.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xd2v.xota1.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota1.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd2v.xota1.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin = min(margin, abs(@m.xd2v.xota1.xtailcm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd2v.xota1.xtailcm.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota1.xtopp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota1.xtopp.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota1.xtopn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota1.xtopn.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota1.xpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota1.xpcp.msky130_fd_pr__pfet_01v8[vdsat]))

@@ -165,6 +165,7 @@ let margin = 1
 let margin = min(margin, abs(@m.xd2v.xota2.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xd2v.xota2.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota2.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xd2v.xota2.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota2.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd2v.xota2.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin = min(margin, abs(@m.xd2v.xota2.xtailcm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xd2v.xota2.xtailcm.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota2.xtopp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota2.xtopp.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota2.xtopn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota2.xtopn.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xd2v.xota2.xpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota2.xpcp.msky130_fd_pr__pfet_01v8[vdsat]))

@@ -26,8 +26,6 @@ cwcbp cbp VSS 5f           ; Cs1 bottom plates to the DAC
 cwcbn cbn VSS 5f
 cwop outp VSS 2f
 cwon outn VSS 2f
-cwenp enp VSS 2f
-cwenn enn VSS 2f
 cwbp vbp VSS 5f            ; bias lines to both OTAs
 cwbpc vbpc VSS 5f
 cwbnc vbnc VSS 5f
@@ -43,7 +41,4 @@ cwp2d p2d VSS 10f
 cwp2db p2db VSS 10f
 cwp2l p2l VSS 2f
 cwlat latch VSS 2f
-cwrst rst VSS 5f
-cwsp sp VSS 2f
-cwsn sn VSS 2f
 .ends knisto

@@ -143,3 +143,10 @@ Bench fixes
 - signoff's goals take only the figures of rows, so the enable overlap and
   the recovery from summing nodes at 0 V now withhold the comparator's
   resolve time instead of standing as goals of their own.
+
+Wire loads counted twice
+------------------------
+
+The top level added wire loads on RST, ENP, ENN and the summing nodes that
+ffsum, dac and ffcap already carry, so those routes were counted twice. The
+top level now adds loads only on the nets that no block loads itself.
