@@ -30,11 +30,11 @@ shaped quantization error. The noise transfer function is (1 - z^-1)^2.
 
 All figures below are from transistor schematics in ngspice (none from the
 model, none from an extracted layout). They come from `bash .ci/run` on a
-clean clone, that is `signoff run signoff/knisto.toml`, run at commits
-7394377 and 1689a18 with the same circuits and benches and the same figures,
+clean clone, that is `signoff run signoff/knisto.toml`, run at commit
+7dd76be,
 at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 20 mismatch samples for
-PSRR. The verdict of both runs is SIGNOFF OPEN: every row that is not met
+PSRR. The verdict of that run is SIGNOFF OPEN: every row that is not met
 is listed in `signoff/pending`.
 
 | row | limit | worst | where | status |
@@ -42,8 +42,8 @@ is listed in `signoff/pending`.
 | dc_mean_tt, bitstream mean error at tt | at most 2 %FS | 0 | tt | met |
 | dc_mean, same at every corner | at most 2 %FS | 0 | all four | met |
 | int1_swing, held INT1 peak in the DC run | at most 0.8 V | 0.765 | ss_hot | met |
-| int2_swing, held INT2 peak in the DC run | at most 0.8 V | 0.420 | ff_cold | met |
-| power at tt | at most 5 mW | 4.52 | tt | met |
+| int2_swing, held INT2 peak in the DC run | at most 0.8 V | 0.410 | ff_cold | met |
+| power at tt | at most 5 mW | 4.51 | tt | met |
 | psrr, OTA1 at 100 kHz, 20 samples | at least 55 dB | 66.7 | ss_cold | met |
 | comparator_resolve, 2 mV | at most 3 ns | 1.84 | ss_cold | met |
 | int1_stability | at least 60 deg | 67.8 | ss_cold | met |
@@ -57,7 +57,7 @@ is listed in `signoff/pending`.
 | peak_sndr, dynamic_range, model_agreement, ripple_tone | model rows | | | not built, pending |
 
 In the DC run every corner gives a bit mean of exactly 0.25 over cycles 41
-to 240, and the RMS of I1 at the quantizer is 0.336 to 0.344 V. The held
+to 240, and the RMS of I1 at the quantizer is 0.335 to 0.343 V. The held
 INT1 peak (0.76 V) includes the loop's first cycles after start-up. The
 continuous INT1 maximum, which includes the reference kick, is 0.97 to
 1.03 V. Power is 3.90 mW at ss_cold and 5.07 mW at ff_cold. The power row
@@ -81,11 +81,9 @@ largest on-resistance of 321 ohm for sw_int1 and 643 ohm for sw_int2 at
 ss_cold, against budgets of 350 and 700 ohm. The DAC switch was swept once
 at ss_cold in a scratch deck (306 ohm), which is not part of the project.
 
-Run time of the CI run at 1689a18: 882 s of wall time on 8 cores, 67
-CPU-minutes in all. The dc transient took 876 CPU seconds at tt (777 to
-828 s at the other corners), each on one thread with the four corners
-running together. The run at 7394377 took 820 s, and its dc transient 736
-CPU seconds at tt.
+Run time of that CI run: 730 s of wall time on 8 cores, 57 CPU-minutes in
+all. The dc transient took 656 CPU seconds at tt (642 to 724 s at the other
+corners), each on one thread with the four corners running together.
 
 ## Getting started
 
@@ -102,7 +100,7 @@ Corners are tt, ss_cold, ss_hot and ff_cold.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A),
 Python 3, and `signoff`, the sign-off command installed on the machine.
-Both commands install NumPy from PyPI first. `make test` takes about 14
+Both commands install NumPy from PyPI first. `make test` takes 12 to 15
 minutes on 8 cores, most of it the four dc transients. `signoff run` judges every row of the specification and prints a
 verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that all that failed is listed in `signoff/pending`, which CI prints.
