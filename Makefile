@@ -5,7 +5,7 @@ BENCH   ?= dc
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps dc sim test unit signoff pending ron clean
+.PHONY: all deps layout picture dc sim test unit signoff pending ron clean
 
 all: dc
 
@@ -13,18 +13,25 @@ all: dc
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# DRAWN QUANTIZER
+layout: deps
+	$(PYTHON) layout/draw.py build/layout
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd folder=build/layout -rd out=doc/quantizer_layout.png
+
 # MAIN JOB
 dc: deps
 	$(MAKE) sim BENCH=dc CORNER=tt
 
 # ONE BENCH AT ONE CORNER
-sim:
+sim: layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: no bench '$(BENCH)'; benches are: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: no corner '$(CORNER)'; corners are: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: deps unit signoff pending
+test: deps unit layout signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -44,5 +51,5 @@ clean:
 	rm -rf build
 
 # SWITCH RESISTANCE, ALL CORNERS
-ron:
+ron: layout
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ron --corner $$corner || exit $$?; done

@@ -1,4 +1,7 @@
 Knisto comparator, SR latch, DAC gating and summing network on the modulator phases
+.include ../cells/clkgen.spice
+.include ../cells/ffsum.spice
+.include ../cells/dac.spice
 
 .csparam half={vdd/2}
 .csparam high={0.9*vdd}

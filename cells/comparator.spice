@@ -26,13 +26,4 @@ xm15 opb op VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 nf=1 ad=0.174 as=0.174 
 xm16 opb op VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xm17 OUTP opb VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm18 OUTP opb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* WIRING
-cw1 tail VSS 2f
-cw2 dn VSS 2f
-cw3 dp VSS 2f
-cw4 on VSS 2f
-cw5 op VSS 2f
-cw6 onb VSS 2f
-cw7 opb VSS 2f
 .ends comparator

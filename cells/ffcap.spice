@@ -21,25 +21,6 @@ xc34 SN PAN sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc35 SP PBP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc36 SP PAP sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
-* BOTTOM PLATE PARASITICS
-cb11 PAP VSS 0.75f
-cb12 PBP VSS 0.75f
-cb13 PAN VSS 0.75f
-cb14 PAN VSS 0.75f
-cb15 PBN VSS 0.75f
-cb16 PAP VSS 0.75f
-cb21 PBP VSS 0.75f
-cb22 PBN VSS 0.75f
-cb23 PXP VSS 0.75f
-cb24 PXN VSS 0.75f
-cb25 PBN VSS 0.75f
-cb26 PBP VSS 0.75f
-cb31 PAP VSS 0.75f
-cb32 PBN VSS 0.75f
-cb33 PAN VSS 0.75f
-cb34 PAN VSS 0.75f
-cb35 PBP VSS 0.75f
-cb36 PAP VSS 0.75f
 
 * DUMMY RING
 * Both plates of every dummy are on VSS, so it loads nothing.
@@ -65,14 +46,4 @@ xd44 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xd45 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xd46 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xd47 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-
-* WIRING
-cw1 SP VSS 5f
-cw2 SN VSS 5f
-cw3 PXP VSS 2f
-cw4 PXN VSS 2f
-cw5 PAP VSS 2f
-cw6 PAN VSS 2f
-cw7 PBP VSS 2f
-cw8 PBN VSS 2f
 .ends ffcap

@@ -24,13 +24,4 @@ xm14 DOUT d2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=
 * BALANCING LOAD ON Q
 xm15 d3 q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xm16 d3 q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-
-* WIRING
-cw1 q VSS 2f
-cw2 qb VSS 2f
-cw3 s1 VSS 2f
-cw4 s2 VSS 2f
-cw5 d1 VSS 2f
-cw6 d2 VSS 2f
-cw7 d3 VSS 2f
 .ends srlatch
