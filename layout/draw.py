@@ -111,12 +111,15 @@ def rail(sheet, kind, y, left, right):
 
 # CELLS OF TRANSISTORS
 
-def transistor_cell(name, devices, jumpers, tracks, ports, bridges=()):
+def transistor_cell(name, devices, jumpers, tracks, ports, screens=None):
     """Devices in an N row and a P row, gates joined in a middle channel, drains in outer channels.
 
     Every vertical wire is met1 and every horizontal one is met2, so wires of different nets
-    cross freely; each net owns its columns and, in each channel, one track.
+    cross freely. Each net owns its columns and, in each channel, one track. A net in screens
+    has two middle tracks, joined at the axis and each reaching at least the given distance
+    either side of it.
     """
+    screens = screens or {}
     sheet = Sheet(name)
     left_half = list(devices)
     for kind, width, x, nets, lvt in left_half:
@@ -174,7 +177,7 @@ def transistor_cell(name, devices, jumpers, tracks, ports, bridges=()):
             raise ValueError(f"{name}: two gate nets in the column at {x}")
         net = pads[0][0]
         ends = [pad for _, pad in pads]
-        if (net, x) in bridges:
+        if x == 0 and net in screens:
             for y in {track_y("middle", net, near) for near in (rows["middle"], bottom_p)}:
                 ends.append(y)
                 connect("middle", net, x, y)
@@ -198,12 +201,13 @@ def transistor_cell(name, devices, jumpers, tracks, ports, bridges=()):
 
     # tracks
     for (channel, net, y), xs in vias.items():
-        if channel == "middle" and any(net == bridged for bridged, _ in bridges):
-            # every landing on one track is repeated on the other, so both look alike from the tracks between
+        if channel == "middle" and net in screens:
+            # Every landing on one track is repeated on the other, so both look alike from the
+            # tracks between. Both run past the drain stubs' ends to screen them from those tracks.
             every = {x for (other, same, _), group in vias.items() if (other, same) == (channel, net) for x in group}
             for x in every - set(xs):
                 via1(sheet, x, y)
-            xs = list(every)
+            xs = list(every) + [-screens[net], screens[net]]
         sheet.box("met2", min(xs) - 0.16, y - STUB / 2, max(xs) + 0.16, y + STUB / 2)
         if net in ports and channel == "middle":
             sheet.label("met2", net, (min(xs) + max(xs)) / 2, y)
@@ -249,10 +253,10 @@ def comparator():
         "middle": [["LATCH", "onb", "opb"], ["on"], ["op"], ["LATCH"]],
         "top": [["dn", "dp", "onb", "opb"], ["on", "op", "OUTN", "OUTP"]],
     }
-    # LATCH runs on both sides of the latch-node tracks and joins only at the axis, so on and
-    # op see the same neighbours and the same crossings
+    # LATCH runs on both sides of the latch-node tracks and joins them only at the axis, so on
+    # and op see the same neighbours and the same crossings
     return transistor_cell("comparator", devices, jumpers, tracks, {"INP", "INN", "LATCH", "OUTP", "OUTN"},
-                           bridges={("LATCH", 0.0)})
+                           screens={"LATCH": 3.6})
 
 
 def srlatch():
