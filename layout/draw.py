@@ -121,8 +121,7 @@ def transistor_cell(name, devices, jumpers, tracks, ports, screens=None):
     """
     screens = screens or {}
     sheet = Sheet(name)
-    left_half = list(devices)
-    for kind, width, x, nets, lvt in left_half:
+    for kind, width, x, nets, lvt in list(devices):
         if x < 0:
             swapped = tuple(MIRROR.get(net, net) for net in reversed(nets))
             devices.append((kind, width, -x, swapped, lvt))
@@ -177,7 +176,7 @@ def transistor_cell(name, devices, jumpers, tracks, ports, screens=None):
             raise ValueError(f"{name}: two gate nets in the column at {x}")
         net = pads[0][0]
         ends = [pad for _, pad in pads]
-        if x == 0 and net in screens:
+        if x == 0 and net in screens:             # the axis column joins both tracks
             for y in {track_y("middle", net, near) for near in (rows["middle"], bottom_p)}:
                 ends.append(y)
                 connect("middle", net, x, y)
@@ -292,7 +291,7 @@ UNIT = 3.39
 PITCH_X = UNIT + 2.0
 PITCH_Y = UNIT + 1.6
 TAB = 0.55
-ARRAY = {
+ARRAY = {                               # (row, column): (top plate, bottom plate), as xcRC in cells/ffcap.spice
     (1, 1): ("SP", "PAP"), (1, 2): ("SP", "PBP"), (1, 3): ("SN", "PAN"),
     (1, 4): ("SN", "PAN"), (1, 5): ("SN", "PBN"), (1, 6): ("SP", "PAP"),
     (2, 1): ("SP", "PBP"), (2, 2): ("SN", "PBN"), (2, 3): ("SP", "PXP"),
@@ -342,7 +341,7 @@ def ffcap():
             sheet.square("via1", tab, ty, 0.15)
             sheet.square("met2", tab, ty, 0.38)
 
-            # top plate
+            # top plate; a dummy ties it to its own bottom plate through the tab
             if top == "VSS":
                 sheet.square("via3", tab, cy, 0.2)
                 sheet.box("met4", cx, cy - 0.2, tab, cy + 0.2)
@@ -365,7 +364,7 @@ def ffcap():
     sheet.label("met4", "SP", gap_left, top_edge - 0.3)
     sheet.label("met4", "SN", gap_right, -0.7)
 
-    # bottom-plate tracks, joined by columns on the left (positive side) and the right (negative side)
+    # bottom-plate tracks, positive nets joined on the left and negative ones on the right
     columns = {}
     for side, names in ((-1, ["PXP", "PAP", "PBP", "VSS"]), (1, ["PXN", "PAN", "PBN", "VSS"])):
         for index, net in enumerate(names):
