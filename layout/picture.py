@@ -1,6 +1,7 @@
 # Run as: klayout -zz -r layout/picture.py -rd folder=build/layout -rd out=doc/quantizer_layout.png
 import os
 import struct
+import tempfile
 import zlib
 
 import pya
@@ -26,7 +27,8 @@ for name in CELLS:
 
 # RENDER
 view = pya.LayoutView()
-path = os.path.join(os.environ.get("TMPDIR", "/tmp"), "quantizer_picture.gds")
+handle, path = tempfile.mkstemp(suffix=".gds")
+os.close(handle)
 layout.write(path)
 view.load_layout(path, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
