@@ -19,13 +19,17 @@ rclk clk_src CLK 50
 * SUMMING NETWORK INPUTS
 * Each value changes in mid P2 and is sampled in the following P1. Cycle 1 has every plate at VCM,
 * cycles 2 to 6 alternate near 2 mV at the summing nodes, 7 to 9 are near ties, and 10 is near 10 mV.
+* xstep and xlarge are the drives per side, set again by the trim run in .control.
+.param xstep=0.0075
+.param xlarge=0.037875
+.param xtie=0.00015
 vcmx cmx 0 {vdd/2}
-vxp xp_src cmx pwl(0n 0 7n 0 7.1n 0.0075 22.625n 0.0075 22.725n -0.0075 38.25n -0.0075 38.35n 0.0075
-+ 53.875n 0.0075 53.975n -0.0075 69.5n -0.0075 69.6n 0.0075 85.125n 0.0075 85.225n 0.00015
-+ 100.75n 0.00015 100.85n 0 116.375n 0 116.475n -0.00015 132n -0.00015 132.1n 0.037)
-vxn xn_src cmx pwl(0n 0 7n 0 7.1n -0.0075 22.625n -0.0075 22.725n 0.0075 38.25n 0.0075 38.35n -0.0075
-+ 53.875n -0.0075 53.975n 0.0075 69.5n 0.0075 69.6n -0.0075 85.125n -0.0075 85.225n -0.00015
-+ 100.75n -0.00015 100.85n 0 116.375n 0 116.475n 0.00015 132n 0.00015 132.1n -0.037)
+vxp xp_src cmx pwl(0n 0 7n 0 7.1n {xstep} 22.625n {xstep} 22.725n {-xstep} 38.25n {-xstep} 38.35n {xstep}
++ 53.875n {xstep} 53.975n {-xstep} 69.5n {-xstep} 69.6n {xstep} 85.125n {xstep} 85.225n {xtie}
++ 100.75n {xtie} 100.85n 0 116.375n 0 116.475n {-xtie} 132n {-xtie} 132.1n {xlarge})
+vxn xn_src cmx pwl(0n 0 7n 0 7.1n {-xstep} 22.625n {-xstep} 22.725n {xstep} 38.25n {xstep} 38.35n {-xstep}
++ 53.875n {-xstep} 53.975n {xstep} 69.5n {xstep} 69.6n {-xstep} 85.125n {-xstep} 85.225n {-xtie}
++ 100.75n {-xtie} 100.85n 0 116.375n 0 116.475n {xtie} 132n {xtie} 132.1n {-xlarge})
 rxp xp_src XP 100
 rxn xn_src XN 100
 vap ap_src cmx pwl(0n 0 7n 0 7.1n 0.05)
@@ -63,6 +67,25 @@ cdout DOUT 0 100f
 .save v(SP) v(SN) v(VCM) v(P1) v(LATCH) v(P2) v(DOUT) v(ENP) v(ENN)
 
 .control
+* TRIM OF THE 2 MV DRIVE
+* The gain from X to the comparator input differs by 20 % between corners and moves
+* with extraction, so a short run through cycles 3 and 4 measures it first. Both
+* drives are then scaled so that the smaller 2 mV cycle lands at 1.95 mV.
+tran 10p 54n
+let ud = v(SP) - v(SN)
+meas tran ts3 when v(P1)=$&high fall=3
+meas tran ts4 when v(P1)=$&high fall=4
+meas tran u3 find ud at=$&ts3
+meas tran u4 find ud at=$&ts4
+let scale = 0.00195 / min(abs(u3), abs(u4))
+let xstep_trim = 0.0075 * scale
+let xlarge_trim = 5.05 * xstep_trim
+echo "trim_scale = $&scale"
+alterparam xstep = $&xstep_trim
+alterparam xlarge = $&xlarge_trim
+reset
+
+* MODULATOR CYCLES
 tran 10p 160.75n
 
 let ud = v(SP) - v(SN)
@@ -143,8 +166,11 @@ echo "u_10mv_mv = $&u_10mv_mv"
 echo "t_enable_10mv_ns = $&t_enable_10mv_ns"
 echo "en_overlap_ns = $&en_overlap_ns"
 echo "lowcm_error_mv = $&lowcm_error_mv"
-* A resolve time only counts when the enables never overlap and the summing nodes
-* recover from the start at 0 V, so either failure withholds it.
+* A resolve time only counts for 2 mV or less at the comparator, with enables that never
+* overlap and summing nodes that recover from the start at 0 V, so any failure withholds it.
+if u_min_mv > 2
+  echo "t_resolve_ns is withheld because the 2 mV cycles reached the comparator above 2 mV"
+else
 if en_overlap_ns > 0
   echo "t_resolve_ns is withheld because ENP and ENN overlapped"
 else
@@ -153,6 +179,7 @@ else
   else
     echo "t_resolve_ns = $&t_resolve_ns"
   end
+end
 end
 .endc
 
