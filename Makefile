@@ -5,7 +5,7 @@ BENCH   ?= dc
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps dc sim test unit signoff pending ron clean
+.PHONY: all deps dc sim test unit signoff pending ron crossings clean
 
 all: dc
 
@@ -46,3 +46,11 @@ clean:
 # SWITCH RESISTANCE, ALL CORNERS
 ron:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ron --corner $$corner || exit $$?; done
+
+# CROSSINGS, OUTSIDE CI
+# The shortest bench of each block at the four crossing corners of crossings/knisto.toml.
+CROSSING_BENCHES ?= int1_loop int2_loop psrr comparator clockgen ron
+CROSSING_JOBS    ?= 2
+
+crossings:
+	sh crossings/run.sh $(CROSSING_JOBS) $(CROSSING_BENCHES)

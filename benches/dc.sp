@@ -44,12 +44,13 @@ xdut vddp vss vinp vinn refp refn vcm ibias clk dout knisto
 cdout dout 0 100f
 
 .save v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
-.save i(vdd) i(vrp) i(vrn) i(vcm) v(ibias) v(vdds) v(refps) v(refns) v(vcms)
+.save i(vdd) i(vrp) i(vrn) i(vcm) v(ibias) v(vdds) v(refps) v(refns) v(vcms) v(vddp)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+.include dc_power_save.inc
 tran 20p $&tstop 0 50p
 shell python3 $ROOT/benches/cpu_time.py dc_cpu.txt
 
@@ -70,6 +71,33 @@ let power = 1e3*(pdd + prp + prn + pcm + pib)
 echo "power_mw = $&power"
 let supply = 1e3*pdd
 echo "supply_mw = $&supply"
+
+* POWER BY BLOCK
+* OTA1, OTA2, bias and logic (DAC gating and summing-network reset) add up their devices'
+* currents from VDD. The clock figure is the rest of the supply current less the 10 uA
+* bias input, so it also carries the comparator and SR latch. The six figures add up to
+* power_mw less pib.
+.include dc_power_sum.inc
+let p_ota1 = v(vddp)*supply_ota1
+let p_ota2 = v(vddp)*supply_ota2
+let p_bias = v(vddp)*supply_bias + 10e-6*v(vdds)
+let p_logic = v(vddp)*supply_logic
+meas tran pota1 avg p_ota1 from=$&t1 to=$&t2
+meas tran pota2 avg p_ota2 from=$&t1 to=$&t2
+meas tran pbias avg p_bias from=$&t1 to=$&t2
+meas tran plogic avg p_logic from=$&t1 to=$&t2
+let power_ota1_mw = 1e3*pota1
+let power_ota2_mw = 1e3*pota2
+let power_bias_mw = 1e3*pbias
+let power_logic_mw = 1e3*plogic
+let power_clock_mw = 1e3*(pdd - pota1 - pota2 - pbias - plogic)
+let power_references_mw = 1e3*(prp + prn + pcm)
+echo "power_ota1_mw = $&power_ota1_mw"
+echo "power_ota2_mw = $&power_ota2_mw"
+echo "power_bias_mw = $&power_bias_mw"
+echo "power_clock_mw = $&power_clock_mw"
+echo "power_logic_mw = $&power_logic_mw"
+echo "power_references_mw = $&power_references_mw"
 
 * WAVEFORMS FOR THE POST SCRIPT
 linearize v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
