@@ -1,5 +1,6 @@
 #!/bin/sh
 # Each bench at each crossing corner, one signoff call per pair, JOBS calls at once.
+# psrr needs mismatch to read anything, and two samples are the fewest that signoff draws.
 # usage: crossings/run.sh JOBS BENCH...
 set -u
 jobs=$1
@@ -16,7 +17,7 @@ for bench in "$@"; do
   done
 done | xargs -P "$jobs" -n 2 sh -c '
   log=build/crossings/$0.$1.log
-  /usr/bin/time -f "cpu_s = %U" signoff sim crossings/knisto.toml "$0" --corner "$1" --samples 1 \
+  /usr/bin/time -f "cpu_s = %U" signoff sim crossings/knisto.toml "$0" --corner "$1" --samples 2 \
     --out "build/crossings/$0.$1" > "$log" 2>&1
   echo "exit = $?" >> "$log"'
 
@@ -26,8 +27,9 @@ for bench in "$@"; do
   for corner in $corners; do
     log=$out/$bench.$corner.log
     echo "== $bench $corner ($(grep -h '^cpu_s' "$log"))"
+    grep -h "^$bench $corner[ :]" "$log" || echo "no figures printed"
     grep -h '^row ' "$log" || echo "no row printed"
-    grep -q '^exit = 0$' "$log" || { failed=1; echo "signoff sim failed, see $log"; }
+    grep -q '^exit = 0$' "$log" || { failed=1; echo "$(grep -h '^exit' "$log"): a row missed or the run failed, see $log"; }
   done
 done
 echo "wall_s = $(( $(date +%s) - start ))"
