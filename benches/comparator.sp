@@ -68,19 +68,29 @@ cdout DOUT 0 100f
 
 .control
 * TRIM OF THE 2 MV DRIVE
-* The gain from X to the comparator input differs by 20 % between corners and moves
-* with extraction, so a short run through cycles 3 and 4 measures it first. Both
-* drives are then scaled so that the smaller 2 mV cycle lands at 1.95 mV.
+* The gain from X to the comparator input differs by 50 % between corners and moves
+* with extraction, so a short run through cycles 3 and 4 (X negative, then positive)
+* measures the gain and any offset first. Both drives are then scaled so that the
+* weaker 2 mV cycle lands at 1.95 mV.
 tran 10p 54n
 let ud = v(SP) - v(SN)
 meas tran ts3 when v(P1)=$&high fall=3
 meas tran ts4 when v(P1)=$&high fall=4
 meas tran u3 find ud at=$&ts3
 meas tran u4 find ud at=$&ts4
-let scale = 0.00195 / min(abs(u3), abs(u4))
+let swing = (u4 - u3)/2
+let offset = (u4 + u3)/2
+let trim_ok = swing > 0.0005
+let scale = 1
+if trim_ok
+  let scale = (0.00195 + abs(offset)) / swing
+end
 let xstep_trim = 0.0075 * scale
 let xlarge_trim = 5.05 * xstep_trim
 echo "trim_scale = $&scale"
+let offset_mv = offset*1000
+echo "trim_offset_mv = $&offset_mv"
+set trim_good = $&trim_ok
 alterparam xstep = $&xstep_trim
 alterparam xlarge = $&xlarge_trim
 reset
@@ -168,6 +178,9 @@ echo "en_overlap_ns = $&en_overlap_ns"
 echo "lowcm_error_mv = $&lowcm_error_mv"
 * A resolve time only counts for 2 mV or less at the comparator, with enables that never
 * overlap and summing nodes that recover from the start at 0 V, so any failure withholds it.
+if $trim_good eq 0
+  echo "t_resolve_ns is withheld because the trim run found no gain from X"
+else
 if u_min_mv > 2
   echo "t_resolve_ns is withheld because the 2 mV cycles reached the comparator above 2 mV"
 else
@@ -179,6 +192,7 @@ else
   else
     echo "t_resolve_ns = $&t_resolve_ns"
   end
+end
 end
 end
 .endc

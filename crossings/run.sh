@@ -1,6 +1,6 @@
 #!/bin/sh
 # Each bench at each crossing corner, one signoff call per pair, JOBS calls at once.
-# psrr needs mismatch to read anything, and two samples are the fewest that signoff draws.
+# psrr needs mismatch to read anything, so it draws two samples, the fewest that signoff takes.
 # usage: crossings/run.sh JOBS BENCH...
 set -u
 jobs=$1
@@ -17,7 +17,9 @@ for bench in "$@"; do
   done
 done | xargs -P "$jobs" -n 2 sh -c '
   log=build/crossings/$0.$1.log
-  /usr/bin/time -f "cpu_s = %U" signoff sim crossings/knisto.toml "$0" --corner "$1" --samples 2 \
+  samples=""
+  [ "$0" = psrr ] && samples="--samples 2"
+  /usr/bin/time -f "cpu_s = %U" signoff sim crossings/knisto.toml "$0" --corner "$1" $samples \
     --out "build/crossings/$0.$1" > "$log" 2>&1
   echo "exit = $?" >> "$log"'
 
