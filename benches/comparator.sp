@@ -68,7 +68,7 @@ cdout DOUT 0 100f
 
 .control
 * TRIM OF THE 2 MV DRIVE
-* The gain from X to the comparator input differs by 50 % between corners and moves
+* The gain from X to the comparator input differs by half between corners and can move
 * with extraction, so a short run through cycles 3 and 4 (X negative, then positive)
 * measures the gain and any offset first. Both drives are then scaled so that the
 * weaker 2 mV cycle lands at 1.95 mV.
@@ -80,7 +80,7 @@ meas tran u3 find ud at=$&ts3
 meas tran u4 find ud at=$&ts4
 let swing = (u4 - u3)/2
 let offset = (u4 + u3)/2
-let trim_ok = swing > 0.0005
+let trim_ok = swing gt 0.0005
 let scale = 1
 if trim_ok
   let scale = (0.00195 + abs(offset)) / swing
@@ -181,19 +181,19 @@ echo "lowcm_error_mv = $&lowcm_error_mv"
 if $trim_good eq 0
   echo "t_resolve_ns is withheld because the trim run found no gain from X"
 else
-if u_min_mv > 2
-  echo "t_resolve_ns is withheld because the 2 mV cycles reached the comparator above 2 mV"
-else
-if en_overlap_ns > 0
-  echo "t_resolve_ns is withheld because ENP and ENN overlapped"
-else
-  if lowcm_error_mv > 20
-    echo "t_resolve_ns is withheld because the summing nodes did not return to VCM"
+  if u_min_mv > 2
+    echo "t_resolve_ns is withheld because the 2 mV cycles reached the comparator above 2 mV"
   else
-    echo "t_resolve_ns = $&t_resolve_ns"
+    if en_overlap_ns > 0
+      echo "t_resolve_ns is withheld because ENP and ENN overlapped"
+    else
+      if lowcm_error_mv > 20
+        echo "t_resolve_ns is withheld because the summing nodes did not return to VCM"
+      else
+        echo "t_resolve_ns = $&t_resolve_ns"
+      end
+    end
   end
-end
-end
 end
 .endc
 
