@@ -68,7 +68,7 @@ Results
 -------
 
 Comparator, clockgen and ron, schematics, ``make crossings
-CROSSING_BENCHES="comparator clockgen ron"`` at commit 7529897.
+CROSSING_BENCHES="comparator clockgen ron"`` at commit 9bea4f8.
 
 =========================== ============ =========== ========= ==========
 figure                      ss_cold_1v98 ff_hot_1v62 ss_low_rc ff_high_rc
