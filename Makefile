@@ -5,7 +5,7 @@ BENCH   ?= dc
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps layout picture dc sim test unit signoff pending ron clean
+.PHONY: all deps layout picture dc sim test unit signoff pending ron crossings clean
 
 all: dc
 
@@ -53,3 +53,11 @@ clean:
 # SWITCH RESISTANCE, ALL CORNERS
 ron: layout
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ron --corner $$corner || exit $$?; done
+
+# CROSSINGS, OUTSIDE CI
+# The shortest bench of each block at the four crossing corners of crossings/knisto.toml.
+CROSSING_BENCHES ?= int1_loop int2_loop psrr comparator clockgen ron
+CROSSING_JOBS    ?= 2
+
+crossings: layout
+	sh crossings/run.sh $(CROSSING_JOBS) $(CROSSING_BENCHES)
