@@ -1,8 +1,12 @@
 * SUPPLY AND COMMON MODE
+* Every fixture has its own supply and VCM source. The current injections return up to 1 A of AC
+* through these sources, which on a shared VCM would drive the Cs plates of every other fixture.
+.subckt rails vdd vcm
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5
 vcm vcm_src 0 {vdd/2}
 rcm vcm_src vcm 20
+.ends rails
 
 * The integrator switches are plain resistors at their 350 ohm budget, because the switch cells
 * are designed separately. 10 Gohm across each Ci and each CMFB sense cap (the latter in series
@@ -65,35 +69,43 @@ xload outp outn vcm nextstage
 .ends phase1
 
 * LOOP GAIN, VOLTAGE AND CURRENT INJECTION AT THE OTA INPUTS AND AT CMC
-xd2v gp2v gn2v np2v nn2v c2v c2v op2v on2v vcm vcm vcm vdd phase2
+xd2v gp2v gn2v np2v nn2v c2v c2v op2v on2v vcm_d2v vcm_d2v vcm_d2v vdd_d2v phase2
+xrd2v vdd_d2v vcm_d2v rails
 vip2v gp2v np2v dc 0 ac 0.5
 vin2v gn2v nn2v dc 0 ac 0.5 180
-xd2i gp2i gn2i np2i nn2i c2i c2i op2i on2i vcm vcm vcm vdd phase2
+xd2i gp2i gn2i np2i nn2i c2i c2i op2i on2i vcm_d2i vcm_d2i vcm_d2i vdd_d2i phase2
+xrd2i vdd_d2i vcm_d2i rails
 vyp2i np2i jp2i 0
 vxp2i jp2i gp2i 0
 vyn2i nn2i jn2i 0
 vxn2i jn2i gn2i 0
 iip2i 0 jp2i dc 0 ac 0.5
 iin2i 0 jn2i dc 0 ac 0.5 180
-xd1v gp1v gn1v np1v nn1v c1v c1v op1v on1v vcm vdd phase1
+xd1v gp1v gn1v np1v nn1v c1v c1v op1v on1v vcm_d1v vdd_d1v phase1
+xrd1v vdd_d1v vcm_d1v rails
 vip1v gp1v np1v dc 0 ac 0.5
 vin1v gn1v nn1v dc 0 ac 0.5 180
-xd1i gp1i gn1i np1i nn1i c1i c1i op1i on1i vcm vdd phase1
+xd1i gp1i gn1i np1i nn1i c1i c1i op1i on1i vcm_d1i vdd_d1i phase1
+xrd1i vdd_d1i vcm_d1i rails
 vyp1i np1i jp1i 0
 vxp1i jp1i gp1i 0
 vyn1i nn1i jn1i 0
 vxn1i jn1i gn1i 0
 iip1i 0 jp1i dc 0 ac 0.5
 iin1i 0 jn1i dc 0 ac 0.5 180
-xc2v a2v b2v a2v b2v cg2v cn2v oc2v pc2v vcm vcm vcm vdd phase2
+xc2v a2v b2v a2v b2v cg2v cn2v oc2v pc2v vcm_c2v vcm_c2v vcm_c2v vdd_c2v phase2
+xrc2v vdd_c2v vcm_c2v rails
 vic2v cg2v cn2v dc 0 ac 1
-xc2i a2i b2i a2i b2i cg2i cn2i oc2i pc2i vcm vcm vcm vdd phase2
+xc2i a2i b2i a2i b2i cg2i cn2i oc2i pc2i vcm_c2i vcm_c2i vcm_c2i vdd_c2i phase2
+xrc2i vdd_c2i vcm_c2i rails
 vyc2i cn2i jc2i 0
 vxc2i jc2i cg2i 0
 iic2i 0 jc2i dc 0 ac 1
-xc1v a1v b1v a1v b1v cg1v cn1v oc1v pc1v vcm vdd phase1
+xc1v a1v b1v a1v b1v cg1v cn1v oc1v pc1v vcm_c1v vdd_c1v phase1
+xrc1v vdd_c1v vcm_c1v rails
 vic1v cg1v cn1v dc 0 ac 1
-xc1i a1i b1i a1i b1i cg1i cn1i oc1i pc1i vcm vdd phase1
+xc1i a1i b1i a1i b1i cg1i cn1i oc1i pc1i vcm_c1i vdd_c1i phase1
+xrc1i vdd_c1i vcm_c1i rails
 vyc1i cn1i jc1i 0
 vxc1i jc1i cg1i 0
 iic1i 0 jc1i dc 0 ac 1
@@ -114,31 +126,35 @@ r2p outp gn 100meg
 r1n inn gp 1meg
 r2n outn gp 100meg
 .ends dcfix
-xdcfix dgp dgn dop don dip din vcm vdd dcfix
+xdcfix dgp dgn dop don dip din vcm_dcfix vdd_dcfix dcfix
+xrdcfix vdd_dcfix vcm_dcfix rails
 vdiff dd 0 pwl(0 0 1u -15m 61u 15m)
-edp dip vcm dd 0 0.5
-edn din vcm dd 0 -0.5
+edp dip vcm_dcfix dd 0 0.5
+edn din vcm_dcfix dd 0 -0.5
 
 * P2 STEPS: bottom plates jump by -dV/2 at 1 ns, then by +dV at 15 ns, through the reference's 20 ohm
-xssmall sgsmallp sgsmalln sgsmallp sgsmalln scsmall scsmall sosmallp sosmalln sbsmallp sbsmalln vcm vdd phase2
-vbsmallp srsmallp vcm pwl(0 0 1n 0 1.1n {-vstep/4} 15n {-vstep/4} 15.1n {vstep/4})
-vbsmalln srsmalln vcm pwl(0 0 1n 0 1.1n {vstep/4} 15n {vstep/4} 15.1n {-vstep/4})
+xssmall sgsmallp sgsmalln sgsmallp sgsmalln scsmall scsmall sosmallp sosmalln sbsmallp sbsmalln vcm_ssmall vdd_ssmall phase2
+xrssmall vdd_ssmall vcm_ssmall rails
+vbsmallp srsmallp vcm_ssmall pwl(0 0 1n 0 1.1n {-vstep/4} 15n {-vstep/4} 15.1n {vstep/4})
+vbsmalln srsmalln vcm_ssmall pwl(0 0 1n 0 1.1n {vstep/4} 15n {vstep/4} 15.1n {-vstep/4})
 rrsmallp srsmallp sbsmallp 20
 rrsmalln srsmalln sbsmalln 20
-xsmid sgmidp sgmidn sgmidp sgmidn scmid scmid somidp somidn sbmidp sbmidn vcm vdd phase2
-vbmidp srmidp vcm pwl(0 0 1n 0 1.1n {-vstep/2} 15n {-vstep/2} 15.1n {vstep/2})
-vbmidn srmidn vcm pwl(0 0 1n 0 1.1n {vstep/2} 15n {vstep/2} 15.1n {-vstep/2})
+xsmid sgmidp sgmidn sgmidp sgmidn scmid scmid somidp somidn sbmidp sbmidn vcm_smid vdd_smid phase2
+xrsmid vdd_smid vcm_smid rails
+vbmidp srmidp vcm_smid pwl(0 0 1n 0 1.1n {-vstep/2} 15n {-vstep/2} 15.1n {vstep/2})
+vbmidn srmidn vcm_smid pwl(0 0 1n 0 1.1n {vstep/2} 15n {vstep/2} 15.1n {-vstep/2})
 rrmidp srmidp sbmidp 20
 rrmidn srmidn sbmidn 20
-xslarge sglargep sglargen sglargep sglargen sclarge sclarge solargep solargen sblargep sblargen vcm vdd phase2
-vblargep srlargep vcm pwl(0 0 1n 0 1.1n {-vstep} 15n {-vstep} 15.1n {vstep})
-vblargen srlargen vcm pwl(0 0 1n 0 1.1n {vstep} 15n {vstep} 15.1n {-vstep})
+xslarge sglargep sglargen sglargep sglargen sclarge sclarge solargep solargen sblargep sblargen vcm_slarge vdd_slarge phase2
+xrslarge vdd_slarge vcm_slarge rails
+vblargep srlargep vcm_slarge pwl(0 0 1n 0 1.1n {-vstep} 15n {-vstep} 15.1n {vstep})
+vblargen srlargen vcm_slarge pwl(0 0 1n 0 1.1n {vstep} 15n {vstep} 15.1n {-vstep})
 rrlargep srlargep sblargep 20
 rrlargen srlargen sblargen 20
 
 .save v(np2v) v(nn2v) v(op2v) v(on2v) v(gp2v) v(gn2v) v(np1v) v(nn1v) v(gp1v) v(gn1v) v(c2v) v(cn2v) v(cg2v) v(cn1v) v(cg1v)
 .save i(vyp2i) i(vxp2i) i(vyn2i) i(vxn2i) i(vyp1i) i(vxp1i) i(vyn1i) i(vxn1i) i(vyc2i) i(vxc2i) i(vyc1i) i(vxc1i)
-.save v(dop) v(don) v(dgp) v(dgn) v(vcm)
+.save v(dop) v(don) v(dgp) v(dgn) v(vcm_d2v)
 .save v(sosmallp) v(sosmalln)
 .save v(somidp) v(somidn)
 .save v(solargep) v(solargen)

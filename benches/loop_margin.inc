@@ -16,7 +16,7 @@ foreach dev xtopp xtopn xpcp xpcn
   let margin = min(margin, abs(@m.xd2v.xota.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xd2v.xota.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
 end
 let gm = @m.xd2v.xota.xota.xinp.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
-let cm_ok = abs(in_cm - v(vcm)) lt 0.02 and abs(out_cm - v(vcm)) lt 0.02
+let cm_ok = abs(in_cm - v(vcm_d2v)) lt 0.02 and abs(out_cm - v(vcm_d2v)) lt 0.02
 let op_ok = cm_ok and margin gt 0.05
 echo "in_cm_v = $&in_cm"
 echo "out_cm_v = $&out_cm"
