@@ -1,22 +1,29 @@
 .subckt ota2 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.6 ps=208.6  ; fixed half of the tail
-xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.6 ps=208.6  ; CMFB half, its gm keeps the output common mode within a few mV of VCM
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
+xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PMOS SOURCES AND CASCODES
-xtopp foldp VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=364 nf=1 ad=105.6 as=105.6 pd=728.6 ps=728.6
-xtopn foldn VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=364 nf=1 ad=105.6 as=105.6 pd=728.6 ps=728.6
-xpcp OUTP VBPC foldp VDD sky130_fd_pr__pfet_01v8 l=0.2 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xpcn OUTN VBPC foldn VDD sky130_fd_pr__pfet_01v8 l=0.2 w=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* Each top source is two devices because the model has no bin for one this wide.
+xtopp foldp VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
+xtopp2 foldp VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
+xtopn foldn VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
+xtopn2 foldn VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
+xpcp OUTP VBPC foldp VDD sky130_fd_pr__pfet_01v8 l=0.2 w=125 nf=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xpcn OUTN VBPC foldn VDD sky130_fd_pr__pfet_01v8 l=0.2 w=125 nf=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
 
 * NMOS CASCODES AND SINKS
-xncp OUTP VBNC sinkp VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xncn OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xsinkp sinkp VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=97.5 nf=1 ad=28.27 as=28.27 pd=195.6 ps=195.6
-xsinkn sinkn VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=97.5 nf=1 ad=28.27 as=28.27 pd=195.6 ps=195.6
+xncp OUTP VBNC sinkp VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xncn OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xsinkp sinkp VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=325 nf=1 ad=94.25 as=94.25 pd=650.58 ps=650.58
+xsinkn sinkn VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=325 nf=1 ad=94.25 as=94.25 pd=650.58 ps=650.58
+
+* OUTPUT LOAD
+xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * WIRING
 cfoldp foldp VSS 2f
