@@ -1,7 +1,7 @@
 .subckt ota1 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=208 nf=1 ad=60.32 as=60.32 pd=416.58 ps=416.58  ; fixed half of the tail
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=187 nf=1 ad=54.23 as=54.23 pd=374.58 ps=374.58  ; fixed half of the tail, a tenth under its replica copy to centre the output common mode
 xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=208 nf=1 ad=60.32 as=60.32 pd=416.58 ps=416.58  ; CMFB half, its gm keeps the output common mode within a few mV of VCM
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  ; 3.3 mS at ss_hot, narrow to keep the hold-phase crossover low, body on its source in an isolated p-well so the tail keeps its headroom at ss_cold
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58

@@ -1,7 +1,7 @@
 .subckt ota2 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=93.5 nf=1 ad=27.115 as=27.115 pd=187.58 ps=187.58
 xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
