@@ -152,10 +152,22 @@ vblargen srlargen vcm_slarge pwl(0 0 1n 0 1.1n {vstep} 15n {vstep} 15.1n {-vstep
 rrlargep srlargep sblargep 20
 rrlargen srlargen sblargen 20
 
+* COMMON-MODE CHARGE STEP: 50 fC into both OTA inputs at 1 ns, through 25 fF from a 2 V step
+xq2 qg2p qg2n qg2p qg2n qc2 qc2 qo2p qo2n vcm_q2 vcm_q2 vcm_q2 vdd_q2 phase2
+xrq2 vdd_q2 vcm_q2 rails
+xq1 qg1p qg1n qg1p qg1n qc1 qc1 qo1p qo1n vcm_q1 vdd_q1 phase1
+xrq1 vdd_q1 vcm_q1 rails
+vqinj qinj 0 pwl(0 0 1n 0 1.1n 2)
+cq2p qinj qg2p 25f
+cq2n qinj qg2n 25f
+cq1p qinj qg1p 25f
+cq1n qinj qg1n 25f
+
 .save v(np2v) v(nn2v) v(op2v) v(on2v) v(gp2v) v(gn2v) v(np1v) v(nn1v) v(gp1v) v(gn1v) v(c2v) v(cn2v) v(cg2v) v(cn1v) v(cg1v)
 .save i(vyp2i) i(vxp2i) i(vyn2i) i(vxn2i) i(vyp1i) i(vxp1i) i(vyn1i) i(vxn1i) i(vyc2i) i(vxc2i) i(vyc1i) i(vxc1i)
 .save v(dop) v(don) v(dgp) v(dgn) v(vcm_d2v)
 .save v(sosmallp) v(sosmalln)
 .save v(somidp) v(somidn)
 .save v(solargep) v(solargen)
+.save v(qo2p) v(qo2n) v(qo1p) v(qo1n)
 .csparam vstep={vstep}

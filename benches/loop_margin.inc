@@ -62,6 +62,10 @@ foreach loop d2 d1 c2 c1
   let pm_$loop = pmv
   let f_$loop = fv
 end
+let cm_gain_p2 = db(t_c2)
+let cm_gain_p1 = db(t_c1)
+meas ac cm_gain_p2_db find cm_gain_p2 at=100k
+meas ac cm_gain_p1_db find cm_gain_p1 at=100k
 let pm = min(pm_d2, pm_d1)
 let cm_pm = min(pm_c2, pm_c1)
 let loops_ok = f_d2 gt 0 and f_d1 gt 0
@@ -89,6 +93,22 @@ set step_err_small_pct = $&err_small
 set step_err_mid_pct = $&err_mid
 set step_err_large_pct = $&err_large
 
+* COMMON-MODE CHARGE STEP, ERROR 13.9 NS AFTER THE STEP AND LAST EXCURSION BEYOND 1 MV OF IT
+foreach phase 2 1
+  let cm_q = 1e3*(v(qo{$phase}p) + v(qo{$phase}n))/2
+  meas tran cmq{$phase}_ref find cm_q at=0.9n
+  meas tran cmq{$phase}_end find cm_q at=14.9n
+  let cm_dev = abs(cm_q - cmq{$phase}_end)
+  meas tran cmq{$phase}_peak max cm_dev from=1n to=14.9n
+  meas tran cmq{$phase}_last when cm_dev=1 cross=last from=1n to=14.9n
+  let cm_err_p{$phase} = cmq{$phase}_end - cmq{$phase}_ref
+  let cm_settle_p{$phase} = 1e9*(cmq{$phase}_last - 1n)
+end
+set cm_step_err_p2_mv = $&cm_err_p2
+set cm_step_err_p1_mv = $&cm_err_p1
+set cm_settle_p2_ns = $&cm_settle_p2
+set cm_settle_p1_ns = $&cm_settle_p1
+
 * DC GAIN AND LINEAR SWING
 * A transient ramp stands in for a .dc sweep, which restarts every point from scratch in this
 * compatibility mode. The Miller current of the ramp only offsets the input, so the slope holds.
@@ -101,6 +121,10 @@ meas tran g0 find gdb when vod=0 cross=1 from=1.2u
 let g6 = g0 - 6.02
 meas tran vlow find vod when gdb=$&g6 rise=1 from=1.2u
 meas tran vhigh find vod when gdb=$&g6 fall=last from=1.2u
+meas tran g09p find gdb when vod=0.9 cross=1 from=1.2u
+meas tran g09n find gdb when vod=-0.9 cross=1 from=1.2u
+let g09 = min(g09p, g09n)
+set gain_0v9_db = $&g09
 let swing = min(abs(vhigh), abs(vlow))
 set dc_gain_db = $&g0
 set linear_swing_v = $&swing
@@ -120,6 +144,11 @@ if $ok
   echo "step_err_small_pct = $step_err_small_pct"
   echo "step_err_mid_pct = $step_err_mid_pct"
   echo "step_err_large_pct = $step_err_large_pct"
+  echo "gain_0v9_db = $gain_0v9_db"
+  echo "cm_step_err_p2_mv = $cm_step_err_p2_mv"
+  echo "cm_step_err_p1_mv = $cm_step_err_p1_mv"
+  echo "cm_settle_p2_ns = $cm_settle_p2_ns"
+  echo "cm_settle_p1_ns = $cm_settle_p1_ns"
 else
   echo "op_ok = 0"
 end

@@ -16,7 +16,7 @@ xdiodebn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=1 ad=6.96 as=6.96
 * so the top sources keep about 0.07 V above vdsat at every corner and the rest goes to the cascodes.
 xsinkc VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; three units
 xpccas VBPC VBPC pcx VDD sky130_fd_pr__pfet_01v8 l=0.2 w=27.8 nf=1 ad=8.062 as=8.062 pd=56.18 ps=56.18
-xpctop pcx VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xpctop pcx VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * NMOS CASCODE GATE
 * Same scheme for the sinks: a cascode copy on a long NMOS in triode, gate on VBNC.

@@ -1,10 +1,10 @@
 .subckt cmfb2 OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B VDD VSS
 
 * SENSE
-xsensep CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  ; sense, about a seventh of the output load
-csensepb OUTP VSS 4.52f
-xsensen CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55
-csensenb OUTN VSS 4.52f
+xsensep CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=17 l=17  ; large against the tail gate, so the CM divider stays above a half, and the OTA load for phase margin
+csensepb OUTP VSS 17f
+xsensen CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+csensenb OUTN VSS 17f
 
 * REFRESH
 xrefp refp refbp sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55

@@ -21,9 +21,6 @@ xncn OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=90 nf=1 ad=26.1 as=
 xsinkp sinkp VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=650 nf=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58  ; L=4 for flicker, gate on the replica bias, wide for 0.14 V vdsat at ss_hot
 xsinkn sinkn VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=650 nf=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
 
-* OUTPUT LOAD
-xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13  ; lowers the hold-phase crossover for phase margin
-xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * WIRING
 cfoldp foldp VSS 2f

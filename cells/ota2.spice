@@ -21,9 +21,6 @@ xncn OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=45 nf=1 ad=13.05 as
 xsinkp sinkp VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=325 nf=1 ad=94.25 as=94.25 pd=650.58 ps=650.58
 xsinkn sinkn VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=325 nf=1 ad=94.25 as=94.25 pd=650.58 ps=650.58
 
-* OUTPUT LOAD
-xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * WIRING
 cfoldp foldp VSS 2f
