@@ -150,3 +150,212 @@ Wire loads counted twice
 The top level added wire loads on RST, ENP, ENN and the summing nodes that
 ffsum, dac and ffcap already carry, so those routes were counted twice. The
 top level now adds loads only on the nets that no block loads itself.
+
+Shared loop fixture
+-------------------
+
+int1_loop and int2_loop now include one fixture (``benches/loop_fixture.inc``)
+and one measurement block (``benches/loop_margin.inc``). Each bench defines
+only its OTA, its CMFB, its hold-phase load, the Ci and Cs sizes and the
+step size. signoff copies the included files into the run deck, resolved
+from the bench's own folder. Every figure printed at tt was the same before
+and after the split (int1_loop and int2_loop, tt, commits ced97f6 and
+8093357), for example pm_deg 70.907 and 64.419, linear_swing_v 0.775 and
+0.778.
+
+Common-mode loop break
+----------------------
+
+The loop benches read a common-mode loop gain of 16.6 dB in the hold phase
+and -4.8 dB in the integration phase, with the phase swinging through a
+whole turn. The cause was the bench. All fixtures shared one VCM source
+(20 ohm) and one supply (0.5 ohm), and the common-mode current injection
+drives 1 A of AC into CMC, part of which returns through them. A probe at
+100 kHz on a copy of int1_loop (tt, commit 8093357) found the Cs bottom
+plates of the integration-phase voltage fixture, which sit on VCM through
+350 ohm, moving 80 V per volt injected, which swamped the loop being
+measured. The hold phase suffered less because
+only the next-stage plates sit on VCM there. Each fixture now has its own
+supply and VCM source. With nothing else changed (commit 05bdd3f, tt) the
+loops read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop, tt
+     - int1 gain at 10 kHz
+     - int1 margin
+     - int2 gain at 10 kHz
+     - int2 margin
+   * - CM, integration phase
+     - 14.9 dB
+     - 97.9 deg
+     - 20.0 dB
+     - 84.4 deg
+   * - CM, hold phase
+     - 16.4 dB
+     - 88.2 deg
+     - 20.8 dB
+     - 77.3 deg
+
+The differential margins moved by less than 0.1 degree.
+
+What limits the common-mode loop gain
+-------------------------------------
+
+The gain that is left is limited as the review expected. The OTA inputs
+follow the output common mode through Ci (a fraction k of 0.65 in the
+integration phase and 0.97 in the hold phase at tt), the input pair
+carries that to the tail node, and the conductance of the two tail halves
+(0.14 mS at tt) loads the output common mode. The CMFB half then works
+against that conductance rather than the OTA's output resistance. With
+both OTA inputs pinned by 1 nF to ground the same loops read 50 and 54 dB
+(scratch copy of int1_loop, tt, commit 8093357). The simple estimate,
+divider times gm of the CMFB half over k times the tail conductance, gives
+about 25 dB against the 15 dB measured, so the path costs somewhat more
+than that estimate. The ratio between the phases follows k and the
+divider: the hold phase has the larger k but also the refresh capacitors in
+parallel with the sense capacitors.
+
+We raised the divider. The sense capacitors were 146 fF against a 0.5 pF
+CMFB gate, a divider of about 0.36. They now carry the load capacitance
+that the OTA needs for phase margin anyway (0.5 pF in cmfb1, 0.6 pF in
+cmfb2), which puts the divider near 0.65 and adds no area or current. The
+refresh capacitors stay at 146 fF, so a start-up error of the CMFB decays
+by about a quarter a cycle instead of a half. A cascoded tail would remove
+the loading itself, but it needs about 0.15 V more tail headroom at
+ss_cold, which means an OTA input common mode above VCM from a new bias
+output. We left that out because the rows hold without it.
+
+The loop benches now print the common-mode loop gain of both phases at
+100 kHz and a common-mode charge step: 50 fC into both OTA inputs through
+25 fF, with the output common-mode error 13.9 ns later and the time of the
+last excursion beyond 1 mV of that value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (commit 3b6f1d4)
+     - int1 tt
+     - int1 worst
+     - int2 tt
+     - int2 worst
+   * - cm_gain_p2_db
+     - 22.9
+     - 18.4 (ss_cold)
+     - 28.0
+     - 24.4 (ss_cold)
+   * - cm_gain_p1_db
+     - 20.9
+     - 16.0 (ss_cold)
+     - 25.4
+     - 21.6 (ss_cold)
+   * - cm_pm_deg
+     - 79.6
+     - 79.6 (tt)
+     - 68.9
+     - 68.9 (tt)
+   * - cm_step_err_p1_mv
+     - -3.7
+     - -4.9 (ss_cold)
+     - -4.2
+     - -5.1 (ss_cold)
+   * - cm_settle_p1_ns
+     - 3.1
+     - 4.1 (ss_cold)
+     - 2.6
+     - 3.0 (ss_hot)
+
+Before the sense capacitors were enlarged (same design with the load as
+MIM capacitors to VSS, scratch copy of int1_loop, tt) the charge step left
+-7.3 mV and -6.1 mV and settled in 3.2 and 3.9 ns, with 14.7 and 16.1 dB
+of loop gain.
+
+The linear swing is measured with the fixture's ideal common-mode loop. A
+copy of int1_loop with that loop replaced by cmfb1 and its bench-only DC
+path (commit 3b6f1d4) gave 0.8205 V at ss_hot, 1.056 V at tt and 0.976 V
+at ss_cold, against 0.8215, 1.049 and 0.973 V with the ideal loop, so the
+two differ by less than 0.01 V.
+
+Output swing
+------------
+
+The OTAs kept their gain over 0.46 V at ss_hot and 0.70 V at ss_cold. At
+zero output at ss_hot the NMOS cascode had 0.22 V above vdsat and the PMOS
+cascode 0.28 V, while the sinks and top sources held 0.19 and 0.15 V that
+the output could not use. A sweep of the DC transfer showed that the gain
+is down 6 dB when a cascode is still about 0.04 V above vdsat, so each
+cascode needs about 0.43 V at zero output for 0.8 V of differential swing.
+Three changes were needed:
+
+- Lower vdsat. The sinks went from 195 to 650 um (L = 4 um), the NMOS
+  cascodes from 30 to 90 um, the PMOS cascodes from 100 to 250 um, and
+  the top sources run at a lower density (1100 um, L = 2 um, as two
+  devices because the model has no bin this wide). The replica in the bias
+  block scales with them.
+- Cascode gates that track. A plain diode cannot follow both the cascode's
+  Vgs and the sink's vdsat over corners: the sink margin spread from 0.09 V
+  at ff_cold to 0.19 V at ss_hot. VBNC now comes from a cascode copy at the
+  OTA's current density on top of a long NMOS in triode whose gate is
+  VBNC. VBPC comes from a PMOS cascode copy on a long PMOS in triode whose
+  gate is VBPC. At zero output the sinks hold 0.07 to 0.09 V and the top
+  sources 0.06 to 0.11 V above vdsat over the four corners (DC sweep of
+  the int1_loop fixture, commit 3b6f1d4), and the rest goes to the
+  cascodes.
+- A slightly lower fold current (about 270 uA instead of 300 uA), which the
+  slew current of about 250 uA per side allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - linear_swing_v at ss_hot
+   * - 1
+     - wider sinks and cascodes with the old diodes (DC sweep of a
+       scratch copy)
+     - 0.46 V, the freed headroom went to the sinks
+   * - 2
+     - triode-replica cascode bias (DC sweep of a scratch copy)
+     - 0.68 V
+   * - 3
+     - lower top density, wider NMOS cascodes and sinks (int1_loop on
+       an uncommitted tree)
+     - 0.78 V
+   * - 4
+     - wider PMOS cascodes and top sources (int1_loop, commit 07c3ce7)
+     - 0.818 V
+   * - 5
+     - VBPC column retuned, load moved into the sense capacitors
+       (int1_loop and int2_loop, commit 3b6f1d4)
+     - 0.822 and 0.824 V
+
+The DC gain fell from 61.6 to 57.7 dB at ss_hot, because the sinks and top
+sources sit closer to vdsat. gain_0v9_db is 46.3 dB at ss_hot and 53.9 to
+58.5 dB elsewhere for OTA1.
+
+Phase margin and settling
+-------------------------
+
+The wider devices load the fold and sink nodes, and int2_stability fell to
+54 degrees at ss_cold. We added load rather than current: first MIM
+capacitors on the OTA outputs, then the same capacitance moved into the
+sense capacitors. OTA1's input pair went from 80 to 50 um, which lowers
+its crossover (gm 3.3 mS at ss_hot, above the 2.4 mS floor). pm_deg is now
+at least 61.7 degrees (int1, ss_cold) and 63.6 degrees (int2, ss_cold).
+
+The cost is settling. The largest P2 step of int1_loop leaves 0.50 % at
+ss_hot and 0.41 % at ss_cold after 6.5 ns, against 0.26 % and 0.19 %
+before, and reaches its static error of 0.25 % about 10 ns after the step.
+The small steps leave 0.21 to 0.25 %, mostly static. The output load grew
+by about 0.35 pF a side while the slew current stayed near 250 uA.
+
+Output common mode of the loop benches
+--------------------------------------
+
+The resized OTA first sat 22 to 28 mV below VCM. The replica's tail copy
+carried 16 % less than a scaled OTA tail half, because the lower VCMB of
+the wider sinks squeezed its drain. The replica's input-device copy is now
+80 um, so the copy sees about the OTA tail's vds, and the fixed tail half
+is 10 % narrower than its copy. The offsets are now -11 to +1 mV, and the
+20 PSRR samples at each corner range from -15 to +3 mV.
