@@ -12,14 +12,15 @@ xsrcbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=68.4 nf=1 ad=19.836 as=19.8
 xdiodebn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; three 10 uA units of the OTA1 tail
 
 * PMOS CASCODE GATE
-* A cascode copy at the OTA's current density sits on a long PMOS in triode whose gate is VBPC,
-* so the top sources keep about 0.07 V above vdsat at every corner and the rest goes to the cascodes.
+* A cascode copy at the OTA's current density sits on a PMOS in triode whose gate is VBPC, so the
+* top sources keep 0.06 to 0.11 V above vdsat and the rest goes to the cascodes. The triode device is
+* short because a long one lets the margin spread twice as far between ss_cold and fast-hot corners.
 xsinkc VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; three units
 xpccas VBPC VBPC pcx VDD sky130_fd_pr__pfet_01v8 l=0.2 w=27.8 nf=1 ad=8.062 as=8.062 pd=56.18 ps=56.18
-xpctop pcx VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=55 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xpctop pcx VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
 
 * NMOS CASCODE GATE
-* Same scheme for the sinks: a cascode copy on a long NMOS in triode, gate on VBNC.
+* Same scheme for the sinks: a cascode copy on an L=4 NMOS in triode, gate on VBNC.
 xsrcnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=68.4 nf=1 ad=19.836 as=19.836 pd=137.38 ps=137.38  ; three units
 xnccas VBNC VBNC ncx VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncsink ncx VBNC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
