@@ -30,7 +30,7 @@ xncsink ncx VBNC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=15 nf=1 ad=4.35 as=4.35 p
 * settles where the real sinks balance the currents at VCM, so VCMB tracks every corner.
 xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=211.5 nf=1 ad=61.335 as=61.335 pd=423.58 ps=423.58
 xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=93 nf=1 ad=26.97 as=26.97 pd=186.58 ps=186.58
-xrepin VCMB VCMB reptail reptail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; input device copy, so the tail copy sees about the OTA tail's vds
+xrepin VCMB VCMB reptail reptail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; wide, so the tail copy sees about the OTA tail's vds at the lower VCMB of the wide sinks
 xreptail reptail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepcasn VCMB VBNC repsink VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=17.3 nf=1 ad=5.017 as=5.017 pd=35.18 ps=35.18
 xrepsink repsink VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=125 nf=1 ad=36.25 as=36.25 pd=250.58 ps=250.58

@@ -235,7 +235,7 @@ last excursion beyond 1 mV of that value.
 .. list-table::
    :header-rows: 1
 
-   * - figure (commit 3b6f1d4)
+   * - figure (commit f5e3dfe)
      - int1 tt
      - int1 worst
      - int2 tt
@@ -246,15 +246,15 @@ last excursion beyond 1 mV of that value.
      - 28.0
      - 24.4 (ss_cold)
    * - cm_gain_p1_db
-     - 20.9
+     - 20.8
      - 16.0 (ss_cold)
      - 25.4
      - 21.6 (ss_cold)
    * - cm_pm_deg
-     - 79.6
-     - 79.6 (tt)
-     - 68.9
-     - 68.9 (tt)
+     - 78.9
+     - 78.9 (tt)
+     - 68.2
+     - 68.2 (tt)
    * - cm_step_err_p1_mv
      - -3.7
      - -4.9 (ss_cold)
@@ -264,7 +264,7 @@ last excursion beyond 1 mV of that value.
      - 3.1
      - 4.1 (ss_cold)
      - 2.6
-     - 3.0 (ss_hot)
+     - 3.1 (ss_hot)
 
 Before the sense capacitors were enlarged (same design with the load as
 MIM capacitors to VSS, scratch copy of int1_loop, tt) the charge step left
@@ -299,9 +299,12 @@ Three changes were needed:
   OTA's current density on top of a long NMOS in triode whose gate is
   VBNC. VBPC comes from a PMOS cascode copy on a long PMOS in triode whose
   gate is VBPC. At zero output the sinks hold 0.07 to 0.09 V and the top
-  sources 0.06 to 0.11 V above vdsat over the four corners (DC sweep of
-  the int1_loop fixture, commit 3b6f1d4), and the rest goes to the
-  cascodes.
+  sources 0.06 to 0.10 V above vdsat over the four corners (DC sweep of
+  the int1_loop fixture, commit f5e3dfe), and the rest goes to the
+  cascodes. With a long triode device in the VBPC column the top-source
+  margin spread from 0.06 V at ss_cold to 0.13 V at ff with 1.62 V and
+  85 C, which cost 0.03 V of swing there. At L = 0.5 um its threshold
+  follows the cascode copy above it, and the spread is 0.06 to 0.11 V.
 - A slightly lower fold current (about 270 uA instead of 300 uA), which the
   slew current of about 250 uA per side allows.
 
@@ -329,10 +332,19 @@ Three changes were needed:
      - VBPC column retuned, load moved into the sense capacitors
        (int1_loop and int2_loop, commit 3b6f1d4)
      - 0.822 and 0.824 V
+   * - 6
+     - triode device of the VBPC column at L = 0.5 um instead of 2 um
+       (int1_loop and int2_loop, commit f5e3dfe)
+     - 0.833 and 0.835 V
 
-The DC gain fell from 61.6 to 57.7 dB at ss_hot, because the sinks and top
-sources sit closer to vdsat. gain_0v9_db is 46.3 dB at ss_hot and 53.9 to
-58.5 dB elsewhere for OTA1.
+The DC gain fell from 61.6 to 57.1 dB at ss_hot, because the sinks and top
+sources sit closer to vdsat. gain_0v9_db is 46.7 dB at ss_hot and 54.0 to
+58.0 dB at the other corners for OTA1 (commit f5e3dfe).
+
+At the crossing of the ff process with 1.62 V and 85 C (copies of the
+ff_cold decks with the supply and temperature changed, commit f5e3dfe)
+the linear swing is 0.824 V for OTA1 and 0.827 V for OTA2, and pm_deg is
+65.7 and 69.4 degrees.
 
 Phase margin and settling
 -------------------------
@@ -342,12 +354,14 @@ The wider devices load the fold and sink nodes, and int2_stability fell to
 capacitors on the OTA outputs, then the same capacitance moved into the
 sense capacitors. OTA1's input pair went from 80 to 50 um, which lowers
 its crossover (gm 3.3 mS at ss_hot, above the 2.4 mS floor). pm_deg is now
-at least 61.7 degrees (int1, ss_cold) and 63.6 degrees (int2, ss_cold).
+at least 61.9 degrees (int1, ss_cold) and 63.8 degrees (int2, ss_cold),
+commit f5e3dfe.
 
-The cost is settling. The largest P2 step of int1_loop leaves 0.50 % at
-ss_hot and 0.41 % at ss_cold after 6.5 ns, against 0.26 % and 0.19 %
-before, and reaches its static error of 0.25 % about 10 ns after the step.
-The small steps leave 0.21 to 0.25 %, mostly static. The output load grew
+The cost is settling. The largest P2 step of int1_loop leaves 0.49 % at
+ss_hot and 0.41 % at ss_cold after 6.5 ns (commit f5e3dfe), against
+0.27 % and 0.19 % before, and reaches its static error of 0.25 % about
+10 ns after the step (copy of the deck with a longer transient, commit
+3b6f1d4). The small steps leave 0.23 to 0.26 %, mostly static. The output load grew
 by about 0.35 pF a side while the slew current stayed near 250 uA.
 
 Output common mode of the loop benches
