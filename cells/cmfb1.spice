@@ -7,10 +7,11 @@ xsensen CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 csensenb OUTN VSS 15f
 
 * REFRESH
-xrefp refp refbp sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55
-crefpb refbp VSS 4.52f
-xrefn refn refbn sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55
-crefnb refbn VSS 4.52f
+* As large as the sense capacitors, so a start-up error of the stored level halves every cycle.
+xrefp refp refbp sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
+crefpb refbp VSS 15f
+xrefn refn refbn sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
+crefnb refbn VSS 15f
 
 * HOLD PHASE, REFRESH ACROSS SENSE
 xs1pn refbp P1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; refresh in the hold phase, where the extra load helps the phase margin

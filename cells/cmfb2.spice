@@ -7,10 +7,11 @@ xsensen CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 csensenb OUTN VSS 17f
 
 * REFRESH
-xrefp refp refbp sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55
-crefpb refbp VSS 4.52f
-xrefn refn refbn sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55
-crefnb refbn VSS 4.52f
+* As large as the sense capacitors, so a start-up error of the stored level halves every cycle.
+xrefp refp refbp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+crefpb refbp VSS 17f
+xrefn refn refbn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+crefnb refbn VSS 17f
 
 * HOLD PHASE, REFRESH ACROSS SENSE
 xs1pn refbp P1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; refresh in the hold phase, where the extra load helps the phase margin
