@@ -152,12 +152,12 @@ vblargen srlargen vcm_slarge pwl(0 0 1n 0 1.1n {vstep} 15n {vstep} 15.1n {-vstep
 rrlargep srlargep sblargep 20
 rrlargen srlargen sblargen 20
 
-* COMMON-MODE CHARGE STEP: 50 fC into both OTA inputs at 1 ns, through 25 fF from a 2 V step
+* COMMON-MODE CHARGE STEP: 50 fC into both OTA inputs from 1 to 1.5 ns, through 25 fF from a 2 V ramp
 xq2 qg2p qg2n qg2p qg2n qc2 qc2 qo2p qo2n vcm_q2 vcm_q2 vcm_q2 vdd_q2 phase2
 xrq2 vdd_q2 vcm_q2 rails
 xq1 qg1p qg1n qg1p qg1n qc1 qc1 qo1p qo1n vcm_q1 vdd_q1 phase1
 xrq1 vdd_q1 vcm_q1 rails
-vqinj qinj 0 pwl(0 0 1n 0 1.1n 2)
+vqinj qinj 0 pwl(0 0 1n 0 1.5n 2)                ; a 0.1 ns edge stalls the P1 fixture at ss_cold
 cq2p qinj qg2p 25f
 cq2n qinj qg2n 25f
 cq1p qinj qg1p 25f

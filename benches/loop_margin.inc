@@ -93,7 +93,7 @@ set step_err_small_pct = $&err_small
 set step_err_mid_pct = $&err_mid
 set step_err_large_pct = $&err_large
 
-* COMMON-MODE CHARGE STEP, ERROR 13.9 NS AFTER THE STEP AND LAST EXCURSION BEYOND 1 MV OF IT
+* COMMON-MODE CHARGE STEP, ERROR AT 14.9 NS AND LAST EXCURSION BEYOND 1 MV OF IT, FROM 1 NS
 foreach phase 2 1
   let cm_q = 1e3*(v(qo{$phase}p) + v(qo{$phase}n))/2
   meas tran cmq{$phase}_ref find cm_q at=0.9n
