@@ -220,9 +220,11 @@ parallel with the sense capacitors.
 We raised the divider. The sense capacitors were 146 fF against a 0.5 pF
 CMFB gate, a divider of about 0.36. They now carry the load capacitance
 that the OTA needs for phase margin anyway (0.5 pF in cmfb1, 0.6 pF in
-cmfb2), which puts the divider near 0.65 and adds no area or current. The
-refresh capacitors stay at 146 fF, so a start-up error of the CMFB decays
-by about a quarter a cycle instead of a half. A cascoded tail would remove
+cmfb2), which puts the divider near 0.65 and adds no current. The refresh
+capacitors were enlarged to match, so that a start-up error of the stored
+level still halves every cycle. The hold phase then settles a common-mode
+step more slowly (6.1 ns against 4.1 ns at ss_cold), because the larger
+refresh capacitors hang on CMC through the small refresh switches. A cascoded tail would remove
 the loading itself, but it needs about 0.15 V more tail headroom at
 ss_cold, which means an OTA input common mode above VCM from a new bias
 output. We left that out because the rows hold without it.
@@ -235,7 +237,7 @@ last excursion beyond 1 mV of that value.
 .. list-table::
    :header-rows: 1
 
-   * - figure (commit f5e3dfe)
+   * - figure (commit 454f020)
      - int1 tt
      - int1 worst
      - int2 tt
@@ -246,36 +248,37 @@ last excursion beyond 1 mV of that value.
      - 28.0
      - 24.4 (ss_cold)
    * - cm_gain_p1_db
-     - 20.8
-     - 16.0 (ss_cold)
-     - 25.4
-     - 21.6 (ss_cold)
+     - 23.0
+     - 17.9 (ss_cold)
+     - 27.0
+     - 22.9 (ss_cold)
    * - cm_pm_deg
-     - 78.9
-     - 78.9 (tt)
-     - 68.2
-     - 68.2 (tt)
+     - 75.8
+     - 74.5 (ff_cold)
+     - 68.1
+     - 67.9 (ff_cold)
    * - cm_step_err_p1_mv
-     - -3.7
+     - -2.8
+     - -4.2 (ss_cold)
+     - -3.4
      - -4.9 (ss_cold)
-     - -4.2
-     - -5.1 (ss_cold)
    * - cm_settle_p1_ns
-     - 3.1
-     - 4.1 (ss_cold)
-     - 2.6
-     - 3.1 (ss_hot)
+     - 3.9
+     - 6.1 (ss_cold)
+     - 3.2
+     - 5.3 (ss_hot)
 
-Before the sense capacitors were enlarged (same design with the load as
-MIM capacitors to VSS, scratch copy of int1_loop, tt) the charge step left
--7.3 mV and -6.1 mV and settled in 3.2 and 3.9 ns, with 14.7 and 16.1 dB
-of loop gain.
+Before the sense capacitors were enlarged (the design of commit 9a1319b
+with its load as MIM capacitors to VSS, scratch copy of int1_loop, tt) a
+0.1 ns charge step left -7.3 mV and -6.1 mV and settled in 3.2 and 3.9 ns,
+with 14.7 and 16.1 dB of loop gain. The charge now ramps in over 0.5 ns,
+because a 0.1 ns edge stalled the hold-phase fixture at ss_cold.
 
 The linear swing is measured with the fixture's ideal common-mode loop. A
 copy of int1_loop with that loop replaced by cmfb1 and its bench-only DC
-path (commit 3b6f1d4) gave 0.8205 V at ss_hot, 1.056 V at tt and 0.976 V
-at ss_cold, against 0.8215, 1.049 and 0.973 V with the ideal loop, so the
-two differ by less than 0.01 V.
+path (commit 454f020) gave 0.832 V at ss_hot and 1.068 V at tt, against
+0.831 and 1.062 V with the ideal loop, so the two differ by less than
+0.01 V. An earlier copy (commit 3b6f1d4) agreed within 0.003 V at ss_cold.
 
 Output swing
 ------------
@@ -336,15 +339,19 @@ Three changes were needed:
      - triode device of the VBPC column at L = 0.5 um instead of 2 um
        (int1_loop and int2_loop, commit f5e3dfe)
      - 0.833 and 0.835 V
+   * - 7
+     - faster bias start-up, refresh capacitors matched (int1_loop and
+       int2_loop, commit 454f020)
+     - 0.831 and 0.834 V
 
 The DC gain fell from 61.6 to 57.1 dB at ss_hot, because the sinks and top
-sources sit closer to vdsat. gain_0v9_db is 46.7 dB at ss_hot and 54.0 to
-58.0 dB at the other corners for OTA1 (commit f5e3dfe).
+sources sit closer to vdsat. gain_0v9_db is 46.6 dB at ss_hot and 54.0 to
+58.0 dB at the other corners for OTA1 (commit 454f020).
 
 At the crossing of the ff process with 1.62 V and 85 C (copies of the
-ff_cold decks with the supply and temperature changed, commit f5e3dfe)
-the linear swing is 0.824 V for OTA1 and 0.827 V for OTA2, and pm_deg is
-65.7 and 69.4 degrees.
+ff_cold decks with the supply and temperature changed, commit 454f020)
+the linear swing is 0.824 V for OTA1 and 0.826 V for OTA2, and pm_deg is
+67.2 and 69.9 degrees.
 
 Phase margin and settling
 -------------------------
@@ -354,14 +361,14 @@ The wider devices load the fold and sink nodes, and int2_stability fell to
 capacitors on the OTA outputs, then the same capacitance moved into the
 sense capacitors. OTA1's input pair went from 80 to 50 um, which lowers
 its crossover (gm 3.3 mS at ss_hot, above the 2.4 mS floor). pm_deg is now
-at least 61.9 degrees (int1, ss_cold) and 63.8 degrees (int2, ss_cold),
-commit f5e3dfe.
+at least 61.7 degrees (int1, ss_cold) and 63.6 degrees (int2, ss_cold),
+commit 454f020.
 
-The cost is settling. The largest P2 step of int1_loop leaves 0.49 % at
-ss_hot and 0.41 % at ss_cold after 6.5 ns (commit f5e3dfe), against
+The cost is settling. The largest P2 step of int1_loop leaves 0.47 % at
+ss_hot and 0.39 % at ss_cold after 6.5 ns (commit 454f020), against
 0.27 % and 0.19 % before, and reaches its static error of 0.25 % about
 10 ns after the step (copy of the deck with a longer transient, commit
-3b6f1d4). The small steps leave 0.23 to 0.26 %, mostly static. The output load grew
+3b6f1d4). The small steps leave 0.22 to 0.26 %, mostly static. The output load grew
 by about 0.35 pF a side while the slew current stayed near 250 uA.
 
 Output common mode of the loop benches
@@ -371,5 +378,62 @@ The resized OTA first sat 22 to 28 mV below VCM. The replica's tail copy
 carried 16 % less than a scaled OTA tail half, because the lower VCMB of
 the wider sinks squeezed its drain. The replica's input-device copy is now
 80 um, so the copy sees about the OTA tail's vds, and the fixed tail half
-is 10 % narrower than its copy. The offsets are now -11 to +1 mV, and the
-20 PSRR samples at each corner range from -15 to +3 mV.
+is 10 % narrower than its copy. The offsets are now -10 to +1 mV, and the
+20 PSRR samples at each corner range from -14 to +4 mV (commit 454f020).
+The worst PSRR sample is 69.2 dB (ss_cold).
+
+Bias start-up with the wider OTAs
+---------------------------------
+
+The first whole-modulator run after the resizing (dc, tt, commit f5e3dfe)
+held I1 at 0.808 V, past the 0.8 V of int1_swing. The first integrations
+were off by up to 0.15 V (0.466 V held at the end of one P2 fell to 0.311 V
+in the following hold phase), and that error stayed in I1 for the rest of
+the run, which moved the loop into a pattern with larger excursions. A
+transient of the bias alone showed VCMB still 57 mV short of its final
+value when the clock started at 500 ns. The sink gates now total about
+66 pF, and the replica charged them with about 100 uA.
+
+The replica now carries about 200 uA (two fifths of an OTA1 half) and VBP
+is pulled by fifteen units instead of ten, so VCMB is within 2 mV of its
+final value by 450 ns. The refresh capacitors were matched to the sense
+capacitors in the same step. The first integrations are now within 2 mV of
+the ideal loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dc, commit 92c7ce0
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - mean_error_pct
+     - 0
+     - 0
+     - 0
+     - 0
+   * - int1_peak_v
+     - 0.763
+     - 0.776
+     - 0.760
+     - 0.757
+   * - int2_peak_v
+     - 0.391
+     - 0.415
+     - 0.397
+     - 0.413
+   * - power_mw
+     - 4.59
+     - 3.98
+     - 4.07
+     - 5.14
+
+Power at tt rose from 4.30 to 4.59 mW with the larger bias branches.
+
+In every corner the loop still visits about 0.75 V in its steady pattern,
+where the ideal loop peaks at 0.625 V, so int1_swing holds by only 0.02 to
+0.04 V. We did not find the cause. The loop equations with static errors
+of integrator gain (up to 10 %), feedforward weight (up to 10 %) and an
+offset at the quantizer keep the 0.625 V peak, so it is none of those
+alone.
