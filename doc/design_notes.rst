@@ -397,7 +397,7 @@ value when the clock started at 500 ns. The sink gates now total about
 The replica now carries about 200 uA (two fifths of an OTA1 half) and VBP
 is pulled by fifteen units instead of ten, so VCMB is within 2 mV of its
 final value by 450 ns. The refresh capacitors were matched to the sense
-capacitors in the same step. The first integrations are now within 2 mV of
+capacitors in the same step. The first integrations are now within 3 mV of
 the ideal loop.
 
 .. list-table::
@@ -434,6 +434,6 @@ Power at tt rose from 4.30 to 4.59 mW with the larger bias branches.
 In every corner the loop still visits about 0.75 V in its steady pattern,
 where the ideal loop peaks at 0.625 V, so int1_swing holds by only 0.02 to
 0.04 V. We did not find the cause. The loop equations with static errors
-of integrator gain (up to 10 %), feedforward weight (up to 10 %) and an
+of integrator gain (4 % on INT1, 10 % on INT2), feedforward weight (10 %) and an
 offset at the quantizer keep the 0.625 V peak, so it is none of those
 alone.
