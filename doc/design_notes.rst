@@ -437,3 +437,57 @@ where the ideal loop peaks at 0.625 V, so int1_swing holds by only 0.02 to
 of integrator gain (4 % on INT1, 10 % on INT2), feedforward weight (10 %) and an
 offset at the quantizer keep the 0.625 V peak, so it is none of those
 alone.
+
+Comparator bench drive
+----------------------
+
+- The gain from X to the comparator input differs by half between
+  corners, so the fixed drive gave 1.59 to 2.45 mV on the 2 mV cycles. The
+  bench now runs cycles 3 and 4 first, solves for the gain and offset from
+  both signs, and scales the drive so that the weaker 2 mV cycle lands at
+  1.95 mV. The same short run repeats on whatever netlist is simulated, so
+  the extraction moves the drive and not u_min_mv.
+- The first trim scaled by the smaller input and overshot when the summing
+  network had an offset (7.6 mV in one mismatch sample). Solving for the
+  offset fixed it.
+- A bare ``>`` in ``let`` is a redirect, so the trim's flag silently took
+  the swing's value. It now uses ``gt``.
+- The resolve time is now withheld when the 2 mV cycles reach the
+  comparator above 2.0 mV.
+- With mismatch samples the comparator's offset exceeds 2 mV and DOUT stops
+  following the 2 mV cycles (two samples at tt, crossings target). The row
+  has no samples, so the offset is left for the model to carry.
+
+Block power
+-----------
+
+ngspice's ``.probe`` reaches only top-level instances, and every block sits
+inside the modulator instance, so the dc bench sums the drain currents of
+the devices on VDD by block. Against a 0 V ammeter on each block's VDD in a
+60-cycle scratch run at tt, device currents matched OTA1, OTA2 and bias
+within 0.01 % but read 6 to 24 % high on switching blocks. The clock figure
+is therefore the rest of the supply current, and it includes the
+comparator and SR latch, whose extracted netlists renumber the devices.
+
+Drawn quantizer
+---------------
+
+- In the first extraction the summing nodes sat 2.6 mV apart and DOUT
+  never toggled. A VSS track ran beside PAP only, so PAP had 20 fF to
+  ground against 4.5 fF on PAN, and the P1 switches' charge injection
+  became differential. The bottom-plate tracks are now ordered
+  symmetrically about a middle ground track (PXP PAP PBP VSS PBN PAN PXN).
+- At ff_cold the extracted comparator switched at -0.65 mV against
+  -0.05 mV for the schematic. The precharge LATCH stubs ended beside the op
+  track but not beside on, and the pair's drain stubs ended nearer on than
+  op. Differences of about 10 aF were worth about 0.4 mV. LATCH now runs on
+  both sides of the latch-node tracks, with every landing repeated on both.
+- The P nets of the array carry about 0.7 to 1 fF more bottom-plate
+  capacitance than the N nets (PAP 41.42 against PAN 40.76 fF), because the
+  unit pattern puts PAP and PBP plates side by side six times and PAN and
+  PBN twice. At ss_cold this leaves about 0.4 mV at the summing nodes when
+  P1 falls. Wider gaps cut the difference to 0.4 to 0.6 fF for about 20 %
+  more area, which we did not take.
+- The extracted comparator is slower at ss_cold (2.38 ns for 2 mV against
+  1.84 ns on the schematic), because on and op carry 7.5 fF of wiring
+  against the 2 fF estimate.
