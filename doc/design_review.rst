@@ -133,3 +133,84 @@ Second review
      - Once the comparator is drawn, the model takes its parameters from
        the extracted netlist at each corner and fails when it is missing.
      - not built yet (model bench and layout)
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed from its cells, benches and a
+clean-clone CI run. The rows below keep the failing case, the repair and
+the bench that now shows it. The figures of the repairs are in
+``doc/design_notes.rst`` and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - The CM loop break read 16.6 dB in the hold phase and -4.8 dB in the
+       integration phase, with the phase swinging through a turn, so the
+       9 to 15 degree margin was read on a loop that hardly existed.
+     - Most of it was the bench. Every fixture shared one VCM source and
+       one supply, and the 1 A CM injection moved the other fixtures'
+       plates. Each fixture now has its own. The gain that is left is
+       limited by the tail conductance, seen through the input common
+       mode that follows the output through Ci. The OTA's load capacitance
+       moved into the CMFB sense capacitors, which lifts the sense divider
+       from about 0.36 to 0.65 at no current. A cascoded tail would need an
+       input common mode above VCM from a new bias output and was not
+       taken, because the rows hold without it.
+     - int1_loop and int2_loop print ``cm_gain_p1_db``, ``cm_gain_p2_db``
+       beside ``cm_pm_deg``, and a CM charge step (``cm_step_err_*``,
+       ``cm_settle_*``). Rows int1_cm_stability, int2_cm_stability.
+   * - F2
+     - high
+     - The OTAs kept their gain over 0.46 V at ss_hot against 0.8 V.
+     - Wider sinks, cascodes and top sources for lower vdsat, cascode gate
+       biases from triode replicas so the sinks and top sources hold only
+       0.06 to 0.10 V above vdsat at every corner, and a slightly lower
+       fold current. The DC gain fell from 61.6 to 57.1 dB at ss_hot.
+     - Rows int1_linear_swing, int2_linear_swing. ``gain_0v9_db`` for the
+       model. One run with the real CMFB in place of the ideal CM loop
+       differed by less than 0.01 V.
+   * - F3
+     - medium
+     - The 2 mV cycles reached the comparator at 2.34 mV at ff_cold.
+     - The comparator bench trims its drive in a short first run, so the
+       weaker 2 mV cycle lands at 1.95 mV on whatever netlist is
+       simulated, and it withholds the resolve time above 2.0 mV.
+     - comparator bench (``u_min_mv``, ``trim_scale``), on the extraction
+       in both configurations
+   * - F4
+     - medium
+     - No planted fault in the logic that acts during the run.
+     - A fault puts P2DB on the P1 gate input meant for RST, so P1 no
+       longer waits for the summing reset.
+     - ``[[fault]]`` on clock_gap in ``signoff/knisto.toml``
+   * - F5
+     - medium
+     - Power at tt was 4.51 mW with no figure showing where it goes.
+     - The dc bench prints the power of OTA1, OTA2, bias, the clock
+       generator (with the comparator and SR latch), the DAC and summing
+       logic and the references.
+     - dc bench, ``power_*_mw``; row power
+   * - F6
+     - medium
+     - int2 held 60.7 degrees at ss_cold, and the repairs would move it.
+     - The wider devices first cost margin (54 degrees). Load was added in
+       the sense capacitors rather than current, and OTA1's input pair was
+       narrowed from 80 to 50 um. The cost is slower P2 settling, listed
+       as the ``settling`` item for the model.
+     - Rows int1_stability, int2_stability; the crossings target
+   * - F7
+     - low
+     - The loop benches repeated 330 lines and the margin loop eight times.
+     - One fixture (``benches/loop_fixture.inc``) and one margin block
+       (``benches/loop_margin.inc``) included by both. The figures at tt
+       were the same before and after the split.
+     - int1_loop, int2_loop
