@@ -67,41 +67,34 @@ comparator, clockgen and ron took 136 s of wall time.
 Results
 -------
 
-Comparator, clockgen and ron, schematics, ``make crossings
-CROSSING_BENCHES="comparator clockgen ron"`` at commit 9bea4f8.
+Every bench at every crossing, ``make crossings`` at commit a60862d, with
+the repaired OTAs and the extracted comparator, SR latch and ffcap. The
+target took 265 s of wall time. Every row held at every crossing.
 
 =========================== ============ =========== ========= ==========
 figure                      ss_cold_1v98 ff_hot_1v62 ss_low_rc ff_high_rc
 =========================== ============ =========== ========= ==========
-t_resolve_ns (at most 3)    0.622        0.614       0.953     0.434
-u_min_mv                    1.950        1.951       1.950     1.950
-t_enable_10mv_ns            0.682        0.756       1.048     0.523
-lowcm_error_mv              0.06         0.13        0.50      0.15
+int1 pm_deg (at least 60)   66.4         67.2        60.9      74.9
+int1 cm_pm_deg (45)         75.7         77.1        81.0      76.3
+int1 linear_swing_v (0.8)   1.311        0.825       0.831     1.311
+int2 pm_deg (at least 60)   67.0         69.9        63.6      75.9
+int2 cm_pm_deg (45)         67.8         68.9        68.0      69.1
+int2 linear_swing_v (0.8)   1.313        0.827       0.834     1.313
+psrr_db, 2 samples (55)     77.0         76.9        76.3      77.5
+t_resolve_ns (at most 3)    0.809        0.822       1.259     0.576
 gap_ns (at least 0.2)       0.316        0.385       0.536     0.244
 lag_ns (at least 0.1)       0.176        0.171       0.231     0.140
-p2l_delay_ns                4.16         4.02        5.59      3.19
 ron_int1_max_ohm            83           89          154       49
 ron_int2_max_ohm            167          179         309       98
 =========================== ============ =========== ========= ==========
 
-Every row holds at every crossing. The tightest figures are those of
-ff_cold, which ff_high_rc repeats: the clock generator's loads are switch
-gates, so the capacitor corner hardly moves its gap and lag.
+The tightest figure is int1_stability at ss_low_rc (60.9 degrees), where
+the small capacitors raise OTA1's crossover against its slow internal
+poles. The linear swing is tightest at 1.62 V (0.825 V at ff_hot_1v62).
+The clock figures at ff_high_rc repeat those of ff_cold, because the clock
+generator's loads are switch gates and hardly move with the capacitor
+corner.
 
-The OTA benches wait for the OTA redesign. One run of each at ss_low_rc on
-the present OTAs (commit 61847dc) read:
-
-================== ========== ================================
-row                ss_low_rc  note
-================== ========== ================================
-int1_stability     66.0 deg   met
-int2_stability     59.8 deg   missed, 60.7 deg at ss_cold
-int1_cm_stability  11.2 deg   missed, as at the four corners
-int2_cm_stability  16.7 deg   missed, as at the four corners
-int1_linear_swing  0.464 V    missed, as at the four corners
-int2_linear_swing  0.467 V    missed, as at the four corners
-psrr               75.4 dB    met, two samples
-================== ========== ================================
-
-int2_stability misses only at a crossing. The redesigned OTAs must hold it
-at ss_low_rc too, and the whole target is run again once they land.
+An earlier run of the OTA benches at ss_low_rc, on the OTAs before their
+repair (commit 61847dc), read 59.8 degrees for int2_stability. The repaired
+OTA2 reads 63.6 degrees there.
