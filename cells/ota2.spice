@@ -1,13 +1,13 @@
 .subckt ota2 INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
 
 * INPUT PAIR AND TAIL
-xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=93.5 nf=1 ad=27.115 as=27.115 pd=187.58 ps=187.58
+xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=93.5 nf=1 ad=27.115 as=27.115 pd=187.58 ps=187.58  ; half of OTA1, its errors are divided by INT1's gain in band
 xtailcm tail CMC VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=104 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58
 xinp foldn INP tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xinn foldp INN tail tail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PMOS SOURCES AND CASCODES
-* Each top source is two devices because the model has no bin for one this wide.
+* Half of OTA1 throughout, with each top source split in two like OTA1's.
 xtopp foldp VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
 xtopp2 foldp VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
 xtopn foldn VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=275 nf=1 ad=79.75 as=79.75 pd=550.58 ps=550.58
