@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Model bench: block figures and the whole-modulator transient at the corner, then the Python model."""
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import dc_post                                    # noqa: E402
+from model import parameters, spectrum           # noqa: E402
+from model.loop import run                        # noqa: E402
+
+SAMPLE_RATE = 64e6
+BAND = 200e3
+LENGTH = 2 ** 16
+SEED = 7                     # noise draws of every model run
+PEAK_DBFS = -6
+SMALL_DBFS = -60
+DC_INPUT = 0.25
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ValueError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def extracted_comparator(netlist):
+    text = open(netlist).read()
+    if not re.search(r"^\* comparator, extracted by Magic\s*$", text, re.MULTILINE):
+        raise ValueError(f"{netlist} holds no extracted comparator, so the model would judge the schematic")
+
+
+# WHOLE MODULATOR
+
+def inline(path, seen=()):
+    """The dc deck with its includes written out, so it runs outside signoff's own deck handling."""
+    folder = os.path.dirname(path)
+    lines = []
+    for line in open(path).read().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = os.path.normpath(os.path.join(folder, match.group(1)))
+            if target in seen:
+                raise ValueError(f"{target} includes itself")
+            lines.extend(inline(target, seen + (target,)))
+        else:
+            lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+def dc_deck(header, netlist):
+    body = inline(os.path.join(ROOT, "benches", "dc.sp"))
+    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
+
+
+def run_dc(folder, header, netlist):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(folder, "dc.sp"), "w") as handle:
+        handle.write(dc_deck(header, netlist))
+    with open(os.path.join(folder, "dc.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, "dc.log")).read()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):
+        raise RuntimeError(f"the dc transient failed, see {folder}/dc.log")
+    timing = dc_post.read_timing(os.path.join(folder, "dc_timing.txt"))
+    waves = dc_post.read_waves(os.path.join(folder, "dc_wave.txt"))
+    figures, bits = dc_post.figures(waves, timing)
+    return figures, bits, dc_post.cpu_seconds(os.path.join(folder, "dc_cpu.txt"))
+
+
+# MODEL FIGURES
+
+def sine(dbfs, frequency):
+    amplitude = 10 ** (dbfs / 20)
+    return amplitude * np.sin(2 * np.pi * frequency * np.arange(LENGTH) / SAMPLE_RATE)
+
+
+def rms_over_used(values):
+    used = values[dc_post.SETTLE_CYCLES:]
+    return float(np.sqrt(np.mean(used ** 2)))
+
+
+def main():
+    env = environment()
+    folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    temperature = float(env["SIGNOFF_TEMP"])
+    extracted_comparator(netlist)
+
+    started = time.process_time()
+    figures = blocks.measure(os.path.join(folder, "blocks"), header, netlist, ROOT)
+    with open(os.path.join(folder, "block_figures.json"), "w") as handle:
+        json.dump(figures, handle, indent=1)
+    blocks_cpu = time.process_time() - started
+
+    transistor, bits, dc_cpu = run_dc(os.path.join(folder, "dc"), header, netlist)
+
+    # Peak SNDR and dynamic range, the worst over the mismatch samples
+    frequency = spectrum.coherent_frequency(50e3, SAMPLE_RATE, LENGTH)
+    peak, noise = [], []
+    for sample in range(parameters.sample_count(figures)):
+        model = parameters.loop(figures, temperature, sample)
+        trace = run(model, sine(PEAK_DBFS, frequency), SEED)
+        peak.append(spectrum.sndr_db(trace.y, SAMPLE_RATE, BAND, frequency))
+        trace = run(model, sine(SMALL_DBFS, frequency), SEED)
+        noise.append(spectrum.inband_noise_dbfs(trace.y, SAMPLE_RATE, BAND, frequency))
+    sndr = spectrum.worst(peak, "min")
+    worst_noise = spectrum.worst(noise, "max")
+
+    # RMS of I1 in the DC-input run: driven by the transistors' bitstream, and free-running beside it
+    nominal_offset = float(np.median(figures["comparator_offset_v"]))
+    nominal = parameters.loop(figures, temperature, None, comparator_offset_v=nominal_offset)
+    x = np.full(len(bits), DC_INPUT)
+    driven = rms_over_used(run(nominal, x, SEED, bits=bits).i1)
+    free = rms_over_used(run(nominal, x, SEED).i1)
+    measured = transistor["int1_rms_v"]
+
+    print(f"sndr_peak_db = {sndr:.2f}")
+    print(f"dr_db = {spectrum.dynamic_range_db(worst_noise):.2f}")
+    print(f"int1_rms_error_pct = {100 * abs(driven - measured) / measured:.3f}")
+    print(f"int1_rms_free_error_pct = {100 * abs(free - measured) / measured:.3f}")
+    print(f"int1_rms_transistor_v = {measured:.4f}")
+    print(f"int1_rms_driven_v = {driven:.4f}")
+    print(f"int1_rms_free_v = {free:.4f}")
+    print(f"noise_floor_dbfs = {worst_noise:.2f}")
+    for index, value in enumerate(peak):
+        print(f"sndr_sample{index + 1}_db = {value:.2f}")
+    print(f"int1_noise_dbfs = {parameters.noise_dbfs(figures['int1_noise_v2']):.2f}")
+    print(f"int2_noise_dbfs = {parameters.noise_dbfs(figures['int2_noise_v2']):.2f}")
+    print(f"dc_mean_error_pct = {transistor['mean_error_pct']:.4g}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"dc_cpu_s = {dc_cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        sys.exit(f"model bench: {error}")

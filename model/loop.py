@@ -1,0 +1,168 @@
+"""Knisto loop difference equations with the errors of each block."""
+from dataclasses import dataclass, field
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SAMPLE_RATE = 64e6
+BAND = 200e3
+NOISE_FROM = 1e3            # lower edge of the .noise integration
+SETTLE_WINDOW_NS = 7.6      # half period less the non-overlap gap; the decision comes out of it
+
+
+@dataclass
+class Stage:
+    ratio: float = 0.5                   # Cs/Ci
+    beta: float = 1.0                    # feedback factor in the integration phase
+    gain_out_v: np.ndarray | None = None # OTA DC gain curve, none for an ideal OTA
+    gain_db: np.ndarray | None = None
+    limit_v: float = np.inf              # output clips here, the end of the measured gain curve
+    step_out_v: np.ndarray | None = None # P2 step errors, rows sizes, columns read-out times
+    step_times_ns: np.ndarray | None = None
+    step_error: np.ndarray | None = None
+    noise_v2: float = 0.0                # in-band OTA noise at the stage input, 1 kHz to 200 kHz
+    cs_f: float = np.inf                 # per side, for kT/C
+    offset_v: float = 0.0                # OTA input-referred
+    ripple_v: float = 0.0                # supply ripple at the stage input, amplitude
+
+
+@dataclass
+class Loop:
+    int1: Stage = field(default_factory=Stage)
+    int2: Stage = field(default_factory=Stage)
+    feedforward: tuple = (1.0, 4.0, 4.0) # array units on X, I1 and I2
+    comparator_offset_v: float = 0.0     # at the comparator input, U/9 for the 1:4:4 array
+    comparator_hysteresis_v: float = 0.0 # pull toward the previous decision
+    decision_input_mv: np.ndarray | None = None
+    decision_ns: np.ndarray | None = None
+    temperature_k: float = 300.15
+    ripple_hz: float = 100e3
+    sample_rate: float = SAMPLE_RATE
+
+
+@dataclass
+class Trace:
+    y: np.ndarray
+    i1: np.ndarray                       # held in P1 of each cycle, as the summing network sees it
+    i2: np.ndarray
+    u: np.ndarray                        # comparator input, volts
+    settle_ns: np.ndarray
+
+
+# OTA GAIN AND SETTLING
+
+def open_loop_gain(stage, output):
+    if stage.gain_db is None:
+        return np.inf
+    return 10 ** (np.interp(abs(output), stage.gain_out_v, stage.gain_db) / 20)
+
+
+def static_error(stage, output):
+    """Share of an ideal step lost to finite gain, 1/(beta A), at the output level reached."""
+    return 1 / (stage.beta * open_loop_gain(stage, output))
+
+
+def dynamic_error_table(stage):
+    """Step errors beyond the static part, log magnitude, rows sizes and columns times."""
+    sizes = np.asarray(stage.step_out_v, float)
+    static = np.array([static_error(stage, size / 2) for size in sizes])
+    dynamic = np.asarray(stage.step_error, float) - static[:, None]
+    return np.log(np.maximum(dynamic, 1e-7))
+
+
+def settling_error(stage, table, step, time_ns):
+    """Incomplete settling of a step, linear in size and exponential in time between the measured points."""
+    if table is None:
+        return 0.0
+    sizes, times = stage.step_out_v, stage.step_times_ns
+    size = min(max(abs(step), sizes[0]), sizes[-1])
+    column = np.array([np.interp(size, sizes, table[:, j]) for j in range(len(times))])
+    slope = (column[-1] - column[0]) / (times[-1] - times[0])
+    if time_ns <= times[0]:
+        log_error = column[0] + slope * (time_ns - times[0])
+    elif time_ns >= times[-1]:
+        log_error = column[-1] + slope * (time_ns - times[-1])
+    else:
+        log_error = np.interp(time_ns, times, column)
+    return float(np.exp(log_error))
+
+
+def integrate(stage, table, state, stage_input, time_ns):
+    """One charge transfer: Vo' = Vo (1 + 1/A)/(1 + 1/(beta A)) + k Vin (1 - e_settle)/(1 + 1/(beta A))."""
+    step = stage.ratio * stage_input
+    gain = open_loop_gain(stage, state + step)
+    loss = 1 + 1 / (stage.beta * gain)
+    step = step * (1 - settling_error(stage, table, step, time_ns))
+    output = (state * (1 + 1 / gain) + step) / loss
+    return max(-stage.limit_v, min(stage.limit_v, float(output)))
+
+
+# COMPARATOR
+
+def decision_time_ns(loop, u):
+    if loop.decision_ns is None:
+        return 0.0
+    magnitude = np.log(max(abs(u) * 1e3, 1e-6))
+    return float(np.interp(magnitude, np.log(loop.decision_input_mv), loop.decision_ns))
+
+
+def decide(loop, u, previous):
+    """Comparator decision. A tie goes by the sign of the offset, never by sign(0)."""
+    level = u + loop.comparator_offset_v + loop.comparator_hysteresis_v * previous
+    if level == 0:
+        if loop.comparator_offset_v == 0:
+            raise ValueError("comparator tie with no offset to decide it")
+        return 1.0 if loop.comparator_offset_v > 0 else -1.0
+    return 1.0 if level > 0 else -1.0
+
+
+# NOISE
+
+def sample_noise_v(loop, stage):
+    """Per-sample noise at a stage input: kT/C of both sides in both phases, and the OTA's in-band noise spread white."""
+    ktc = 4 * BOLTZMANN * loop.temperature_k / stage.cs_f
+    ota = stage.noise_v2 * (loop.sample_rate / 2) / (BAND - NOISE_FROM)
+    return np.sqrt(ktc + ota)
+
+
+# LOOP
+
+def run(loop, x, seed, bits=None):
+    x = np.asarray(x, float)
+    count = len(x)
+    if bits is not None and len(bits) < count:
+        raise ValueError(f"{len(bits)} bits for {count} samples")
+    rng = np.random.default_rng(seed)
+    time = np.arange(count) / loop.sample_rate
+    ripple = np.sin(2 * np.pi * loop.ripple_hz * time)
+    noise1 = sample_noise_v(loop, loop.int1) * rng.standard_normal(count)
+    noise2 = sample_noise_v(loop, loop.int2) * rng.standard_normal(count)
+    input1 = x + noise1 + loop.int1.offset_v + loop.int1.ripple_v * ripple
+    extra2 = noise2 + loop.int2.offset_v + loop.int2.ripple_v * ripple
+    table1 = None if loop.int1.step_error is None else dynamic_error_table(loop.int1)
+    table2 = None if loop.int2.step_error is None else dynamic_error_table(loop.int2)
+    weight_x, weight_1, weight_2 = loop.feedforward
+    total_weight = sum(loop.feedforward)
+
+    y = np.empty(count)
+    i1 = np.empty(count)
+    i2 = np.empty(count)
+    u = np.empty(count)
+    settle = np.empty(count)
+    state1 = state2 = 0.0
+    previous = 1.0
+    for n in range(count):
+        i1[n], i2[n] = state1, state2
+
+        # P1: sample, sum and decide
+        u[n] = (weight_x * x[n] + weight_1 * state1 + weight_2 * state2) / total_weight
+        decision = decide(loop, u[n], previous)
+        y[n] = decision if bits is None else bits[n]
+        previous = y[n]
+        settle[n] = SETTLE_WINDOW_NS - decision_time_ns(loop, u[n] + loop.comparator_offset_v)
+
+        # P2: both integrators transfer, INT1 after the decision
+        state1_next = integrate(loop.int1, table1, state1, input1[n] - y[n], settle[n])
+        state2 = integrate(loop.int2, table2, state2, state1 + extra2[n], SETTLE_WINDOW_NS)
+        state1 = state1_next
+    return Trace(y=y, i1=i1, i2=i2, u=u, settle_ns=settle)
