@@ -47,7 +47,7 @@ def read_figures(path, names):
     return {name: found[name] for name in names}
 
 
-def read_waves(path, columns, min_rows=10):
+def read_waves(path, columns, *, min_rows=10):
     """Columns of an ngspice wrdata file, as a dict of arrays.
 
     The file must be written with wr_vecnames and wr_singlescale set, so that
