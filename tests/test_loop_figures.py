@@ -16,12 +16,13 @@ COUNT = 2 ** 16
 SEED = 1
 CYCLES = 240
 TIE_OFFSET_V = 1e-6         # far below the smallest non-zero U/9 of the DC run
+IDEAL = Loop(comparator_offset_v=TIE_OFFSET_V)
 
 
 def ideal_output(amplitude):
     frequency = spectrum.coherent_frequency(50e3, FS, COUNT)
     x = amplitude * np.sin(2 * np.pi * frequency * np.arange(COUNT) / FS)
-    return run(Loop(), x, SEED).y, frequency
+    return run(IDEAL, x, SEED).y, frequency
 
 
 # IDEAL LOOP FIGURES
@@ -50,7 +51,11 @@ class TieRule(unittest.TestCase):
         self.assertTrue(np.all(np.abs(trace.y) == 1.0), "a decision other than +1 or -1")
 
     def test_ideal_loop_ties_on_15_cycles(self):
-        self.check_ties(run(Loop(), self.x, SEED))
+        self.check_ties(run(IDEAL, self.x, SEED))
+
+    def test_tie_without_offset_fails(self):
+        with self.assertRaises(ValueError):
+            run(Loop(), self.x, SEED)
 
     def test_offset_sign_breaks_the_ties(self):
         for offset, rms_i1 in ((TIE_OFFSET_V, 0.342), (-TIE_OFFSET_V, 0.293)):
