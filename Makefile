@@ -1,5 +1,5 @@
 CONFIG  := signoff/knisto.toml
-BENCHES := dc int1_loop int2_loop psrr comparator clockgen ron
+BENCHES := dc int1_loop int2_loop psrr comparator clockgen ron ripple
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCH   ?= dc
 CORNER  ?= tt
