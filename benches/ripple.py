@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.loop import Loop, run
+from model.loop import Loop, Stage, run
 from model.spectrum import tone_dbfs, coherent_frequency
 
 FS = 64e6
@@ -19,6 +19,7 @@ RIPPLE_HZ = 100e3
 SIGNAL_HZ = 37e3
 SIGNAL_V = 1e-3                         # -60 dBFS
 SEED = 1
+TIE_OFFSET_V = 1e-6                     # only breaks exact ties
 
 # OTA, CMFB, side of each of the two Ci units, Ci wire, Cs side, Cs bottom plate (as the loop benches)
 STAGES = {
@@ -194,7 +195,8 @@ def main():
     ripple_hz = coherent_frequency(RIPPLE_HZ, FS, SAMPLES)
     signal_hz = coherent_frequency(SIGNAL_HZ, FS, SAMPLES)
     x = SIGNAL_V * np.sin(2 * np.pi * signal_hz / FS * np.arange(SAMPLES))
-    loop = Loop(ripple=(RIPPLE_V * coupling["int1"], RIPPLE_V * coupling["int2"], ripple_hz))
+    loop = Loop(int1=Stage(ripple_v=RIPPLE_V * coupling["int1"]), int2=Stage(ripple_v=RIPPLE_V * coupling["int2"]),
+                ripple_hz=ripple_hz, comparator_offset_v=TIE_OFFSET_V)
     trace = run(loop, x, seed=SEED)
     tone = tone_dbfs(trace.y, FS, ripple_hz)
     if not math.isfinite(tone):
