@@ -1,11 +1,11 @@
 CONFIG  := signoff/knisto.toml
-BENCHES := dc int1_loop int2_loop psrr comparator clockgen ron ripple
+BENCHES := dc model int1_loop int2_loop psrr comparator clockgen ron ripple
 CORNERS := tt ss_cold ss_hot ff_cold
 BENCH   ?= dc
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all deps layout picture dc sim test unit signoff pending ron crossings clean
+.PHONY: all deps layout picture dc sim test unit signoff pending ron crossings records plots clean
 
 all: dc
 
@@ -61,3 +61,14 @@ CROSSING_JOBS    ?= 2
 
 crossings: layout
 	sh crossings/run.sh $(CROSSING_JOBS) $(CROSSING_BENCHES)
+
+# LONG MODEL RECORDS, OUTSIDE CI
+# SNDR against amplitude, a 2^20-point spectrum and the overload case at every corner.
+RECORD_JOBS ?= 2
+
+records: layout deps
+	sh records/run.sh $(RECORD_JOBS)
+
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) model/plots.py build/records --out doc
