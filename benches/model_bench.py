@@ -3,9 +3,9 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -14,7 +14,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import dc_post                                    # noqa: E402
-from model import parameters, spectrum           # noqa: E402
+from model import blocks, parameters, spectrum    # noqa: E402
 from model.loop import run                        # noqa: E402
 
 SAMPLE_RATE = 64e6
@@ -83,7 +83,13 @@ def run_dc(folder, header, netlist):
     timing = dc_post.read_timing(os.path.join(folder, "dc_timing.txt"))
     waves = dc_post.read_waves(os.path.join(folder, "dc_wave.txt"))
     figures, bits = dc_post.figures(waves, timing)
+    np.savetxt(os.path.join(folder, "dc_bits.txt"), bits, fmt="%d")
     return figures, bits, dc_post.cpu_seconds(os.path.join(folder, "dc_cpu.txt"))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # MODEL FIGURES
@@ -104,11 +110,11 @@ def main():
     temperature = float(env["SIGNOFF_TEMP"])
     extracted_comparator(netlist)
 
-    started = time.process_time()
+    started = children_cpu()
     figures = blocks.measure(os.path.join(folder, "blocks"), header, netlist, ROOT)
     with open(os.path.join(folder, "block_figures.json"), "w") as handle:
         json.dump(figures, handle, indent=1)
-    blocks_cpu = time.process_time() - started
+    blocks_cpu = children_cpu() - started
 
     transistor, bits, dc_cpu = run_dc(os.path.join(folder, "dc"), header, netlist)
 
