@@ -1,0 +1,85 @@
+Knisto integrator noise and slew current for the model
+
+.include @HEADER@
+.include @NETLIST@
+* KLU breaks .noise, so this deck keeps the Sparse solver
+.option sparse
+
+* DEVICE UNDER TEST
+.subckt amp inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss
+xota inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss @OTA@
+.ends amp
+
+.subckt sense outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss
+xcmfb outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss @CMFB@
+.ends sense
+
+* CAPACITORS
+@PARAMS@
+
+* FIXTURE SUBCIRCUITS
+@FIXTURE@
+
+* INTEGRATION PHASE, BOTTOM PLATES DRIVEN THROUGH THE REFERENCE'S 20 OHM
+xn gpn gnn gpn gnn cn cn onp onn bnp bnn vcm_n vdd_n phase2
+xrn vdd_n vcm_n rails
+vbnp srnp vcm_n dc 0 ac 0.5
+vbnn srnn vcm_n dc 0 ac 0.5 180
+rrnp srnp bnp 20
+rrnn srnn bnn 20
+
+* SLEW CURRENT: outputs held at VCM, inputs at rest or overdriven by 0.6 V
+.subckt slew outp outn vcm vdd vov=0
+ibias 0 ibias 10u
+rbias ibias 0 10meg
+xbias ibias vbp vbpc vbnc vbn vcmb vdd 0 bias
+xota inp inn outp outn vbn vbp vbpc vbnc vbn vcmb vdd 0 amp
+vinp inp vcm {vov/2}
+vinn inn vcm {-vov/2}
+.ends slew
+vsups vdd_s 0 {vdd}
+vcms vcm_s 0 {vdd/2}
+xslew0 s0p s0n vcm_s vdd_s slew vov=0
+vs0p s0p vcm_s 0
+vs0n s0n vcm_s 0
+xslewu sup sun vcm_s vdd_s slew vov=0.6
+vsup sup vcm_s 0
+vsun sun vcm_s 0
+xslewd sdp sdn vcm_s vdd_s slew vov=-0.6
+vsdp sdp vcm_s 0
+vsdn sdn vcm_s 0
+
+.control
+set num_threads=1
+
+* OPERATING POINT AND SLEW CURRENT
+op
+let in_cm = (v(gpn) + v(gnn))/2
+let out_cm = (v(onp) + v(onn))/2
+let cm_error = max(abs(in_cm - v(vcm_n)), abs(out_cm - v(vcm_n)))
+echo "cm_error_v = $&cm_error"
+let rest = i(vs0p) - i(vs0n)
+let up = abs(i(vsup) - i(vsun) - rest)/2
+let down = abs(i(vsdp) - i(vsdn) - rest)/2
+let slew_ua = min(up, down)*1e6
+echo "slew_ua = $&slew_ua"
+
+* NOISE
+* The 10 Gohm DC paths across Ci and the CMFB sense caps exist only in the bench, and at 1 kHz
+* their current noise through Ci would exceed the OTA's, so they are made noiseless.
+alter @r.xn.rcip[noisy]=0
+alter @r.xn.rcin[noisy]=0
+alter @r.xn.xdc.rp[noisy]=0
+alter @r.xn.xdc.rn[noisy]=0
+noise v(onp, onn) vbnp dec 20 1k 250k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
+
+* GAIN FROM THE Cs BOTTOM PLATES
+ac dec 20 1k 250k
+let gain = mag(v(onp) - v(onn))
+wrdata gain.txt gain
+.endc
+.end

@@ -1,0 +1,584 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SEEDS = (1, 2, 3, 4, 5)
+STEP_TIMES_NS = (4.5, 5.5, 6.5)
+LOOP_COEFFICIENT = 0.5          # Cs/Ci of both integrators
+FULL_SCALE_POWER = 0.5          # V^2 differential, a sine of 1.0 V peak
+NOISE_BAND_HZ = (1e3, 200e3)
+GAIN_GRID_V = 0.05
+RAMP_START_S = 1.2e-6           # the dcfix ramp has left its start-up by then
+
+STAGES = {
+    "int1": {"ota": "ota1", "cmfb": "cmfb1", "bench": "benches/int1_loop.sp", "parent": "cells/int1.spice"},
+    "int2": {"ota": "ota2", "cmfb": "cmfb2", "bench": "benches/int2_loop.sp", "parent": "cells/int2.spice"},
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NGSPICE_FAULT = re.compile(r"error|failed|warning|abort|singular|too small|no convergence|not found", re.I)
+GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
+STEPPING_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$")
+PLACEHOLDER = re.compile(r"@[A-Z_]+@")
+CAPACITOR_NAMES = ("xcsp", "xcsn", "xcip", "xcin")
+
+CLOCK_START = 4e-9              # first CLK fall of the comparator deck
+CLOCK_PERIOD = 15.625e-9
+DRIVE_CHANGE = 3e-9             # after CLK falls, while the input plates are on VCM
+WINDOW = (3.5e-9, 6.5e-9)       # search update, after DOUT has settled
+EDGE = 0.1e-9
+SEARCH_CAPACITANCE = 1e-9
+SEARCH_STEP = "50p"
+DECISION_STEP = "20p"
+OFFSET_TESTS = 9
+OFFSET_STEP_V = 0.08            # first step of the X drive, so the search reaches about 0.16 V of X
+DECISION_INPUTS_V = (0.002, 0.01, 0.1)  # at the comparator input
+PRESET_V = 0.02                 # at the comparator input
+HYSTERESIS_TESTS = 6
+HYSTERESIS_STEP_V = 0.0005      # first step at the comparator input
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# DECKS
+
+# The loop fixture file also instantiates every fixture, so a deck copies only the subcircuits it
+# needs and places its own instances.
+def subcircuits(path, names):
+    blocks, current = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if current is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] in names:
+            current = words[1]
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise SimulationError(f"{path}: no subcircuit {', '.join(missing)}")
+    return "\n".join("\n".join(blocks[name]) for name in names)
+
+
+def deck_params(path):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"^\.param\s+(\w+)\s*=\s*([^\s;]+)", line)
+        if found:
+            params[found.group(1)] = found.group(2)
+    return params
+
+
+def render(template, values):
+    text = Path(template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = PLACEHOLDER.findall(text)
+    if left:
+        raise SimulationError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def sample_header(header, seed):
+    text = Path(header).read_text()
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.M | re.I)
+    option = re.compile(r"^\.option\s+seed\s*=\s*\S+\s*$", re.M | re.I)
+    if len(switch.findall(text)) != 1 or len(option.findall(text)) != 1:
+        raise SimulationError(f"{header}: expected one MC_MM_SWITCH parameter and one seed option")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    return option.sub(f".option seed={seed}", text)
+
+
+# RUNS
+
+def read_figures(path, names):
+    """Private parser for "name = number" lines; the last line of a name wins."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        found = FIGURE.match(line)
+        if found and found.group(1) in names:
+            try:
+                values[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise SimulationError(f"{path}: {found.group(1)} is not a number: {found.group(2)}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{path}: no figure {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise SimulationError(f"{path}: {', '.join(bad)} not finite")
+    return values
+
+
+def simulate(folder, name, text, names, files=None):
+    """Runs one deck in its own sub-folder and returns its figures and CPU seconds."""
+    run = Path(folder) / name
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    for file_name, content in (files or {}).items():
+        (run / file_name).write_text(content)
+    (run / "deck.sp").write_text(text)
+    log = run / "run.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SimulationError(f"{log}: ngspice exited with {code}")
+    faults = log_faults(log.read_text())
+    if faults:
+        raise SimulationError(f"{log}: {faults[0]}")
+    return read_figures(log, names), cpu
+
+
+def log_faults(text):
+    lines = [line.strip() for line in text.splitlines()]
+    faults = [line for line in lines if NGSPICE_FAULT.search(line) and not FIGURE.match(line)]
+
+    # An operating point that a later stepping method finds is sound, one that nothing finds is not.
+    if any(STEPPING_DONE.match(line) for line in lines):
+        faults = [line for line in faults if not GMIN_FAILED.match(line)]
+    return faults
+
+
+# INTEGRATORS
+
+def stage_decks(stage, header, netlist, root):
+    setup = STAGES[stage]
+
+    # fixture capacitors and step size as in the loop bench
+    params = deck_params(root / setup["bench"])
+    wanted = ("ci_side", "ci_wire", "cs_side", "cs_wire", "vstep")
+    if any(key not in params for key in wanted):
+        raise SimulationError(f"{setup['bench']}: expected parameters {', '.join(wanted)}")
+    fixture = root / "benches/loop_fixture.inc"
+    return {
+        "HEADER": header,
+        "NETLIST": netlist,
+        "OTA": setup["ota"],
+        "CMFB": setup["cmfb"],
+        "PARAMS": "\n".join(f".param {key}={params[key]}" for key in wanted),
+        "FIXTURE": subcircuits(fixture, ["rails", "cmdc", "phase2"]),
+    }, float(params["vstep"])
+
+
+def measure_loop(folder, stage, values, vstep, root, times):
+    sizes = ("small", "mid", "large")
+    names = ["cm_error_v", "sat_margin_v", "gm_ms", "loop_gain_10k_db", "unity_hz"]
+    names += [f"{size}_{point}" for size in sizes for point in ("before", "t1", "t2", "t3")]
+    figures, times[f"{stage}_loop"] = simulate(
+        folder, f"{stage}_loop", render(root / "benches/model/int_loop.sp", values), names)
+    check_operating_point(stage, figures)
+
+    # The bottom plates step by vstep, 2 vstep and 4 vstep, and the outputs step down.
+    steps = [LOOP_COEFFICIENT * vstep * scale for scale in (1, 2, 4)]
+    errors = []
+    for size, step in zip(sizes, steps):
+        ideal = -step
+        row = []
+        for point in ("t1", "t2", "t3"):
+            actual = figures[f"{size}_{point}"] - figures[f"{size}_before"]
+            row.append((ideal - actual) / ideal)
+        errors.append(row)
+    return {
+        f"{stage}_loop_gain_db": figures["loop_gain_10k_db"],
+        f"{stage}_unity_mhz": figures["unity_hz"] / 1e6,
+        f"{stage}_gm_ms": figures["gm_ms"],
+        f"{stage}_step_out_v": steps,
+        f"{stage}_step_times_ns": list(STEP_TIMES_NS),
+        f"{stage}_step_error": errors,
+    }
+
+
+def measure_gain(folder, stage, values, root, times):
+    values = dict(values, FIXTURE=subcircuits(root / "benches/loop_fixture.inc", ["rails", "dcfix"]))
+    name = f"{stage}_gain"
+    _, times[name] = simulate(folder, name, render(root / "benches/model/int_gain.sp", values), ["points"])
+    time, output, gain_db = read_columns(folder / name / "gain.txt", ["time", "vod", "gain_db"])
+    ramp = time >= RAMP_START_S
+    order = np.argsort(output[ramp])
+    output, gain_db = output[ramp][order], gain_db[ramp][order]
+    grid = np.round(np.arange(-1.5, 1.5001, GAIN_GRID_V), 6)
+    grid = grid[(grid >= output[0]) & (grid <= output[-1])]
+    if grid.size == 0 or grid[0] > -0.9 or grid[-1] < 0.9:
+        raise SimulationError(f"{stage}: the gain ramp covers {output[0]:.3f} to {output[-1]:.3f} V only")
+    return {
+        f"{stage}_gain_out_v": grid.tolist(),
+        f"{stage}_gain_db": np.interp(grid, output, gain_db).tolist(),
+    }
+
+
+def measure_noise(folder, stage, values, root, times):
+    """In-band OTA noise referred to the Cs bottom plates, and the slew current.
+
+    ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
+    noise is estimated from .noise of the integration-phase circuit held at its operating point.
+    """
+    name = f"{stage}_noise"
+    figures, times[name] = simulate(
+        folder, name, render(root / "benches/model/int_noise.sp", values), ["cm_error_v", "slew_ua"])
+    if figures["cm_error_v"] > 0.02:
+        raise SimulationError(f"{stage}: noise fixture common mode {figures['cm_error_v'] * 1e3:.1f} mV from VCM")
+    frequency, spectrum = read_columns(folder / name / "noise.txt", ["frequency", "onoise_spectrum"])
+    frequency_ac, gain = read_columns(folder / name / "gain.txt", ["frequency", "gain"])
+    for grid in (frequency, frequency_ac):
+        if grid[0] > NOISE_BAND_HZ[0] * 1.001 or grid[-1] < NOISE_BAND_HZ[1] * 0.999:
+            raise SimulationError(f"{stage}: noise or gain run covers {grid[0]:.4g} to {grid[-1]:.4g} Hz")
+
+    # .noise and .ac step their decades slightly differently
+    gain = np.interp(np.log(frequency), np.log(frequency_ac), gain)
+    referred = spectrum ** 2 / gain ** 2
+    low, high = NOISE_BAND_HZ
+    band = np.concatenate(([low], frequency[(frequency > low) & (frequency < high)], [high]))
+    density = np.exp(np.interp(np.log(band), np.log(frequency), np.log(referred)))
+    noise_v2 = float(np.trapezoid(density, band))
+    if not math.isfinite(noise_v2) or noise_v2 <= 0:
+        raise SimulationError(f"{stage}: in-band noise {noise_v2} V^2")
+    return {f"{stage}_noise_v2": noise_v2, f"{stage}_slew_ua": figures["slew_ua"]}
+
+
+def read_columns(path, names):
+    with open(path) as handle:
+        header = [word.lower() for word in handle.readline().split()]
+        data = np.loadtxt(handle, ndmin=2)
+    if any(name not in header for name in names) or data.shape[1] != len(header) or data.shape[0] < 3:
+        raise SimulationError(f"{path}: expected columns {names}, found {header} and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite values")
+    return [data[:, header.index(name)] for name in names]
+
+
+def check_operating_point(stage, figures):
+    if figures["cm_error_v"] > 0.02 or figures["sat_margin_v"] < 0.05:
+        raise SimulationError(
+            f"{stage}: operating point off, common mode {figures['cm_error_v'] * 1e3:.1f} mV "
+            f"from VCM, saturation margin {figures['sat_margin_v'] * 1e3:.1f} mV")
+
+
+# MISMATCH SAMPLES
+
+def parent_capacitors(stage, root):
+    """Cs and Ci instance lines of a parent, as (name, parameters)."""
+    path = root / STAGES[stage]["parent"]
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if len(words) > 3 and words[0].lower() in CAPACITOR_NAMES and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            found[words[0].lower()] = " ".join(words[4:])
+    if sorted(found) != sorted(CAPACITOR_NAMES):
+        raise SimulationError(f"{path}: expected the capacitors {', '.join(CAPACITOR_NAMES)}")
+    return found
+
+
+def sample_values(header, netlist, root):
+    instances, readout = [], []
+    for stage in STAGES:
+        for name, parameters in parent_capacitors(stage, root).items():
+            instance = f"x{stage}_{name}"
+            instances.append(f"{instance} 0 0 sky130_fd_pr__cap_mim_m3_1 {parameters}")
+            readout.append(f"let capacitance = @c.{instance}.c1[capacitance]")
+            readout.append(f'echo "{stage}_{name}_f = $&capacitance"')
+    return {
+        "HEADER": header,
+        "NETLIST": netlist,
+        "FIXTURE": subcircuits(root / "benches/loop_fixture.inc", ["rails", "cmdc"]),
+        "CAPACITORS": "\n".join(instances),
+        "READOUT": "\n".join(readout),
+    }
+
+
+def run_sample(folder, name, values, root, times, files=None):
+    names = ["offset1_v", "offset2_v", "cm_error_v", "weight_x", "weight_a", "weight_b"]
+    names += [f"{stage}_{capacitor}_f" for stage in STAGES for capacitor in CAPACITOR_NAMES]
+    text = render(root / "benches/model/sample.sp", values)
+    figures, times[name] = simulate(folder, name, text, names, files)
+    if figures["cm_error_v"] > 0.02:
+        raise SimulationError(f"{name}: OTA common mode {figures['cm_error_v'] * 1e3:.1f} mV from VCM")
+    return figures
+
+
+def measure_samples(folder, header, netlist, root, times):
+    values = sample_values(header, netlist, root)
+    nominal = run_sample(folder, "nominal", values, root, times)
+    result = {}
+    for stage in STAGES:
+        result[f"{stage}_cs_f"] = (nominal[f"{stage}_xcsp_f"] + nominal[f"{stage}_xcsn_f"]) / 2
+        result[f"{stage}_ci_f"] = (nominal[f"{stage}_xcip_f"] + nominal[f"{stage}_xcin_f"]) / 2
+        result[f"{stage}_offset_v"] = []
+        result[f"{stage}_ratio"] = []
+    result["ff_weights"] = []
+
+    for seed in SEEDS:
+        name = f"sample_{seed}"
+        files = {"header.spice": sample_header(header, seed)}
+        figures = run_sample(folder, name, dict(values, HEADER=Path(folder) / name / "header.spice"), root, times, files)
+        for number, stage in enumerate(STAGES, start=1):
+            result[f"{stage}_offset_v"].append(figures[f"offset{number}_v"])
+            result[f"{stage}_ratio"].append((figures[f"{stage}_xcsp_f"] / figures[f"{stage}_xcip_f"]
+                                             + figures[f"{stage}_xcsn_f"] / figures[f"{stage}_xcin_f"]) / 2)
+        weight = figures["weight_x"]
+        result["ff_weights"].append([1.0, figures["weight_a"] / weight, figures["weight_b"] / weight])
+
+    # Equal draws in two samples would mean that the mismatch switch did not take.
+    for key in ("int1_offset_v", "int2_offset_v", "int1_ratio"):
+        if len(set(result[key])) < len(SEEDS):
+            raise SimulationError(f"{key}: repeated values over seeds {SEEDS}: {result[key]}")
+    result["seeds"] = [float(seed) for seed in SEEDS]
+    return result
+
+
+# COMPARATOR
+
+def check_extracted(netlist):
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "comparator":
+            above = [text.strip() for text in lines[max(0, index - 3):index]]
+            if any(text.startswith("*") and "comparator, extracted by Magic" in text for text in above):
+                return 1.0
+            raise SimulationError(f"{netlist}: the comparator is not the Magic extraction")
+    raise SimulationError(f"{netlist}: no comparator subcircuit")
+
+
+class Schedule:
+    """Differential X drive of each clock cycle: a fixed value, or a test of search A or B."""
+
+    def __init__(self):
+        self.cycles = []
+        self.steps = {"a": [], "b": []}
+
+    def fixed(self, drive):
+        self.cycles.append(("fixed", drive))
+
+    def test(self, search, step):
+        self.cycles.append((search, 0.0))
+        self.steps[search].append(step)
+
+    def decision_time(self, cycle):
+        return CLOCK_START + (cycle - 1) * CLOCK_PERIOD
+
+    def values(self):
+        count = len(self.cycles)
+        fixed, select = [(0.0, self.cycles[0][1])], {"a": [(0.0, 0.0)], "b": [(0.0, 0.0)]}
+        select["a"][0] = (0.0, float(self.cycles[0][0] == "a"))
+        select["b"][0] = (0.0, float(self.cycles[0][0] == "b"))
+        window = {"a": [(0.0, 0.0)], "b": [(0.0, 0.0)]}
+        used = {"a": 0, "b": 0}
+        for cycle in range(1, count + 1):
+            kind, drive = self.cycles[cycle - 1]
+            decided = self.decision_time(cycle)
+            if cycle < count:
+                change = decided + DRIVE_CHANGE
+                following, next_drive = self.cycles[cycle]
+                fixed += [(change, drive), (change + EDGE, next_drive)]
+                for search in "ab":
+                    select[search] += [(change, float(kind == search)), (change + EDGE, float(following == search))]
+            if kind in "ab" and used[kind] + 1 < len(self.steps[kind]):
+                step = self.steps[kind][used[kind]]
+                start, stop = decided + WINDOW[0], decided + WINDOW[1]
+                current = step * SEARCH_CAPACITANCE / (stop - start - EDGE)
+                window[kind] += [(start, 0.0), (start + EDGE, current), (stop - EDGE, current), (stop, 0.0)]
+            if kind in "ab":
+                used[kind] += 1
+        stop = self.decision_time(count) + 7e-9
+        pwl = lambda points: " ".join(f"{time:.6g} {value:.9g}" for time, value in points)
+        return {
+            "FIXED": pwl(fixed),
+            "SELECT_A": pwl(select["a"]),
+            "SELECT_B": pwl(select["b"]),
+            "WINDOW_A": pwl(window["a"]),
+            "WINDOW_B": pwl(window["b"]),
+            "CYCLES": " ".join(str(cycle) for cycle in range(1, count + 1)),
+            "STOP": f"{stop:.6g}",
+        }
+
+
+def run_comparator(folder, name, header, netlist, schedule, step, root, times, seed=None, timed=()):
+    """Input, drive and decision of every cycle, and the LATCH to enable delay of the timed cycles.
+
+    A decision is +1 or -1, or 0 where DOUT is still between levels 4 ns after LATCH rose.
+    """
+    files = {}
+    if seed is not None:
+        files["header.spice"] = sample_header(header, seed)
+        header = Path(folder) / name / "header.spice"
+    timing = []
+    if timed:
+        timing = [
+            "let enabled = v(ENP) + v(ENN)",
+            f"foreach k {' '.join(str(cycle) for cycle in timed)}",
+            "  let latched = tl$k",
+            "  meas tran te$k when enabled=$&half rise=1 td=$&latched",
+            "end",
+        ]
+    values = dict(schedule.values(), HEADER=header, NETLIST=netlist, STEP=step, TIMING="\n".join(timing))
+    count = len(schedule.cycles)
+    names = [f"{kind}{cycle}" for cycle in range(1, count + 1) for kind in ("tl", "u", "x", "d")]
+    names += [f"te{cycle}" for cycle in timed]
+    text = render(root / "benches/model/comparator.sp", values)
+    figures, times[name] = simulate(folder, name, text, names, files)
+    vdd = supply(files.get("header.spice") or Path(header).read_text())
+    cycles = []
+    for cycle in range(1, count + 1):
+        level = figures[f"d{cycle}"]
+        decision = 0 if 0.2 * vdd < level < 0.8 * vdd else (1 if level > vdd / 2 else -1)
+        cycles.append({"u": figures[f"u{cycle}"], "x": figures[f"x{cycle}"], "decision": decision})
+        if cycle in timed:
+            cycles[-1]["delay_ns"] = (figures[f"te{cycle}"] - figures[f"tl{cycle}"]) * 1e9
+    return cycles
+
+
+def supply(header_text):
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", header_text, re.M | re.I)
+    if len(found) != 1:
+        raise SimulationError("the header has no single vdd parameter")
+    return float(found[0])
+
+
+def threshold(cycles, label):
+    """Middle of the gap between the highest input decided negative and the lowest decided positive."""
+    below = [cycle["u"] for cycle in cycles if cycle["decision"] < 0]
+    above = [cycle["u"] for cycle in cycles if cycle["decision"] > 0]
+    if not below or not above:
+        raise SimulationError(f"{label}: every decision had the same sign, the threshold lies beyond the search")
+    return (max(below) + min(above)) / 2
+
+
+def measure_comparator(folder, header, netlist, root, times):
+    result = {}
+
+    # OFFSET SAMPLES
+    offsets, slopes = [], []
+    for seed in SEEDS:
+        name = f"comparator_{seed}"
+        schedule = Schedule()
+        schedule.fixed(0.0)
+        for index in range(OFFSET_TESTS):
+            schedule.test("a", OFFSET_STEP_V / 2 ** index)
+        tests = run_comparator(folder, name, header, netlist, schedule, SEARCH_STEP, root, times, seed)[1:]
+
+        # A near tie can leave DOUT between levels; its search step went either way and only the
+        # decided tests bound the threshold.
+        offsets.append(threshold(tests, name))
+        slopes.append(np.polyfit([cycle["x"] for cycle in tests], [cycle["u"] for cycle in tests], 1)[0])
+    result["comparator_offset_v"] = offsets
+    gain = float(np.mean(slopes))
+    if not 0.02 < gain < 0.3:
+        raise SimulationError(f"comparator: gain from X to the comparator input reads {gain:.4f}")
+
+    # DECISION TIMES, NOMINAL
+    # A 50 ps step reads the LATCH to enable delay about 30 ps long, 20 ps about 5 ps.
+    schedule = Schedule()
+    schedule.fixed(0.0)
+    schedule.fixed(-PRESET_V / gain)
+    for level in DECISION_INPUTS_V:
+        schedule.fixed(level / gain)
+        schedule.fixed(-level / gain)
+    timed = range(3, 3 + 2 * len(DECISION_INPUTS_V))
+    cycles = run_comparator(folder, "comparator_decision", header, netlist, schedule, DECISION_STEP, root, times,
+                            timed=timed)
+    inputs, delays = [], []
+    for number, level in enumerate(DECISION_INPUTS_V):
+        pair = cycles[2 + 2 * number:4 + 2 * number]
+        if [cycle["decision"] for cycle in pair] != [1, -1]:
+            raise SimulationError(f"comparator: wrong decisions at {level * 1e3:g} mV: {pair}")
+        inputs.append(min(abs(cycle["u"]) for cycle in pair) * 1e3)
+        delays.append(max(cycle["delay_ns"] for cycle in pair))
+    result["comparator_decision_input_mv"] = inputs
+    result["comparator_decision_ns"] = delays
+
+    # HYSTERESIS, NOMINAL
+    # Search A always follows a negative decision and search B a positive one.
+    schedule = Schedule()
+    schedule.fixed(0.0)
+    schedule.fixed(-PRESET_V / gain)
+    for index in range(HYSTERESIS_TESTS):
+        step = HYSTERESIS_STEP_V / gain / 2 ** index
+        schedule.test("a", step)
+        schedule.fixed(PRESET_V / gain)
+        schedule.test("b", step)
+        schedule.fixed(-PRESET_V / gain)
+    cycles = run_comparator(folder, "comparator_hysteresis", header, netlist, schedule, SEARCH_STEP, root, times)
+    searches = {"a": [], "b": []}
+    for index, (kind, _) in enumerate(schedule.cycles):
+        if kind in searches:
+            wanted = -1 if kind == "a" else 1
+            if cycles[index - 1]["decision"] != wanted:
+                raise SimulationError(f"comparator: cycle {index + 1} of search {kind} followed the wrong decision")
+            searches[kind].append(cycles[index])
+    after_low = threshold(searches["a"], "comparator search after a negative decision")
+    after_high = threshold(searches["b"], "comparator search after a positive decision")
+    result["comparator_hysteresis_v"] = after_low - after_high
+    return result
+
+
+# ALL BLOCKS
+
+def measure(folder, header, netlist, root):
+    """Block parameters of the model at the header's corner, from decks run in folder.
+
+    Signs that the keys leave open: {stage}_offset_v is the differential input (INP - INN) at
+    which the OTA's differential output is zero. comparator_offset_v is the held input (SP - SN)
+    at which the decision turns positive, and comparator_hysteresis_v is that threshold after a
+    negative decision less the one after a positive decision. Each {stage}_step_out_v step takes
+    the output from +V/2 to -V/2.
+    """
+    folder, root = Path(folder), Path(root)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    times = {}
+    result = {"comparator_extracted": check_extracted(netlist)}
+    for stage in STAGES:
+        values, vstep = stage_decks(stage, header, netlist, root)
+        result.update(measure_loop(folder, stage, values, vstep, root, times))
+        result.update(measure_gain(folder, stage, values, root, times))
+        result.update(measure_noise(folder, stage, values, root, times))
+    result.update(measure_samples(folder, header, netlist, root, times))
+    result.update(measure_comparator(folder, header, netlist, root, times))
+    with open(folder / "cpu_times.txt", "w") as output:
+        for name, seconds in times.items():
+            output.write(f"{name} = {seconds:.2f}\n")
+    return result
+
+
+def summary(result):
+    figures = {key: value for key, value in result.items() if isinstance(value, float)}
+    for stage in STAGES:
+        figures[f"{stage}_step_error_last_max"] = max(abs(row[-1]) for row in result[f"{stage}_step_error"])
+        figures[f"{stage}_offset_rms_v"] = float(np.sqrt(np.mean(np.square(result[f"{stage}_offset_v"]))))
+        figures[f"{stage}_noise_dbfs"] = 10 * math.log10(result[f"{stage}_noise_v2"] / FULL_SCALE_POWER)
+    figures["comparator_offset_rms_v"] = float(np.sqrt(np.mean(np.square(result["comparator_offset_v"]))))
+    figures["comparator_decision_max_ns"] = max(result["comparator_decision_ns"])
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    root = Path(__file__).resolve().parent.parent
+    result = measure(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
+    (folder / "blocks.json").write_text(json.dumps(result, indent=1))
+    for key, value in summary(result).items():
+        print(f"{key} = {value:.6g}")
+    total = 0.0
+    for line in (folder / "blocks" / "cpu_times.txt").read_text().splitlines():
+        name, seconds = line.split(" = ")
+        print(f"cpu_{name}_s = {seconds}")
+        total += float(seconds)
+    print(f"cpu_s = {total:.1f}")
+
+
+if __name__ == "__main__":
+    main()

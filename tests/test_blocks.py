@@ -1,0 +1,143 @@
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+from model import blocks  # noqa: E402
+
+CASES = HERE / "cases"
+
+
+class SampleHeader(unittest.TestCase):
+    def test_mismatch_on_and_seed_set(self):
+        text = blocks.sample_header(CASES / "header_tt.spice", 4)
+        self.assertIn(".param MC_MM_SWITCH=1\n", text)
+        self.assertIn(".option seed=4\n", text)
+        self.assertNotIn("MC_MM_SWITCH=0", text)
+        self.assertIn(".param vdd=1.8", text)
+
+    def test_header_without_switch(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "header.spice"
+            path.write_text(".option seed=1\n.param vdd=1.8\n")
+            with self.assertRaises(blocks.SimulationError):
+                blocks.sample_header(path, 2)
+
+
+class Extraction(unittest.TestCase):
+    def test_extracted(self):
+        self.assertEqual(blocks.check_extracted(CASES / "netlist_extracted.spice"), 1.0)
+
+    def test_schematic_fails(self):
+        with self.assertRaises(blocks.SimulationError):
+            blocks.check_extracted(CASES / "netlist_schematic.spice")
+
+    def test_no_comparator_fails(self):
+        with self.assertRaises(blocks.SimulationError):
+            blocks.check_extracted(CASES / "header_tt.spice")
+
+
+class Decks(unittest.TestCase):
+    def test_fixture_subcircuits(self):
+        text = blocks.subcircuits(ROOT / "benches/loop_fixture.inc", ["rails", "phase2"])
+        self.assertTrue(text.startswith(".subckt rails"))
+        self.assertIn(".subckt phase2", text)
+        self.assertEqual(text.count(".ends"), 2)
+        self.assertNotIn("xd2v", text)
+
+    def test_missing_subcircuit(self):
+        with self.assertRaises(blocks.SimulationError):
+            blocks.subcircuits(ROOT / "benches/loop_fixture.inc", ["rails", "nosuch"])
+
+    def test_unfilled_placeholder(self):
+        with self.assertRaises(blocks.SimulationError):
+            blocks.render(ROOT / "benches/model/int_gain.sp", {"HEADER": "h", "NETLIST": "n"})
+
+    def test_parent_capacitors(self):
+        for stage in blocks.STAGES:
+            found = blocks.parent_capacitors(stage, ROOT)
+            self.assertEqual(sorted(found), sorted(blocks.CAPACITOR_NAMES))
+            self.assertTrue(all("w=" in text and "l=" in text for text in found.values()))
+
+
+class Figures(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_reads_meas_and_echo_lines(self):
+        path = self.write("u3                  =  -1.944812e-03\ngm_ms = 3.74393\n")
+        self.assertEqual(blocks.read_figures(path, ["u3", "gm_ms"]), {"u3": -1.944812e-3, "gm_ms": 3.74393})
+
+    def test_missing_or_garbled(self):
+        for text in ("gm_ms = 3.7\n", "gm_ms = 3.7\nu3 = \n", "gm_ms = 3.7\nu3 = nan\n", "gm_ms = x\nu3 = 1\n"):
+            with self.assertRaises(blocks.SimulationError, msg=text):
+                blocks.read_figures(self.write(text), ["u3", "gm_ms"])
+
+
+    def test_log_faults(self):
+        stepping = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+        self.assertEqual(blocks.log_faults(stepping + "Note: Source stepping completed\nu3 = 1\n"), [])
+        self.assertEqual(blocks.log_faults(stepping + "Note: True gmin stepping completed\n"), [])
+        self.assertEqual(blocks.log_faults(stepping + "Warning: source stepping failed\n"),
+                         ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed"])
+        self.assertEqual(len(blocks.log_faults("meas tran x1 when v(a)=2 rise=1 failed!\n")), 1)
+        self.assertEqual(len(blocks.log_faults("Error: measure  x1  when(WHEN) : out of interval\n")), 1)
+        self.assertEqual(blocks.log_faults("cm_error_v = 0.0071\n"), [])
+
+
+class Search(unittest.TestCase):
+    def test_threshold_midpoint(self):
+        cycles = [{"u": -2e-3, "decision": -1}, {"u": 1e-3, "decision": 1}, {"u": -0.5e-3, "decision": 1},
+                  {"u": -1e-3, "decision": -1}]
+        self.assertAlmostEqual(blocks.threshold(cycles, "test"), -0.75e-3)
+
+    def test_threshold_skips_undecided(self):
+        cycles = [{"u": -2e-3, "decision": -1}, {"u": 1e-3, "decision": 1}, {"u": 3e-3, "decision": 0}]
+        self.assertAlmostEqual(blocks.threshold(cycles, "test"), -0.5e-3)
+
+    def test_threshold_beyond_search(self):
+        cycles = [{"u": -2e-3, "decision": 1}, {"u": -3e-3, "decision": 1}]
+        with self.assertRaises(blocks.SimulationError):
+            blocks.threshold(cycles, "test")
+
+    def test_schedule_windows(self):
+        schedule = blocks.Schedule()
+        schedule.fixed(0.0)
+        steps = [0.08, 0.04, 0.02]
+        for step in steps:
+            schedule.test("a", step)
+        values = schedule.values()
+        numbers = [float(word) for word in values["WINDOW_A"].split()]
+        times, currents = np.array(numbers[0::2]), np.array(numbers[1::2])
+        self.assertTrue(np.all(np.diff(times) > 0))
+
+        # Each window moves the search level by its step, and the last test needs none.
+        moved = np.trapezoid(currents, times) / blocks.SEARCH_CAPACITANCE
+        self.assertAlmostEqual(moved, sum(steps[:-1]), places=9)
+        self.assertEqual(values["CYCLES"], "1 2 3 4")
+        self.assertEqual(values["WINDOW_B"], "0 0")
+
+    def test_schedule_select_follows_cycles(self):
+        schedule = blocks.Schedule()
+        schedule.fixed(0.5)
+        schedule.test("b", 0.01)
+        schedule.fixed(-0.5)
+        values = schedule.values()
+        fixed = [float(word) for word in values["FIXED"].split()]
+        select = [float(word) for word in values["SELECT_B"].split()]
+        self.assertEqual(fixed[1::2], [0.5, 0.5, 0.0, 0.0, -0.5])
+        self.assertEqual(select[1::2], [0.0, 0.0, 1.0, 1.0, 0.0])
+
+
+if __name__ == "__main__":
+    unittest.main()
