@@ -491,3 +491,58 @@ Drawn quantizer
 - The extracted comparator is slower at ss_cold (2.38 ns for 2 mV against
   1.84 ns on the schematic), because on and op carry 7.5 fF of wiring
   against the 2 fF estimate.
+
+Block figures for the model
+---------------------------
+
+- The comparator input read by the offset search depended on the time
+  step. The P1 switches move the held input by up to a fifth as they open,
+  and reading at 90 % of the P1 fall caught that edge, so a 50 ps step read
+  6 to 9 % away from a 10 ps step. The input is now read as LATCH starts to
+  rise, after the switches have opened.
+- The decision time read 30 ps long with a 50 ps step. The decision deck
+  now runs at 20 ps, about 5 ps long. The offset searches keep 50 ps.
+- The 10 Gohm bench resistors across Ci and the CMFB sense capacitors gave
+  more current noise at 1 kHz than the OTA. The noise deck makes them
+  noiseless.
+- The gain curve read 3 dB low at zero output, because the start-up points
+  of the dcfix ramp were sorted into it. Only points from 1.2 us on are used,
+  as in the loop benches.
+- At ss_hot the last DOUT read fell after the end of the comparator run,
+  which now ends 7 ns after the last CLK fall.
+- At ss_cold a near tie in the offset search left DOUT undecided, 0.70 V
+  4 ns after LATCH. Undecided tests are left out of the threshold bracket,
+  and enable times are taken from the decision deck only.
+- At ff_cold the comparator deck's operating point needed true-gmin or
+  source stepping. A failed gmin stepping is accepted when a later method
+  completes, and a total failure still stops the bench.
+- Including the whole loop fixture simulated all thirteen fixtures, about
+  20 s a stage. The model decks take only the subcircuits they need, about
+  4.5 s a stage.
+- LATCH to ENP or ENN reads the same at 2, 10 and 100 mV at tt and ss_hot
+  (0.72 and 1.04 ns), because P2D rises after the decision there and sets
+  the enable. At ss_cold 2 mV reads 2.07 ns. The model takes the enable
+  time, which is what INT1 loses.
+
+Model measurements
+------------------
+
+- A -90 dBFS tone in -93 dBFS of in-band noise read up to 0.9 dB off with
+  2^16 points, because the noise in the tone's bins adds with random phase.
+  The tone test uses 2^20 points. At the -70 dBFS ripple limit the spread
+  is about 0.1 dB.
+- White noise reads about 0.2 dB low at 2^16 points, because 8 of the 205
+  in-band bins (DC and the signal lobe) are left out. We add no correction,
+  which would be wrong for shaped noise. At 2^20 points the effect is
+  0.01 dB.
+- The ideal-parameter test of the model first carried 1 to 2 mV of OTA
+  and comparator offset and read 90.4 dB against the ideal loop's 88.5 dB.
+  A DC offset moves the idle pattern of a 1-bit loop by about 2 dB. The
+  test now sets the offsets to zero and 1 uV, which is what it means to
+  check.
+- With a DC input, the ideal loop absorbed a small ripple at INT2 into its
+  idle pattern (1 mV gave -130.5 dBFS against the -94 dBFS that the in-band
+  response predicts). The ripple bench adds a -60 dBFS sine, which gives
+  the expected tone.
+- Under mismatch the ripple fixture's saturation margin reaches 57 mV at
+  ss_cold against the 50 mV that the bench asks for. The seeds in use pass.

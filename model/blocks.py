@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import records
+
 SEEDS = (1, 2, 3, 4, 5)
 STEP_TIMES_NS = (4.5, 5.5, 6.5)
 LOOP_COEFFICIENT = 0.5          # Cs/Ci of both integrators
@@ -101,22 +103,10 @@ def sample_header(header, seed):
 # RUNS
 
 def read_figures(path, names):
-    """Private parser for "name = number" lines; the last line of a name wins."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        found = FIGURE.match(line)
-        if found and found.group(1) in names:
-            try:
-                values[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise SimulationError(f"{path}: {found.group(1)} is not a number: {found.group(2)}")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SimulationError(f"{path}: no figure {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise SimulationError(f"{path}: {', '.join(bad)} not finite")
-    return values
+    try:
+        return records.read_figures(path, names)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
 
 
 def simulate(folder, name, text, names, files=None):
@@ -250,14 +240,11 @@ def measure_noise(folder, stage, values, root, times):
 
 
 def read_columns(path, names):
-    with open(path) as handle:
-        header = [word.lower() for word in handle.readline().split()]
-        data = np.loadtxt(handle, ndmin=2)
-    if any(name not in header for name in names) or data.shape[1] != len(header) or data.shape[0] < 3:
-        raise SimulationError(f"{path}: expected columns {names}, found {header} and {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: non-finite values")
-    return [data[:, header.index(name)] for name in names]
+    try:
+        columns = records.read_waves(path, names, min_rows=3)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    return [columns[name] for name in names]
 
 
 def check_operating_point(stage, figures):
