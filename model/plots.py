@@ -49,7 +49,7 @@ def main():
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     results = json.load(open(os.path.join(args.folder, "long_runs.json")))
-    spectrum_plot(args.folder, list(results), os.path.join(args.out, "psd_minus6dbfs.png"))
+    spectrum_plot(args.folder, [corner for corner in ("tt", "ss_hot") if corner in results], os.path.join(args.out, "psd_minus6dbfs.png"))
     sndr_plot(results, os.path.join(args.out, "sndr_vs_amplitude.png"))
 
 
