@@ -52,4 +52,273 @@ DOUT     output    bitstream, 1 = +REF, valid within 3 ns after CLK falls,
                    read on CLK rising
 ======== ========= ====================================================
 
-@@RESULTS@@
+Operating conditions
+--------------------
+
+============================ ======================================
+supply                       1.62 to 1.98 V, 1.8 V typical
+temperature                  -40 to 85 C
+clock                        64 MHz, 50 % duty
+reference                    REFP - REFN = 1.0 V, full scale 1.0 V
+                             peak differential
+bias                         10 uA into IBIAS
+signal band                  200 kHz, oversampling ratio 160
+============================ ======================================
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistors and
+capacitors at the slow corners and low ones at ff_cold.
+
+Performance
+-----------
+
+Every row of the specification over the four corners, from ``bash
+.ci/run`` on a clean clone at commit cc8f503 (SIGNOFF PASS on both
+configurations). Rows with mismatch give the worst sample at each corner.
+The source says what was simulated: the model takes its block figures with
+the extracted comparator, SR latch and array, "transistors" is the whole
+modulator or a block on transistors with the drawn cells extracted where
+the bench contains them, and "schematic" is a block bench without drawn
+cells.
+
+=================================== ========= ======== ======== ======== ========= ==========================
+row                                 limit     min      typ (tt) max      worst at  source
+=================================== ========= ======== ======== ======== ========= ==========================
+peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     81.99    82.15    83.22    ss_hot    model, extracted quantizer
+dynamic range in 200 kHz (dB)       >= 80     87.34    88.63    90.15    ss_hot    model, extracted quantizer
+model against transistors, RMS of   <= 10     0.03     0.65     1.63     ss_hot    model and transistors
+I1 (%)
+ripple tone, 50 mV at 100 kHz,      <= -70    -95.97   -95.69   -94.84   ss_cold   model, OTA coupling on
+20 samples (dBFS)                                                                  schematic
+DC-input bitstream mean error (%FS) <= 2      0        0        0        every     transistors, extracted
+                                                                                   quantizer
+INT1 held peak, DC run (V)          <= 0.8    0.758    0.763    0.777    ss_cold   transistors, extracted
+                                                                                   quantizer
+INT2 held peak, DC run (V)          <= 0.8    0.384    0.384    0.416    ff_cold   transistors, extracted
+                                                                                   quantizer
+INT1 linear swing (V)               >= 0.8    0.831    1.062    1.311    ss_hot    schematic
+INT2 linear swing (V)               >= 0.8    0.834    1.064    1.313    ss_hot    schematic
+power at tt (mW)                    <= 5               4.59                        transistors, extracted
+                                                                                   quantizer
+OTA1 PSRR at 100 kHz, 20 samples    >= 55     69.24    69.68    69.91    ss_cold   schematic
+(dB)
+comparator resolves 2 mV (ns)       <= 3      0.57     0.81     2.23     ss_cold   extracted
+INT1 phase margin (deg)             >= 60     61.7     66.9     71.5     ss_cold   schematic
+INT1 CM phase margin (deg)          >= 45     74.5     75.8     83.5     ff_cold   schematic
+INT2 phase margin (deg)             >= 60     63.6     68.6     73.6     ss_cold   schematic
+INT2 CM phase margin (deg)          >= 45     67.9     68.1     69.7     ff_cold   schematic
+clock non-overlap gap (ns)          >= 0.2    0.244    0.353    0.536    ff_cold   transistors, extracted
+                                                                                   quantizer
+delayed-phase lag (ns)              >= 0.1    0.140    0.169    0.277    ff_cold   transistors, extracted
+                                                                                   quantizer
+=================================== ========= ======== ======== ======== ========= ==========================
+
+The stretch rows are met too: peak SNDR of at least 77 dB (81.99 dB) and a
+ripple tone of at most -80 dBFS (-94.84 dBFS). Power is a row at tt only;
+it reads 3.98, 4.07 and 5.15 mW at ss_cold, ss_hot and ff_cold. For the
+ripple and PSRR rows, min and max are taken over the four corners' worst
+samples.
+
+Figures of the model bench in the same run:
+
+================================== ======== ======== ======== ========
+figure                             tt       ss_cold  ss_hot   ff_cold
+================================== ======== ======== ======== ========
+in-band noise at -60 dBFS (dBFS)   -88.63   -90.15   -87.34   -89.03
+OTA1 .noise estimate, in band      -91.90   -93.16   -90.85   -93.13
+(dBFS)
+OTA2 .noise estimate at INT2's     -90.36   -91.62   -89.40   -91.42
+input (dBFS)
+RMS of I1, transistors (V)         0.3375   0.3422   0.3242   0.3421
+RMS of I1, model driven by the     0.3397   0.3461   0.3295   0.3422
+transistors' bits (V)
+RMS of I1, free-running model (V)  0.3415   0.3406   0.3460   0.3423
+OTA1 error of the largest P2 step  0.27     0.39     0.47     0.25
+at 6.5 ns (%)
+OTA1 DC gain (dB)                  58.6     57.7     57.1     59.1
+OTA1 gain at 0.9 V output (dB)     56.3     54.0     46.6     58.0
+================================== ======== ======== ======== ========
+
+The free-running model differs from the transistors by up to 6.7 %
+(ss_hot). At exactly a quarter of the reference the loop ties on some
+cycles, and the way the ties fall moves the RMS of I1 by 17 % in the ideal
+loop (0.342 or 0.293 V). Driven by the transistors' own bits, the model
+agrees within 1.7 %, which is the row.
+
+Output spectrum and SNDR
+------------------------
+
+.. image:: psd_minus6dbfs.png
+
+.. image:: sndr_vs_amplitude.png
+
+Both plots come from ``make records`` at commit ef0e383 (702 s of wall
+time with two workers), drawn by ``make plots`` (``model/plots.py``) at
+commit cc8f503. The records take the block figures at
+each corner (``records/knisto.toml``, bench ``blocks``) and run the model
+with every error at the worst of five fixed mismatch samples:
+
+========== ========== ============== ============ ====================
+corner     peak SNDR  at             2^20-point   overload recovery
+           (dB)       (dBFS)         SNDR at -6   (cycles)
+========== ========== ============== ============ ====================
+tt         82.7       -5             82.5         10
+ss_cold    83.2       -5             83.4         4
+ss_hot     82.4       -5             82.0         4
+ff_cold    83.1       -4             83.0         11
+========== ========== ============== ============ ====================
+
+SNDR falls to about 48 dB at 0 dBFS, where the loop overloads. The overload
+case holds the input at +3 dBFS for 100 cycles inside a -6 dBFS sine, and
+counts the cycles until both integrators are back within 1.1 times the
+ideal loop's peaks. Both integrators clip at the end of the measured gain
+curve (1.05 V at ss_hot, 1.2 to 1.3 V elsewhere) during the overload, and
+every corner recovered. The third harmonic near 150 kHz reads -98 to
+-103 dBFS in the 2^20-point spectra (92 to 97 dB below the signal, noise in
+its bins included). In the model it can only come from the OTA gain curve
+and the step-dependent settling, and we did not split it between them.
+
+The model
+---------
+
+The model (``model/loop.py``) runs the loop equations cycle by cycle with
+each error where it acts. Every parameter comes from block simulations made
+inside the model bench at its corner (``model/blocks.py``), with the same
+kit models and the extracted comparator, SR latch and array.
+
+======================== ========================== ===============================
+error                    where it acts              source
+======================== ========================== ===============================
+finite OTA gain and its  static error 1/(beta A)    gain ramp of each OTA in a
+fall with swing          and integrator leak at     gain-of-100 fixture; beta from
+                         the output level reached   the P2 loop gain at 10 kHz
+settling and slew        share of each P2 step      P2 steps at three sizes, read
+                         lost, by step size and     4.5, 5.5 and 6.5 ns after the
+                         time left                  step, less the static part
+decision time            time left for INT1 after   LATCH to ENP/ENN at 2, 10 and
+                         the DAC enable             100 mV, extracted comparator
+OTA noise                white at each stage input  .noise of each integrator from
+                         with the in-band power of  1 kHz to 200 kHz, referred to
+                         the .noise estimate        its input
+kT/C                     4kT/Cs per sample at each  Cs of the parents, corner
+                         stage input                temperature
+OTA offset               DC at each stage input     five fixed mismatch seeds
+capacitor mismatch       Cs/Ci of both stages and   the same seeds
+                         the 1:4:4 array weights
+comparator offset and    at the comparator input;   the same seeds on the extracted
+hysteresis               a tie goes by the offset   comparator
+supply coupling          ripple at each stage       OTA .ac with the supply driven,
+                         input                      at each ripple sample
+======================== ========================== ===============================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the OTA noise is an estimate from ``.noise`` at the
+integration-phase operating point, spread white over the Nyquist band.
+Flicker noise below 1 kHz and the comparator's own noise are not in the
+model.
+
+The model agrees with the transistors on the RMS of I1 in the DC-input run.
+The bench runs the whole modulator at its corner, drives the model's
+integrators with that run's bitstream, and compares the RMS of I1 over
+cycles 41 to 240. The free-running model is printed beside it.
+
+Power
+-----
+
+Power of each block in the DC-input run of the same CI run, cycles 41 to
+240 (mW):
+
+===================================== ======= ======= ======= =======
+block                                 tt      ss_cold ss_hot  ff_cold
+===================================== ======= ======= ======= =======
+OTA1                                  1.870   1.687   1.698   2.049
+OTA2                                  0.936   0.845   0.850   1.026
+bias, with the 10 uA IBIAS feed       0.847   0.765   0.768   0.929
+clock generator and drivers,          0.772   0.559   0.615   0.948
+comparator and SR latch
+DAC gating and summing-network logic  0.133   0.094   0.105   0.164
+references (REFP, REFN, VCM)          0.023   0.025   0.025   0.020
+total                                 4.593   3.983   4.071   5.148
+===================================== ======= ======= ======= =======
+
+The OTA and bias figures sum the drain currents of their devices on VDD.
+The clock figure is the rest of the supply current, so it carries the
+comparator and SR latch as well.
+
+Layout
+------
+
+.. image:: quantizer_layout.png
+
+The comparator, SR latch and feedforward array are drawn by
+``layout/draw.py``. The array is a common-centroid pattern of 25 fF units
+(1 + 4 + 4 a side) inside a ring of dummies.
+
+========== ========== ====================
+cell       area (um2) extracted wiring (fF)
+========== ========== ====================
+comparator 268.6      52.4
+srlatch    280.6      52.9
+ffcap      1247.7     159.1
+========== ========== ====================
+
+All three pass DRC and LVS in the same CI run. The planted layout fault
+(one array unit on the wrong bottom plate) is caught by LVS.
+
+Changes from the published design
+---------------------------------
+
+The design follows *Design of a low-power reconfigurable cascaded 2-2
+sigma-delta modulator for GSM and WCDMA* (in Persian), whose first stage in
+GSM mode is this modulator. The changes and their reasons:
+
+- Only the first stage ships. The second stage of the 2-2 cascade serves
+  WCDMA and comes next.
+- The 180 nm CMOS process gives way to SKY130 at the same 1.8 V, with the
+  supply, bias, references and VCM taken from the chip (10 uA into IBIAS,
+  REFP and REFN at VCM +- 0.5 V, VCM at VDD/2 so that the OTA outputs keep
+  equal room at 1.62 V).
+- The enhanced recycling folded-cascode OTA (Section 3, Table 3) gives way
+  to a plain fully differential folded cascode with switched-capacitor CMFB.
+  The feedforward path leaves the integrators with only shaped quantization
+  error, so the simpler amplifier's gain and swing are enough. Its bias
+  uses triode-replica cascode references and a replica for the CMFB level.
+- The capacitors are SKY130 MIM, sized again from kT/C for 80 dB: Cs1 =
+  0.5 pF keeps INT1's sampling noise near -93 dBFS (``capacitors.rst``).
+- The DAC is enabled straight from the regenerated StrongARM outputs, and
+  the summing network resets only after the decision, so no reference
+  connects before the decision and the comparator input holds still while
+  it decides (``design_review.rst``, R1 and R6).
+- OTA1 is sized for the settling that the reference kick and the
+  comparator's decision time leave (2.4 mS and 250 uA a side at ss_hot), and
+  the amplifiers use long folding devices against the kit's NMOS flicker
+  noise.
+- The published GSM mode reports about 77 dB of SNDR and 2.52 mW
+  (Section 4). Knisto reaches 82.0 to 83.2 dB of SNDR at -6 dBFS on the model
+  and 4.59 mW at tt, most of it the two OTAs, whose size is set by
+  settling over the slow corners with kit MIM.
+
+What was not run
+----------------
+
+- No transistor-level run with a sine input. Peak SNDR, dynamic range and
+  the ripple tone are model figures. The whole modulator runs on
+  transistors only with a DC input over 240 cycles, at each corner and
+  without mismatch.
+- No periodic noise analysis. OTA noise is the ``.noise`` estimate above.
+  Comparator noise and flicker below 1 kHz are left out.
+- Only the comparator, SR latch and array are drawn. The OTAs, CMFB,
+  switches, bias, clock generator, DAC gating and summing switches are
+  schematics with estimated wire loads. Extraction is capacitance only.
+- Mismatch comes from 20 fixed samples for PSRR and the ripple tone and 5
+  for the model. The whole-modulator transient was not run under mismatch.
+- The ripple reaches the model only through the two OTA fixtures, with the
+  switches as 350 ohm resistors and VCM following VDD/2. Ripple through the
+  clock drivers, the references and the substrate is not modelled, and the
+  ripple bench runs an otherwise ideal loop, because the tone's path from
+  each stage input is set by the loop's in-band gain.
+- The crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V,
+  passives against transistors) were run on the block benches only, not on
+  the model or ripple benches.
+- Hysteresis of the extracted comparator reads within the 0.03 mV
+  resolution of its search at every corner run, so its sign is not known.

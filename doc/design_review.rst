@@ -37,15 +37,17 @@ First review
        ss_hot. DAC and top-plate switch within 700 ohm in series.
        Comparator and gating within 1.1 ns at 10 mV.
      - int1_loop step errors at three sizes, the ``ron`` deck (by hand,
-       ``make ron``), comparator bench. The model's use of them is not
-       built yet.
+       ``make ron``), comparator bench. The model bench reads the step
+       errors at 4.5, 5.5 and 6.5 ns and the decision time at each corner;
+       row peak_sndr
    * - R3
      - high
      - At exactly REF/4 the ideal loop ties on 15 of 240 cycles, and the
        free-running RMS of I1 moves 17 % with the tie rule.
      - The model agreement figure drives the model's integrators with the
        transistor bitstream. Ties follow the comparator offset.
-     - not built yet (model bench)
+     - model bench (``int1_rms_error_pct``, free-running figure beside
+       it); row model_agreement; tie tests in ``tests/test_loop_figures.py``
    * - R4
      - medium
      - Loop, PSRR and noise benches without a DC operating point run with
@@ -75,8 +77,9 @@ First review
      - medium
      - 1 um NMOS folding devices put OTA1 flicker noise at -83 dBFS.
      - NMOS folding devices L >= 4 um, PMOS sources L >= 2 um.
-     - device sizes in ``cells/ota1.spice``. The .noise run is not built
-       yet (model bench).
+     - device sizes in ``cells/ota1.spice``; .noise of each OTA from 1 kHz
+       to 200 kHz inside the model bench (``int1_noise_dbfs``); row
+       dynamic_range
    * - R9
      - medium
      - The whole-modulator transient runs many times and may overrun the
@@ -132,7 +135,8 @@ Second review
        the row asks for extracted comparator parameters.
      - Once the comparator is drawn, the model takes its parameters from
        the extracted netlist at each corner and fails when it is missing.
-     - not built yet (model bench and layout)
+     - model bench, which stops when ``$SIGNOFF_NETLIST`` holds no Magic
+       extraction of the comparator; ``tests/test_blocks.py``
 
 Review of the first circuit
 ---------------------------
@@ -204,8 +208,9 @@ the bench that now shows it. The figures of the repairs are in
      - int2 held 60.7 degrees at ss_cold, and the repairs would move it.
      - The wider devices first cost margin (54 degrees). Load was added in
        the sense capacitors rather than current, and OTA1's input pair was
-       narrowed from 80 to 50 um. The cost is slower P2 settling, listed
-       as the ``settling`` item for the model.
+       narrowed from 80 to 50 um. The cost is slower P2 settling (0.39 to
+       0.47 % on the largest step at the slow corners), which the model
+       carries. It holds peak_sndr with about 8 dB to spare.
      - Rows int1_stability, int2_stability; the crossings target
    * - F7
      - low
