@@ -320,5 +320,7 @@ What was not run
 - The crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V,
   passives against transistors) were run on the block benches only, not on
   the model or ripple benches.
+- The model reads the comparator's offset and decision time against U/9,
+  without the summing network's attenuation at the comparator input.
 - Hysteresis of the extracted comparator reads within the 0.03 mV
   resolution of its search at every corner run, so its sign is not known.
