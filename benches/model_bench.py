@@ -14,7 +14,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import dc_post                                    # noqa: E402
-from model import blocks, parameters, spectrum    # noqa: E402
+from model import agreement, blocks, parameters, spectrum    # noqa: E402
 from model.loop import run                        # noqa: E402
 
 SAMPLE_RATE = 64e6
@@ -99,9 +99,13 @@ def sine(dbfs, frequency):
     return amplitude * np.sin(2 * np.pi * frequency * np.arange(LENGTH) / SAMPLE_RATE)
 
 
-def rms_over_used(values):
-    used = values[dc_post.SETTLE_CYCLES:]
-    return float(np.sqrt(np.mean(used ** 2)))
+def transistor_i2_rms(folder, cycles):
+    """RMS of the held I2 at the end of P1 over the used cycles, as dc_post takes I1."""
+    timing = dc_post.read_timing(os.path.join(folder, "dc_timing.txt"))
+    waves = dc_post.read_waves(os.path.join(folder, "dc_wave.txt"))
+    index = np.arange(1, cycles + 1)
+    end_p1 = timing["tstart"] + (index - 1) * timing["period"] + timing["period"] / 2 - dc_post.HOLD_MARGIN
+    return agreement.rms(dc_post.differential(end_p1, waves, "i2"), dc_post.SETTLE_CYCLES)
 
 
 def main():
@@ -130,26 +134,33 @@ def main():
     sndr = spectrum.worst(peak, "min")
     worst_noise = spectrum.worst(noise, "max")
 
-    # RMS of I1 in the DC-input run: driven by the transistors' bitstream, and free-running beside it
+    # RMS of I1 in the DC-input run: the free-running model, with the corner's offsets and no
+    # noise, since the transient is silent; the model driven by the transistors' bits beside it
     nominal_offset = float(np.median(figures["comparator_offset_v"]))
     nominal = parameters.loop(figures, temperature, None, comparator_offset_v=nominal_offset)
     x = np.full(len(bits), DC_INPUT)
-    driven = rms_over_used(run(nominal, x, SEED, bits=bits).i1)
-    free = rms_over_used(run(nominal, x, SEED).i1)
+    settle = dc_post.SETTLE_CYCLES
+    free = run(nominal, x, SEED, noise=False)
+    driven = run(nominal, x, SEED, bits=bits, noise=False)
     measured = transistor["int1_rms_v"]
+    measured_i2 = transistor_i2_rms(os.path.join(folder, "dc"), len(bits))
+    free_rms = agreement.rms(free.i1, settle)
 
     print(f"sndr_peak_db = {sndr:.2f}")
     print(f"dr_db = {spectrum.dynamic_range_db(worst_noise):.2f}")
-    print(f"int1_rms_error_pct = {100 * abs(driven - measured) / measured:.3f}")
-    print(f"int1_rms_free_error_pct = {100 * abs(free - measured) / measured:.3f}")
+    print(f"int1_rms_error_pct = {agreement.error_pct(free_rms, measured):.3f}")
+    print(f"int1_rms_driven_error_pct = {agreement.error_pct(agreement.rms(driven.i1, settle), measured):.3f}")
+    print(f"int1_bits_equal_pct = {agreement.bits_equal_pct(free.y, bits, settle):.1f}")
     print(f"int1_rms_transistor_v = {measured:.4f}")
-    print(f"int1_rms_driven_v = {driven:.4f}")
-    print(f"int1_rms_free_v = {free:.4f}")
+    print(f"int1_rms_free_v = {free_rms:.4f}")
+    print(f"int1_rms_driven_v = {agreement.rms(driven.i1, settle):.4f}")
+    print(f"int2_rms_transistor_v = {measured_i2:.4f}")
+    print(f"int2_rms_free_v = {agreement.rms(free.i2, settle):.4f}")
     print(f"noise_floor_dbfs = {worst_noise:.2f}")
     for index, value in enumerate(peak):
         print(f"sndr_sample{index + 1}_db = {value:.2f}")
-    print(f"int1_noise_dbfs = {parameters.noise_dbfs(figures['int1_noise_v2']):.2f}")
-    print(f"int2_noise_dbfs = {parameters.noise_dbfs(figures['int2_noise_v2']):.2f}")
+    print(f"int1_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int1'):.2f}")
+    print(f"int2_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int2'):.2f}")
     print(f"dc_mean_error_pct = {transistor['mean_error_pct']:.4g}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"dc_cpu_s = {dc_cpu:.1f}")

@@ -546,3 +546,46 @@ Model measurements
   the expected tone.
 - Under mismatch the ripple fixture's saturation margin reaches 57 mV at
   ss_cold against the 50 mV that the bench asks for. The seeds in use pass.
+
+Held INT1 peak at a quarter of the reference
+--------------------------------------------
+
+The dc runs hold I1 at up to 0.76 to 0.78 V, while the ideal loop started
+from zero peaks at 0.625 V. At a DC input of exactly a quarter of the
+reference the loop has a family of repeating bit patterns, and which one it
+runs depends on its state when the input settles. The zero start runs the
+pattern with I1 at 0.625 V. From random starting states the ideal loop of
+``model/loop.py`` runs patterns with I1 near 0.75 V (200 states drawn
+uniformly within 0.8 V with seed 5: median peak 0.766 V, 78 % of them
+between 0.7 and 0.8 V; ``tests/test_loop_figures.py``,
+``QuarterReferencePatterns``). The transistor run leaves its start-up with
+arbitrary states and lands in that family. This is not an OTA error, and
+the swing budgets take the higher family.
+
+Model repairs of the landed stage
+---------------------------------
+
+- The model agreement figure drove the model's integrators with the
+  transistors' own bits. I1 is then only the running sum of 0.5 (X - Y),
+  which matches whatever the rest of the model does, so the figure could
+  not fail. A test with a feedforward ratio of 1 : 1 : 1 shows it: driven,
+  it agrees within 0.1 %, free-running it is 14 % off. The figure is now
+  the free-running model's, with the corner's offsets and no noise, and the
+  share of equal bits and the RMS of I2 are printed beside it.
+- The OTA noise was the in-band .noise of the integration phase, spread
+  white over fs/2 and referred through the continuous-time gain. The first
+  under-counts the folded thermal noise, since the closed loop's noise
+  bandwidth is hundreds of MHz. The second over-counts it, because in a
+  sampled integrator the Ci and Cp terms cancel between successive samples.
+  The noise deck now reads the virtual ground from 1 kHz to 20 GHz. The
+  white floor, extended to DC and integrated over the whole run with a
+  first-order tail, gives the variance of one sample, and the flicker noise
+  is its in-band excess over that floor. Both pass to the integrator input
+  with unity gain. A one-pole closed loop with a known noise bandwidth
+  checks it (``tests/test_noise.py``). At tt OTA1 then reads -92.5 dBFS in
+  band and OTA2 -93.5 dBFS (the noise decks alone at tt, on the schematic
+  with the extracted comparator).
+- The decision time was held at the table's value below its smallest
+  input, so near ties cost INT1 no settling time. Below the smallest input
+  it now grows with the log of 1/u at the slope between the two smallest
+  measured inputs, and the settling error of a step stops at the whole step.

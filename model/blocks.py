@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from model import records
+from model import noise, records
 
 SEEDS = (1, 2, 3, 4, 5)
 STEP_TIMES_NS = (4.5, 5.5, 6.5)
 LOOP_COEFFICIENT = 0.5          # Cs/Ci of both integrators
 FULL_SCALE_POWER = 0.5          # V^2 differential, a sine of 1.0 V peak
-NOISE_BAND_HZ = (1e3, 200e3)
+SAMPLE_RATE = 64e6
 GAIN_GRID_V = 0.05
 RAMP_START_S = 1.2e-6           # the dcfix ramp has left its start-up by then
 
@@ -211,10 +211,10 @@ def measure_gain(folder, stage, values, root, times):
 
 
 def measure_noise(folder, stage, values, root, times):
-    """In-band OTA noise referred to the Cs bottom plates, and the slew current.
+    """OTA noise of the integration phase as a sampled circuit, and the slew current.
 
     ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
-    noise is estimated from .noise of the integration-phase circuit held at its operating point.
+    noise is an estimate from .noise of the virtual ground, held at its operating point.
     """
     name = f"{stage}_noise"
     figures, times[name] = simulate(
@@ -222,21 +222,14 @@ def measure_noise(folder, stage, values, root, times):
     if figures["cm_error_v"] > 0.02:
         raise SimulationError(f"{stage}: noise fixture common mode {figures['cm_error_v'] * 1e3:.1f} mV from VCM")
     frequency, spectrum = read_columns(folder / name / "noise.txt", ["frequency", "onoise_spectrum"])
-    frequency_ac, gain = read_columns(folder / name / "gain.txt", ["frequency", "gain"])
-    for grid in (frequency, frequency_ac):
-        if grid[0] > NOISE_BAND_HZ[0] * 1.001 or grid[-1] < NOISE_BAND_HZ[1] * 0.999:
-            raise SimulationError(f"{stage}: noise or gain run covers {grid[0]:.4g} to {grid[-1]:.4g} Hz")
-
-    # .noise and .ac step their decades slightly differently
-    gain = np.interp(np.log(frequency), np.log(frequency_ac), gain)
-    referred = spectrum ** 2 / gain ** 2
-    low, high = NOISE_BAND_HZ
-    band = np.concatenate(([low], frequency[(frequency > low) & (frequency < high)], [high]))
-    density = np.exp(np.interp(np.log(band), np.log(frequency), np.log(referred)))
-    noise_v2 = float(np.trapezoid(density, band))
-    if not math.isfinite(noise_v2) or noise_v2 <= 0:
-        raise SimulationError(f"{stage}: in-band noise {noise_v2} V^2")
-    return {f"{stage}_noise_v2": noise_v2, f"{stage}_slew_ua": figures["slew_ua"]}
+    try:
+        thermal, flicker = noise.sampled_noise(frequency, spectrum ** 2)
+    except ValueError as error:
+        raise SimulationError(f"{stage}: {error}") from None
+    if not (math.isfinite(thermal) and thermal > 0 and math.isfinite(flicker)):
+        raise SimulationError(f"{stage}: noise reads {thermal} V^2 thermal, {flicker} V^2 flicker")
+    return {f"{stage}_noise_thermal_v2": thermal, f"{stage}_noise_flicker_v2": flicker,
+            f"{stage}_slew_ua": figures["slew_ua"]}
 
 
 def read_columns(path, names):
@@ -546,7 +539,8 @@ def summary(result):
     for stage in STAGES:
         figures[f"{stage}_step_error_last_max"] = max(abs(row[-1]) for row in result[f"{stage}_step_error"])
         figures[f"{stage}_offset_rms_v"] = float(np.sqrt(np.mean(np.square(result[f"{stage}_offset_v"]))))
-        figures[f"{stage}_noise_dbfs"] = 10 * math.log10(result[f"{stage}_noise_v2"] / FULL_SCALE_POWER)
+        inband = noise.inband_v2(result[f"{stage}_noise_thermal_v2"], result[f"{stage}_noise_flicker_v2"], SAMPLE_RATE)
+        figures[f"{stage}_noise_dbfs"] = 10 * math.log10(inband / FULL_SCALE_POWER)
     figures["comparator_offset_rms_v"] = float(np.sqrt(np.mean(np.square(result["comparator_offset_v"]))))
     figures["comparator_decision_max_ns"] = max(result["comparator_decision_ns"])
     return figures

@@ -20,7 +20,8 @@ class Stage:
     step_out_v: np.ndarray | None = None # P2 step errors, rows sizes, columns read-out times
     step_times_ns: np.ndarray | None = None
     step_error: np.ndarray | None = None
-    noise_v2: float = 0.0                # in-band OTA noise at the stage input, 1 kHz to 200 kHz
+    thermal_v2: float = 0.0              # OTA thermal noise, variance of one sample at the stage input
+    flicker_v2: float = 0.0              # OTA flicker excess in band, 1 kHz to 200 kHz, at the stage input
     cs_f: float = np.inf                 # per side, for kT/C
     offset_v: float = 0.0                # OTA input-referred
     ripple_v: float = 0.0                # supply ripple at the stage input, amplitude
@@ -71,7 +72,10 @@ def dynamic_error_table(stage):
 
 
 def settling_error(stage, table, step, time_ns):
-    """Incomplete settling of a step, linear in size and exponential in time between the measured points."""
+    """Incomplete settling of a step, linear in size and exponential in time between the measured points.
+
+    A step given no time at all, or less than the table reaches back to, loses at most all of itself.
+    """
     if table is None:
         return 0.0
     sizes, times = stage.step_out_v, stage.step_times_ns
@@ -84,7 +88,7 @@ def settling_error(stage, table, step, time_ns):
         log_error = column[-1] + slope * (time_ns - times[-1])
     else:
         log_error = np.interp(time_ns, times, column)
-    return float(np.exp(log_error))
+    return float(min(np.exp(log_error), 1.0))
 
 
 def integrate(stage, table, state, stage_input, time_ns):
@@ -100,10 +104,20 @@ def integrate(stage, table, state, stage_input, time_ns):
 # COMPARATOR
 
 def decision_time_ns(loop, u):
+    """Decision time from the measured table, log-linear below its smallest input.
+
+    A regenerative latch resolves in a time that grows with the log of 1/u, so the slope between
+    the two smallest measured inputs carries on below them into the near ties.
+    """
     if loop.decision_ns is None:
         return 0.0
-    magnitude = np.log(max(abs(u) * 1e3, 1e-6))
-    return float(np.interp(magnitude, np.log(loop.decision_input_mv), loop.decision_ns))
+    magnitude = np.log(max(abs(u) * 1e3, 1e-9))
+    inputs = np.log(loop.decision_input_mv)
+    times = np.asarray(loop.decision_ns, float)
+    if magnitude >= inputs[0] or len(inputs) < 2:
+        return float(np.interp(magnitude, inputs, times))
+    slope = min((times[1] - times[0]) / (inputs[1] - inputs[0]), 0.0)
+    return float(times[0] + slope * (magnitude - inputs[0]))
 
 
 def decide(loop, u, previous):
@@ -119,15 +133,19 @@ def decide(loop, u, previous):
 # NOISE
 
 def sample_noise_v(loop, stage):
-    """Per-sample noise at a stage input: kT/C of both sides in both phases, and the OTA's in-band noise spread white."""
+    """Per-sample noise at a stage input: kT/C of both sides in both phases, the OTA's sampled
+    thermal noise, and its in-band flicker excess spread white over fs/2."""
     ktc = 4 * BOLTZMANN * loop.temperature_k / stage.cs_f
-    ota = stage.noise_v2 * (loop.sample_rate / 2) / (BAND - NOISE_FROM)
-    return np.sqrt(ktc + ota)
+    flicker = stage.flicker_v2 * (loop.sample_rate / 2) / (BAND - NOISE_FROM)
+    return np.sqrt(ktc + stage.thermal_v2 + flicker)
 
 
 # LOOP
 
-def run(loop, x, seed, bits=None):
+def run(loop, x, seed, bits=None, noise=True, start=(0.0, 0.0)):
+    """The loop over the input x from the integrator states start. bits, where given, replace the
+    comparator's decisions, and noise=False leaves out kT/C and the OTA noise, as a transistor
+    transient does."""
     x = np.asarray(x, float)
     count = len(x)
     if bits is not None and len(bits) < count:
@@ -135,8 +153,9 @@ def run(loop, x, seed, bits=None):
     rng = np.random.default_rng(seed)
     time = np.arange(count) / loop.sample_rate
     ripple = np.sin(2 * np.pi * loop.ripple_hz * time)
-    noise1 = sample_noise_v(loop, loop.int1) * rng.standard_normal(count)
-    noise2 = sample_noise_v(loop, loop.int2) * rng.standard_normal(count)
+    scale = 1.0 if noise else 0.0
+    noise1 = scale * sample_noise_v(loop, loop.int1) * rng.standard_normal(count)
+    noise2 = scale * sample_noise_v(loop, loop.int2) * rng.standard_normal(count)
     input1 = x + noise1 + loop.int1.offset_v + loop.int1.ripple_v * ripple
     extra2 = noise2 + loop.int2.offset_v + loop.int2.ripple_v * ripple
     table1 = None if loop.int1.step_error is None else dynamic_error_table(loop.int1)
@@ -149,7 +168,7 @@ def run(loop, x, seed, bits=None):
     i2 = np.empty(count)
     u = np.empty(count)
     settle = np.empty(count)
-    state1 = state2 = 0.0
+    state1, state2 = (float(value) for value in start)
     previous = 1.0
     for n in range(count):
         i1[n], i2[n] = state1, state2

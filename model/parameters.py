@@ -3,11 +3,12 @@ import math
 
 import numpy as np
 
-from model.loop import Loop, Stage
+from model import noise
+from model.loop import SAMPLE_RATE, Loop, Stage
 
 STAGES = ("int1", "int2")
 STAGE_KEYS = ("gain_out_v", "gain_db", "loop_gain_db", "step_out_v", "step_times_ns", "step_error",
-              "noise_v2", "offset_v", "cs_f", "ci_f", "ratio")
+              "noise_thermal_v2", "noise_flicker_v2", "offset_v", "cs_f", "ci_f", "ratio")
 LOOP_KEYS = ("ff_weights", "comparator_offset_v", "comparator_hysteresis_v",
              "comparator_decision_input_mv", "comparator_decision_ns", "comparator_extracted", "seeds")
 
@@ -59,7 +60,8 @@ def stage(figures, name, sample):
         step_out_v=sizes,
         step_times_ns=times,
         step_error=step_error,
-        noise_v2=float(get("noise_v2")),
+        thermal_v2=float(get("noise_thermal_v2")),
+        flicker_v2=float(get("noise_flicker_v2")),
         cs_f=float(get("cs_f")),
         offset_v=0.0 if sample is None else float(get("offset_v")[sample]),
     )
@@ -97,3 +99,10 @@ def loop(figures, temperature_c, sample=None, comparator_offset_v=None):
 def noise_dbfs(noise_v2):
     """In-band noise power against 0 dBFS, a 1.0 V peak sine."""
     return 10 * math.log10(noise_v2 / 0.5)
+
+
+def ota_noise_dbfs(figures, stage, sample_rate=SAMPLE_RATE):
+    """A stage's OTA noise in band at its input, thermal samples folded into fs/2 with the flicker excess."""
+    thermal = float(require(figures, f"{stage}_noise_thermal_v2"))
+    flicker = float(require(figures, f"{stage}_noise_flicker_v2"))
+    return noise_dbfs(noise.inband_v2(thermal, flicker, sample_rate))

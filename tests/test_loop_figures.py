@@ -7,8 +7,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
-from model import spectrum  # noqa: E402
-from model.loop import Loop, run  # noqa: E402
+from model import agreement, spectrum  # noqa: E402
+from model.loop import Loop, Stage, decision_time_ns, settling_error, run  # noqa: E402
 
 FS = 64e6
 BAND = 200e3
@@ -66,6 +66,83 @@ class TieRule(unittest.TestCase):
                 self.assertTrue(np.all(trace.y[trace.u == 0.0] == np.sign(offset)))
                 settled = trace.i1[40:CYCLES]                       # cycles 41 to 240
                 self.assertAlmostEqual(np.sqrt(np.mean(settled ** 2)), rms_i1, delta=0.001)
+
+
+# PATTERN FAMILIES AT A QUARTER OF THE REFERENCE
+
+class QuarterReferencePatterns(unittest.TestCase):
+    def test_zero_start_and_random_starts(self):
+        x = np.full(CYCLES, 0.25)
+        zero = run(IDEAL, x, SEED, noise=False)
+        self.assertAlmostEqual(np.max(np.abs(zero.i1[40:])), 0.625, places=6)
+        rng = np.random.default_rng(5)
+        peaks = [np.max(np.abs(run(IDEAL, x, SEED, noise=False, start=rng.uniform(-0.8, 0.8, 2)).i1[40:]))
+                 for _ in range(200)]
+        self.assertAlmostEqual(float(np.median(peaks)), 0.766, delta=0.01)
+        self.assertGreater(np.mean((np.array(peaks) > 0.7) & (np.array(peaks) < 0.8)), 0.7)
+
+
+# FREE-RUNNING AGREEMENT ON THE DC RUN
+
+class FreeRunningAgreement(unittest.TestCase):
+    def setUp(self):
+        self.x = np.full(CYCLES, 0.25)
+        self.reference = run(IDEAL, self.x, SEED, noise=False)
+        self.measured = agreement.rms(self.reference.i1, 40)
+
+    def figure(self, feedforward):
+        model = dataclasses.replace(IDEAL, feedforward=feedforward)
+        trace = run(model, self.x, SEED, noise=False)
+        return agreement.error_pct(agreement.rms(trace.i1, 40), self.measured), trace
+
+    def test_right_ratio_agrees(self):
+        error, trace = self.figure((1.0, 4.0, 4.0))
+        self.assertLess(error, 0.1)
+        self.assertEqual(agreement.bits_equal_pct(trace.y, self.reference.y, 40), 100.0)
+
+    def test_wrong_feedforward_ratio_fails(self):
+        for feedforward in ((1.0, 1.0, 1.0), (1.0, 4.0, 2.0)):
+            with self.subTest(feedforward=feedforward):
+                error, trace = self.figure(feedforward)
+                self.assertGreater(error, 10.0)
+                self.assertLess(agreement.bits_equal_pct(trace.y, self.reference.y, 40), 90.0)
+
+    def test_driven_model_cannot_tell(self):
+        model = dataclasses.replace(IDEAL, feedforward=(1.0, 1.0, 1.0))
+        driven = run(model, self.x, SEED, bits=self.reference.y, noise=False)
+        self.assertLess(agreement.error_pct(agreement.rms(driven.i1, 40), self.measured), 0.1)
+
+    def test_bad_inputs_fail(self):
+        with self.assertRaises(ValueError):
+            agreement.error_pct(0.3, 0.0)
+        with self.assertRaises(ValueError):
+            agreement.rms([np.nan] * 50, 40)
+        with self.assertRaises(ValueError):
+            agreement.bits_equal_pct(np.ones(50), np.ones(60), 40)
+
+
+# DECISION TIME AND SETTLING LIMITS
+
+class NearTies(unittest.TestCase):
+    def setUp(self):
+        self.loop = Loop(decision_input_mv=np.array([2.0, 10.0, 100.0]), decision_ns=np.array([2.0, 1.5, 1.0]))
+
+    def test_decision_time_grows_below_the_table(self):
+        tau = 0.5 / np.log(5.0)                              # slope between 2 and 10 mV
+        self.assertAlmostEqual(decision_time_ns(self.loop, 2e-3), 2.0, places=9)
+        self.assertAlmostEqual(decision_time_ns(self.loop, 2e-4), 2.0 + tau * np.log(10), places=6)
+        self.assertAlmostEqual(decision_time_ns(self.loop, 2e-5), 2.0 + tau * np.log(100), places=6)
+        self.assertAlmostEqual(decision_time_ns(self.loop, -2e-4), decision_time_ns(self.loop, 2e-4), places=12)
+        self.assertAlmostEqual(decision_time_ns(self.loop, 0.5), 1.0, places=9)
+
+    def test_settling_error_stops_at_the_whole_step(self):
+        stage = Stage(gain_db=None, step_out_v=np.array([0.25, 0.5, 1.0]), step_times_ns=np.array([4.5, 5.5, 6.5]),
+                      step_error=np.full((3, 3), 0.0))
+        table = np.log(np.array([[1e-2, 1e-3, 1e-4]] * 3))
+        self.assertAlmostEqual(settling_error(stage, table, 0.5, 5.5), 1e-3, places=9)
+        self.assertLess(settling_error(stage, table, 0.5, 7.5), 1e-4)
+        self.assertEqual(settling_error(stage, table, 0.5, 1.0), 1.0)
+        self.assertEqual(settling_error(stage, table, 0.5, -3.0), 1.0)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ TEMPERATURE_C = 27
 QUANTIZATION_DBFS = -93.3     # ideal loop at -60 dBFS, 2^16 points
 
 
-def stage_figures(name, cs, noise_v2):
+def stage_figures(name, cs, thermal_v2, flicker_v2=0.0):
     """An OTA of 100 dB flat gain and exact settling, so only the noise moves the figures."""
     return {
         f"{name}_gain_out_v": [-1.5, -0.9, 0.0, 0.9, 1.5],
@@ -28,7 +28,8 @@ def stage_figures(name, cs, noise_v2):
         f"{name}_step_out_v": [0.25, 0.5, 1.0],
         f"{name}_step_times_ns": [4.5, 5.5, 6.5],
         f"{name}_step_error": [[0.0] * 3] * 3,
-        f"{name}_noise_v2": noise_v2,
+        f"{name}_noise_thermal_v2": thermal_v2,
+        f"{name}_noise_flicker_v2": flicker_v2,
         f"{name}_offset_v": [1e-3, -2e-3],
         f"{name}_cs_f": cs,
         f"{name}_ci_f": 2 * cs,
@@ -36,9 +37,9 @@ def stage_figures(name, cs, noise_v2):
     }
 
 
-def figures(noise_v2=5e-10):
+def figures(thermal_v2=8e-8, flicker_v2=0.0):
     result = {}
-    result.update(stage_figures("int1", 0.5e-12, noise_v2))
+    result.update(stage_figures("int1", 0.5e-12, thermal_v2, flicker_v2))
     result.update(stage_figures("int2", 0.25e-12, 0.0))
     result.update({
         "ff_weights": [[1.0, 4.0, 4.0], [1.0, 4.0, 4.0]],
@@ -60,14 +61,27 @@ def sine(amplitude):
 # NOISE AND QUANTIZATION ON THE MODEL
 
 class KnownNoise(unittest.TestCase):
-    def test_noise_floor_adds_up(self):
-        noise_v2 = 5e-10                                        # OTA1, -90 dBFS in band
+    def check_floor(self, thermal_v2, flicker_v2, inband_v2):
         ktc_v2 = 4 * BOLTZMANN * (TEMPERATURE_C + 273.15) / 0.5e-12 * BAND / (FS / 2)
-        expected = 10 * math.log10(10 ** (QUANTIZATION_DBFS / 10) + (noise_v2 + ktc_v2) / 0.5)
-        loop = parameters.loop(figures(noise_v2), TEMPERATURE_C, 0)
+        expected = 10 * math.log10(10 ** (QUANTIZATION_DBFS / 10) + (inband_v2 + ktc_v2) / 0.5)
+        loop = parameters.loop(figures(thermal_v2, flicker_v2), TEMPERATURE_C, 0)
         x, frequency = sine(1e-3)
         noise = spectrum.inband_noise_dbfs(run(loop, x, SEED).y, FS, BAND, frequency)
         self.assertAlmostEqual(noise, expected, delta=0.6)
+
+    def test_thermal_samples_fold_into_the_band(self):
+        thermal_v2 = 8e-8                                       # per sample, about -90 dBFS in band
+        self.check_floor(thermal_v2, 0.0, thermal_v2 * BAND / (FS / 2))
+
+    def test_flicker_counts_in_band(self):
+        self.check_floor(0.0, 5e-10, 5e-10)
+
+    def test_noise_switch_leaves_a_silent_loop(self):
+        loop = parameters.loop(figures(1e-6, 1e-8), TEMPERATURE_C, 0)
+        x, _ = sine(0.25)
+        quiet = run(loop, x, SEED, noise=False)
+        self.assertTrue(np.array_equal(quiet.y, run(loop, x, SEED + 1, noise=False).y))
+        self.assertFalse(np.array_equal(quiet.y, run(loop, x, SEED).y))
 
     def test_noiseless_loop_keeps_its_sqnr(self):
         ideal = figures(0.0)
@@ -94,11 +108,12 @@ class BadFigures(unittest.TestCase):
             parameters.loop(broken, TEMPERATURE_C, 0)
 
     def test_missing_figure(self):
-        self.check_fails(lambda f: f.pop("int1_noise_v2"))
+        self.check_fails(lambda f: f.pop("int1_noise_thermal_v2"))
+        self.check_fails(lambda f: f.pop("int2_noise_flicker_v2"))
         self.check_fails(lambda f: f.pop("comparator_decision_ns"))
 
     def test_not_a_number(self):
-        self.check_fails(lambda f: f.update(int2_noise_v2=float("nan")))
+        self.check_fails(lambda f: f.update(int2_noise_thermal_v2=float("nan")))
         self.check_fails(lambda f: f.update(int1_gain_db=[100.0, 100.0, "x", 100.0, 100.0]))
 
     def test_wrong_shapes(self):

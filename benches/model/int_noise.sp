@@ -1,4 +1,4 @@
-Knisto integrator noise and slew current for the model
+Knisto integrator noise at the virtual ground and slew current for the model
 
 .include @HEADER@
 .include @NETLIST@
@@ -64,22 +64,24 @@ let down = abs(i(vsdp) - i(vsdn) - rest)/2
 let slew_ua = min(up, down)*1e6
 echo "slew_ua = $&slew_ua"
 
-* NOISE
+* NOISE AT THE VIRTUAL GROUND
 * The 10 Gohm DC paths across Ci and the CMFB sense caps exist only in the bench, and at 1 kHz
-* their current noise through Ci would exceed the OTA's, so they are made noiseless.
+* their current noise through Ci would exceed the OTA's. The 350 ohm switches and the reference's
+* 20 ohm belong to kT/C, which the model counts on its own. All of them are made noiseless.
 alter @r.xn.rcip[noisy]=0
 alter @r.xn.rcin[noisy]=0
 alter @r.xn.xdc.rp[noisy]=0
 alter @r.xn.xdc.rn[noisy]=0
-noise v(onp, onn) vbnp dec 20 1k 250k
+alter @r.xn.rtp[noisy]=0
+alter @r.xn.rtn[noisy]=0
+alter @r.xn.rbp[noisy]=0
+alter @r.xn.rbn[noisy]=0
+alter @rrnp[noisy]=0
+alter @rrnn[noisy]=0
+noise v(gpn, gnn) vbnp dec 20 1k 20g
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise_spectrum
-
-* GAIN FROM THE Cs BOTTOM PLATES
-ac dec 20 1k 250k
-let gain = mag(v(onp) - v(onn))
-wrdata gain.txt gain
 .endc
 .end
