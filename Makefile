@@ -1,13 +1,18 @@
-CONFIG  := signoff/knisto.toml
-BENCHES := dc model int1_loop int2_loop psrr comparator clockgen ron ripple
-CORNERS := tt ss_cold ss_hot ff_cold
-BENCH   ?= dc
-CORNER  ?= tt
-PYTHON  ?= python3
+CONFIG        := signoff/knisto.toml
+BENCHES       := dc model int1_loop int2_loop psrr comparator clockgen ron ripple
+WCDMA_BENCHES := wcdma int3_loop int4_loop cancel flow
+CORNERS       := tt ss_cold ss_hot ff_cold
+BENCH         ?= dc
+CORNER        ?= tt
+PYTHON        ?= python3
+JOBS          ?= $(shell nproc)
 
-.PHONY: all deps layout picture dc sim test unit signoff pending ron crossings records plots clean
+# Longest first, since the configurations run side by side.
+CONFIGS := signoff/wcdma.toml signoff/knisto.toml signoff/comparator.toml
 
-all: dc
+.PHONY: all deps layout picture dc wcdma sim test unit signoff pending ron crossings records plots clean
+
+all: wcdma
 
 # PYTHON PACKAGES
 deps:
@@ -21,14 +26,18 @@ picture: layout
 	klayout -zz -r layout/picture.py -rd folder=build/layout -rd out=doc/quantizer_layout.png
 
 # MAIN JOB
+wcdma: deps
+	$(MAKE) sim BENCH=wcdma CORNER=tt
+
 dc: deps
 	$(MAKE) sim BENCH=dc CORNER=tt
 
 # ONE BENCH AT ONE CORNER
 sim: layout
-	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: no bench '$(BENCH)'; benches are: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(BENCHES) $(WCDMA_BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: no bench '$(BENCH)'; benches are: $(BENCHES) $(WCDMA_BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: no corner '$(CORNER)'; corners are: $(CORNERS)" >&2; exit 2;; esac
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@case " $(WCDMA_BENCHES) " in *" $(BENCH) "*) config=signoff/wcdma.toml;; *) config=$(CONFIG);; esac; \
+	  echo "signoff sim $$config $(BENCH) --corner $(CORNER)"; signoff sim $$config $(BENCH) --corner $(CORNER)
 
 # TESTS
 test: deps unit layout signoff pending
@@ -36,12 +45,24 @@ test: deps unit layout signoff pending
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# Every configuration runs at once, each with its own log, and each log is printed whole after all end.
 signoff:
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
+	  case " $(CONFIGS) " in *" $$config "*) ;; *) echo "make signoff: $$config is not in CONFIGS" >&2; exit 2;; esac; \
 	done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j $(JOBS) $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  code=$$(cat build/logs/signoff-$$name.status 2>/dev/null || echo missing); \
+	  echo "== $$config exited with $$code"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
