@@ -72,3 +72,19 @@ records: layout deps
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) model/plots.py build/records --out doc
+
+# CANCELLATION LOGIC
+# The Icarus benches against the cascade model, and the stock OpenROAD flow
+# with OpenSTA on the routed design, each as its bench in signoff/wcdma.toml.
+WCDMA_CONFIG := signoff/wcdma.toml
+
+.PHONY: cancel flow logic-unit
+
+cancel: deps
+	signoff sim $(WCDMA_CONFIG) cancel --corner tt
+
+flow:
+	signoff sim $(WCDMA_CONFIG) flow --corner tt
+
+logic-unit: deps
+	$(PYTHON) -m unittest tests.test_cascade tests.test_cancel_bench tests.test_flow_bench -v
