@@ -89,8 +89,8 @@ def vectors():
 def simulate(work, name, sources, arguments):
     binary = work / f"{name}.vvp"
     log_path = work / f"{name}.log"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *map(str, sources)],
-                              capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *map(str, sources)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode:
         log_path.write_text(compiled.stdout + compiled.stderr)
         raise BenchError(f"iverilog failed on {name}, see {log_path}")

@@ -6,17 +6,21 @@ create_clock -name clk -period $period [get_ports CLK]
 # BIT INPUTS
 # DOUT, DOUT2 and EN2 change after CLK falls and are sampled on the next rise.
 # Their valid time after CLK falls at the slowest corner is the one number to
-# update when the comparator bench gives its figure.
+# update when the comparator bench gives its figure. Hold is judged as if they
+# could change right at the fall.
 set bit_valid_ns 3.4
-set_input_delay [expr {$period / 2 + $bit_valid_ns}] -clock clk [get_ports {DOUT DOUT2 EN2}]
+set bits [get_ports {DOUT DOUT2 EN2}]
+set_input_delay -max [expr {$period / 2 + $bit_valid_ns}] -clock clk $bits
+set_input_delay -min [expr {$period / 2}] -clock clk $bits
 
 # RESET
-# RSTN is asynchronous to CLK, so its release is not timed. At the edge it
-# may race, each register it clears keeps its reset value or takes one that
-# only delays the count by a cycle.
+# RSTN is asynchronous to CLK, so its release is not timed. At an edge that
+# it races, each register it clears either stays cleared or loads a value
+# that only starts VALID or the start-up count a cycle later.
 set_input_delay 0 -clock clk [get_ports RSTN]
 set_false_path -from [get_ports RSTN]
 
 # OUTPUTS
+# The DSP has given no setup budget yet, so a fifth of the period is kept.
 set_output_delay [expr {$period * 0.2}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
