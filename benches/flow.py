@@ -18,6 +18,7 @@ LIBRARIES = {
 }
 TOOLS = ["make", "yosys", "openroad", "sta"]
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+PERIOD_NS = 15.625
 
 
 class FlowError(Exception):
@@ -30,6 +31,14 @@ def figure(text, name):
     if not values:
         raise FlowError(f"no '{name} = number' in the log")
     return float(values[-1])
+
+
+def slack(text, name):
+    """A slack beyond a period means that OpenSTA found no constrained path."""
+    value = figure(text, name)
+    if abs(value) > PERIOD_NS:
+        raise FlowError(f"{name} = {value} is no path's slack")
+    return value
 
 
 def route_violations(text):
@@ -69,7 +78,7 @@ def run_sta(work, results, corner, library):
     text = log_path.read_text()
     if result.returncode or re.search(r"^Error", text, re.M):
         raise FlowError(f"OpenSTA failed at {corner}, see {log_path}")
-    return {"setup": figure(text, "setup_slack_ns"), "hold": figure(text, "hold_slack_ns")}
+    return {"setup": slack(text, "setup_slack_ns"), "hold": slack(text, "hold_slack_ns")}
 
 
 def main():
@@ -78,7 +87,8 @@ def main():
     if missing:
         raise FlowError(f"missing: {', '.join(missing)}")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
-    if ROOT.resolve() in work.parents and (ROOT / "build").resolve() not in work.parents:
+    root, build = ROOT.resolve(), (ROOT / "build").resolve()
+    if (work == root or root in work.parents) and not (work == build or build in work.parents):
         raise FlowError(f"{work} is in the source tree, not under build/")
     work.mkdir(parents=True, exist_ok=True)
 

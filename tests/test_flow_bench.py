@@ -26,6 +26,11 @@ class Figures(unittest.TestCase):
         with self.assertRaises(flow.FlowError):
             flow.figure("setup_slack_ns = INF\n", "setup_slack_ns")
 
+    def test_slack_of_no_path(self):
+        with self.assertRaises(flow.FlowError):
+            flow.slack("setup_slack_ns = 100000000000000000000.0000\n", "setup_slack_ns")
+        self.assertEqual(flow.slack(STA_LOG, "hold_slack_ns"), -0.0123)
+
     def test_route_violations(self):
         log = "[INFO DRT-0199]   Number of violations = 7.\n[INFO DRT-0199]   Number of violations = 0.\n"
         self.assertEqual(flow.route_violations(log), 0)
