@@ -588,7 +588,7 @@ setup_slack_slow_ns         4.129    input path from DOUT2
 hold_slack_slow_ns          0.633
 setup_slack_fast_ns         4.396
 hold_slack_fast_ns          0.190
-flow wall time              79 s     2 threads, 100 CPU-s
+flow wall time              66-80 s  four runs, 2 threads, 81-100 CPU-s
 ==========================  =======  ==================================
 
 - The first SNDR test of the cascade model ran at the coherent bin nearest
