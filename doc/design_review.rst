@@ -219,3 +219,137 @@ the bench that now shows it. The figures of the repairs are in
        (``benches/loop_margin.inc``) included by both. The figures at tt
        were the same before and after the split.
      - int1_loop, int2_loop
+
+Review of the landed GSM stage
+------------------------------
+
+The signed-off GSM stage was reviewed from its cells, benches and model,
+with a clean-clone CI run and scratch runs of the model and of wide-band
+.noise. Every row was met. The findings are in the method, and none moved a
+row past its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - high
+     - model_agreement could not fail. Driven by the transistors' bits, the
+       model's I1 is the running sum of 0.5 (X - Y) whatever the rest of
+       the model does, so a wrong feedforward ratio or a large comparator
+       offset agreed as well as the nominal model.
+     - The figure is the free-running model's, with the corner's offsets
+       and its noise off. The share of equal bits and the RMS of I2 are
+       printed beside it, and the driven figure is kept for reference.
+     - model bench (``int1_rms_error_pct``, ``int1_bits_equal_pct``,
+       ``int2_rms_free_v``); row model_agreement;
+       ``tests/test_loop_figures.py`` (``FreeRunningAgreement``: a
+       1 : 1 : 1 feedforward reads 14 % free-running and agrees driven)
+   * - G2
+     - medium
+     - The OTA noise was right only because two errors cancelled. Spreading
+       the in-band .noise white over fs/2 under-counted the folded thermal
+       noise by 13 to 15 dB, and the continuous-time referral over-counted
+       it by about 10 dB.
+     - The noise deck reads the virtual ground from 1 kHz to 20 GHz. The
+       white floor integrated over the whole run gives the variance of one
+       sample, and the flicker noise is the in-band excess over that floor.
+       Both pass to the integrator input with the charge transfer's in-band
+       gain of one.
+     - model bench (``int1_noise_dbfs``); row dynamic_range;
+       ``tests/test_noise.py`` (one-pole closed loop with a known noise
+       bandwidth and flicker corner)
+   * - G3
+     - low
+     - The decision time was clamped below the smallest tested input, so
+       near ties, 0.9 % of the cycles, cost INT1 no settling time.
+     - Below its smallest input the decision time grows with the log of
+       1/u at the slope of the two smallest measured inputs. The settling
+       error of a step is clamped at the whole step.
+     - row peak_sndr; ``tests/test_loop_figures.py`` (``NearTies``)
+   * - G4
+     - low
+     - The port table promised DOUT within 3 ns after CLK falls, while the
+       clock path and a 2 mV decision take about 3.4 ns at ss_cold.
+     - CLK falling to DOUT is measured at every corner and stated in the
+       port tables. The cancellation logic's input delay takes it.
+     - comparator bench (``clk_to_dout_ns``) in both GSM configurations;
+       flow bench
+   * - G5
+     - low
+     - The held I1 peak of 0.76 V against the ideal 0.625 V had no stated
+       cause.
+     - At a quarter of the reference the loop has a family of repeating
+       patterns. From random states the ideal loop runs the one with I1
+       near 0.75 V, as the transistors do, and the swing budgets take it.
+     - ``doc/design_notes.rst``; ``tests/test_loop_figures.py``
+       (``QuarterReferencePatterns``)
+
+Review of the WCDMA plan
+------------------------
+
+The plan's WCDMA mode and its locked rows were reviewed before any design
+work, on the ideal cascade equations and the GSM stage's CI waveforms. The
+cascade equation, its timing, the noise budget, OTA2's restore of I2 in P1
+and overload recovery held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - With the published second-stage coefficients (0.5, 0.5, 4, 4) and
+       the built stage's held I2, I3 peaks at 0.81 V at tt and up to 1.10 V
+       over the REF/4 patterns, and at 1.34 V at -6 dBFS.
+     - INT3 gain 0.25, INT4 gain 0.5 and a 1 : 8 : 8 summing array, which
+       keep the same bits with I3 and I4 at most 0.55 and 0.37 V at REF/4.
+     - rows int3_swing, int4_swing, int3_linear_swing, int4_linear_swing
+   * - C2
+     - medium
+     - With the second stage stopped by the MODE pin and the logic
+       switching two flip-flops later, the first frozen word is 8 times a
+       GSM word's full scale in about two of three mode changes, with
+       VALID high. The raw pin can also cut LATCH2 mid-decision.
+     - The clock generator synchronises MODE into EN2, which alone gates
+       the second stage's phases through clock-gating latches, so it
+       starts and stops on whole cycles. The logic takes EN2 and gives the
+       GSM word from the first sample whose DOUT2 is not fresh.
+     - cancel bench (mode changes both ways with DOUT2 frozen); row
+       cancel_bench; the logic fault on it; clockgen bench
+   * - C3
+     - high
+     - stage2_startup first asked the output common modes to stay within
+       20 mV of VCM, which the built stage misses in steady state by
+       design, so the row judged the CMFB's static accuracy.
+     - Held common modes at phase ends within 15 mV of their own mean over
+       the last 100 cycles, counted from MODE rising, with the static
+       offset printed beside it.
+     - wcdma bench (``startup_cycles``); row stage2_startup
+   * - C4
+     - medium
+     - An agreement figure from the first cycle keeps the second stage's
+       start-up error and can miss 10 % on a correct circuit.
+     - The model's second stage starts at cycle 41 from the transistors'
+       held I3 and I4 and decides its own bits over the 200 cycles.
+     - wcdma bench (``int3_rms_error_pct``); row wcdma_model_agreement
+   * - C5
+     - medium
+     - GSM decks holding the whole dual-mode circuit run about 1.7 times
+       longer, and CI run one configuration after another reaches about
+       44 minutes.
+     - The GSM benches keep the first stage with the second stage's
+       off-state devices on its nets. The whole circuit runs in GSM mode in
+       the wcdma bench's first 40 cycles. The configurations run side by
+       side, longest first.
+     - the CI run's time in the README

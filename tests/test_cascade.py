@@ -13,6 +13,7 @@ FS = 64e6
 BAND = 2e6
 POINTS = 2 ** 14
 SIGNAL_HZ = 255 * FS / POINTS   # odd bin near 1 MHz
+NEAREST_HZ = 257 * FS / POINTS  # coherent bin nearest 1 MHz, the first one tried
 TOLERANCE_DB = 1.0              # the figures move by about 1 dB from bin to bin
 
 
@@ -33,6 +34,13 @@ class IdealCascade(unittest.TestCase):
         *_, word, valid, cascaded = run(x, np.ones(x.size, bool))
         self.assertTrue(cascaded[settle:].all())
         figure = sndr_db(word[settle:].astype(float), FS, BAND, SIGNAL_HZ)
+        self.assertAlmostEqual(figure, 59.6, delta=TOLERANCE_DB)
+
+    def test_cascade_sndr_at_the_nearest_bin(self):
+        settle = cascade.STARTUP
+        x = 0.5 * np.sin(2 * np.pi * NEAREST_HZ * np.arange(POINTS + settle) / FS)
+        *_, word, valid, cascaded = run(x, np.ones(x.size, bool))
+        figure = sndr_db(word[settle:].astype(float), FS, BAND, NEAREST_HZ)
         self.assertAlmostEqual(figure, 59.6, delta=TOLERANCE_DB)
 
     def test_first_stage_sndr_at_minus_6_dbfs(self):
