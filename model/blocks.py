@@ -12,16 +12,32 @@ from model import noise, records
 
 SEEDS = (1, 2, 3, 4, 5)
 STEP_TIMES_NS = (4.5, 5.5, 6.5)
-LOOP_COEFFICIENT = 0.5          # Cs/Ci of both integrators
 FULL_SCALE_POWER = 0.5          # V^2 differential, a sine of 1.0 V peak
 SAMPLE_RATE = 64e6
 GAIN_GRID_V = 0.05
 RAMP_START_S = 1.2e-6           # the dcfix ramp has left its start-up by then
 
 STAGES = {
-    "int1": {"ota": "ota1", "cmfb": "cmfb1", "bench": "benches/int1_loop.sp", "parent": "cells/int1.spice"},
-    "int2": {"ota": "ota2", "cmfb": "cmfb2", "bench": "benches/int2_loop.sp", "parent": "cells/int2.spice"},
+    "int1": {"ota": "ota1", "cmfb": "cmfb1", "bench": "benches/int1_loop.sp", "parent": "cells/int1.spice",
+             "coefficient": 0.5},
+    "int2": {"ota": "ota2", "cmfb": "cmfb2", "bench": "benches/int2_loop.sp", "parent": "cells/int2.spice",
+             "coefficient": 0.5},
 }
+
+# The second stage's OTAs run on their own bias branch, so their loop benches define amp and sense
+# with it, and the model decks take those two subcircuits from the benches.
+SECOND_STAGES = {
+    "int3": {"bench": "benches/int3_loop.sp", "parent": "cells/int3.spice", "coefficient": 0.25},
+    "int4": {"bench": "benches/int4_loop.sp", "parent": "cells/int4.spice", "coefficient": 0.5},
+}
+
+DUT = """.subckt amp inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss
+xota inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss {ota}
+.ends amp
+
+.subckt sense outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss
+xcmfb outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss {cmfb}
+.ends sense"""
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NGSPICE_FAULT = re.compile(r"error|failed|warning|abort|singular|too small|no convergence|not found", re.I)
@@ -146,7 +162,7 @@ def log_faults(text):
 # INTEGRATORS
 
 def stage_decks(stage, header, netlist, root):
-    setup = STAGES[stage]
+    setup = STAGES.get(stage) or SECOND_STAGES[stage]
 
     # fixture capacitors and step size as in the loop bench
     params = deck_params(root / setup["bench"])
@@ -157,8 +173,8 @@ def stage_decks(stage, header, netlist, root):
     return {
         "HEADER": header,
         "NETLIST": netlist,
-        "OTA": setup["ota"],
-        "CMFB": setup["cmfb"],
+        "DUT": (DUT.format(**setup) if "ota" in setup
+                else subcircuits(root / setup["bench"], ["amp", "sense"])),
         "PARAMS": "\n".join(f".param {key}={params[key]}" for key in wanted),
         "FIXTURE": subcircuits(fixture, ["rails", "cmdc", "phase2"]),
     }, float(params["vstep"])
@@ -173,7 +189,8 @@ def measure_loop(folder, stage, values, vstep, root, times):
     check_operating_point(stage, figures)
 
     # The bottom plates step by vstep, 2 vstep and 4 vstep, and the outputs step down.
-    steps = [LOOP_COEFFICIENT * vstep * scale for scale in (1, 2, 4)]
+    coefficient = (STAGES.get(stage) or SECOND_STAGES[stage])["coefficient"]
+    steps = [coefficient * vstep * scale for scale in (1, 2, 4)]
     errors = []
     for size, step in zip(sizes, steps):
         ideal = -step
@@ -251,7 +268,7 @@ def check_operating_point(stage, figures):
 
 def parent_capacitors(stage, root):
     """Cs and Ci instance lines of a parent, as (name, parameters)."""
-    path = root / STAGES[stage]["parent"]
+    path = root / (STAGES.get(stage) or SECOND_STAGES[stage])["parent"]
     found = {}
     for line in path.read_text().splitlines():
         words = line.split(";")[0].split()
@@ -503,6 +520,36 @@ def measure_comparator(folder, header, netlist, root, times):
     after_high = threshold(searches["b"], "comparator search after a positive decision")
     result["comparator_hysteresis_v"] = after_low - after_high
     return result
+
+
+# SECOND STAGE
+
+def measure_capacitors(folder, stage, header, netlist, root, times):
+    """Nominal Cs and Ci of a parent from the kit's MIM model, the mean of both sides."""
+    lines = [f"Knisto {stage} capacitors", f".include {header}", f".include {netlist}"]
+    readout = []
+    for name, parameters in parent_capacitors(stage, root).items():
+        lines.append(f"x{name} 0 0 sky130_fd_pr__cap_mim_m3_1 {parameters}")
+        readout += [f"let capacitance = @c.x{name}.c1[capacitance]", f'echo "{name}_f = $&capacitance"']
+    lines += [".control", "op"] + readout + [".endc", ".end"]
+    names = [f"{name}_f" for name in CAPACITOR_NAMES]
+    figures, times[f"{stage}_capacitors"] = simulate(folder, f"{stage}_capacitors", "\n".join(lines) + "\n", names)
+    return {f"{stage}_cs_f": (figures["xcsp_f"] + figures["xcsn_f"]) / 2,
+            f"{stage}_ci_f": (figures["xcip_f"] + figures["xcin_f"]) / 2}
+
+
+def measure_second_stage(folder, header, netlist, root):
+    """Gain curves, loop gain, P2 step errors and capacitors of INT3 and INT4 at the header's corner."""
+    folder, root = Path(folder), Path(root)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    times, result = {}, {}
+    for stage in SECOND_STAGES:
+        values, vstep = stage_decks(stage, header, netlist, root)
+        result.update(measure_loop(folder, stage, values, vstep, root, times))
+        result.update(measure_gain(folder, stage, values, root, times))
+        result.update(measure_capacitors(folder, stage, header, netlist, root, times))
+    return result, times
 
 
 # ALL BLOCKS

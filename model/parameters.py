@@ -30,8 +30,8 @@ def sample_count(figures):
     return counts.pop()
 
 
-def stage(figures, name, sample):
-    """One integrator. sample None is the circuit without mismatch."""
+def amplifier(figures, name):
+    """Gain curve, feedback factor and step errors of one integrator's OTA."""
     get = lambda key: require(figures, f"{name}_{key}")
     gain_out, gain_db = get("gain_out_v"), get("gain_db")
     if gain_out.shape != gain_db.shape or np.any(np.diff(gain_out) <= 0):
@@ -49,22 +49,28 @@ def stage(figures, name, sample):
     beta = 10 ** ((float(get("loop_gain_db")) - gain_sym[0]) / 20)
     if not 0.2 < beta < 1.0:
         raise ValueError(f"{name} feedback factor {beta:.3f} from loop gain and DC gain is not plausible")
+    return {"beta": beta, "gain_out_v": levels, "gain_db": gain_sym, "limit_v": float(levels[-1]),
+            "step_out_v": sizes, "step_times_ns": times, "step_error": step_error}
 
+
+def stage(figures, name, sample):
+    """One integrator. sample None is the circuit without mismatch."""
+    get = lambda key: require(figures, f"{name}_{key}")
     nominal_ratio = float(get("cs_f")) / float(get("ci_f"))
     return Stage(
         ratio=nominal_ratio if sample is None else float(get("ratio")[sample]),
-        beta=beta,
-        gain_out_v=levels,
-        gain_db=gain_sym,
-        limit_v=float(levels[-1]),
-        step_out_v=sizes,
-        step_times_ns=times,
-        step_error=step_error,
         thermal_v2=float(get("noise_thermal_v2")),
         flicker_v2=float(get("noise_flicker_v2")),
         cs_f=float(get("cs_f")),
         offset_v=0.0 if sample is None else float(get("offset_v")[sample]),
+        **amplifier(figures, name),
     )
+
+
+def quiet_stage(figures, name):
+    """One integrator without mismatch or noise, for comparison with a silent transient."""
+    return Stage(ratio=float(require(figures, f"{name}_cs_f")) / float(require(figures, f"{name}_ci_f")),
+                 **amplifier(figures, name))
 
 
 def loop(figures, temperature_c, sample=None, comparator_offset_v=None):

@@ -4,9 +4,7 @@ Knisto integrator OTA gain against differential output for the model
 .include @NETLIST@
 
 * DEVICE UNDER TEST
-.subckt amp inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss
-xota inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss @OTA@
-.ends amp
+@DUT@
 
 * FIXTURE SUBCIRCUITS
 @FIXTURE@

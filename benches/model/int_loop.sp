@@ -4,13 +4,7 @@ Knisto integrator loop gain, gm and P2 steps for the model
 .include @NETLIST@
 
 * DEVICE UNDER TEST
-.subckt amp inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss
-xota inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss @OTA@
-.ends amp
-
-.subckt sense outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss
-xcmfb outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss @CMFB@
-.ends sense
+@DUT@
 
 * CAPACITORS AND STEP SIZE
 @PARAMS@

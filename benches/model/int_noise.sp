@@ -6,13 +6,7 @@ Knisto integrator noise at the virtual ground and slew current for the model
 .option sparse
 
 * DEVICE UNDER TEST
-.subckt amp inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss
-xota inp inn outp outn cmc vbp vbpc vbnc vbn vcmb vdd vss @OTA@
-.ends amp
-
-.subckt sense outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss
-xcmfb outp outn cmc vcm vcmb p1 p1b p2 p2b vdd vss @CMFB@
-.ends sense
+@DUT@
 
 * CAPACITORS
 @PARAMS@
