@@ -86,9 +86,14 @@ meas tran pre_mid find vo_mid at=14.9n
 meas tran end_mid find vo_mid at=21.5n
 meas tran pre_large find vo_large at=14.9n
 meas tran end_large find vo_large at=21.5n
-let err_small = 100*abs(end_small - pre_small + vstep/2)/(vstep/2)
-let err_mid = 100*abs(end_mid - pre_mid + vstep)/vstep
-let err_large = 100*abs(end_large - pre_large + 2*vstep)/(2*vstep)
+* The ideal steps follow the fixture's own Cs/Ci, so a stage of any gain reads its settling error.
+let step_gain = @c.xssmall.xcsp.c1[capacitance]/(@c.xssmall.xcip1.c1[capacitance] + @c.xssmall.xcip2.c1[capacitance])
+let ideal_small = step_gain*vstep
+let ideal_mid = 2*step_gain*vstep
+let ideal_large = 4*step_gain*vstep
+let err_small = 100*abs(end_small - pre_small + ideal_small)/ideal_small
+let err_mid = 100*abs(end_mid - pre_mid + ideal_mid)/ideal_mid
+let err_large = 100*abs(end_large - pre_large + ideal_large)/ideal_large
 set step_err_small_pct = $&err_small
 set step_err_mid_pct = $&err_mid
 set step_err_large_pct = $&err_large
