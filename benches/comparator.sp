@@ -45,7 +45,7 @@ rbp bp_src BP 300
 rbn bn_src BN 300
 
 * BLOCKS
-xclk CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH VDD 0 clkgen
+xclk CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH 0 0 EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 VDD 0 clkgen
 xsum ENP ENN P2L P1 P1B VCM XP XN AP AN BP BN PXP PXN PAP PAN PBP PBN SP SN RST VDD 0 ffsum
 xcap SP SN PXP PXN PAP PAN PBP PBN 0 ffcap
 xcmp SP SN LATCH OUTP OUTN VDD 0 comparator
@@ -67,7 +67,7 @@ cdout DOUT 0 100f
 * Summing nodes start at 0 V to check that every P2 resets them.
 .ic v(SP)=0 v(SN)=0
 
-.save v(SP) v(SN) v(VCM) v(P1) v(LATCH) v(P2) v(DOUT) v(ENP) v(ENN)
+.save v(SP) v(SN) v(VCM) v(CLK) v(P1) v(LATCH) v(P2) v(DOUT) v(ENP) v(ENN)
 
 .control
 * TRIM OF THE 2 MV DRIVE
@@ -111,6 +111,7 @@ foreach k 3 4 5 6
   let tlatch = tl$k
   let tsample = ts$k
   meas tran td$k when v(DOUT)=$&half cross=1 td=$&tlatch
+  meas tran tc$k when v(CLK)=$&half fall=$k
   meas tran u$k find ud at=$&tsample
 end
 let dt3 = td3 - tl3
@@ -126,6 +127,16 @@ if dt5 > tres
 end
 if dt6 > tres
   let tres = dt6
+end
+let tclk = td3 - tc3
+if td4 - tc4 > tclk
+  let tclk = td4 - tc4
+end
+if td5 - tc5 > tclk
+  let tclk = td5 - tc5
+end
+if td6 - tc6 > tclk
+  let tclk = td6 - tc6
 end
 let umin = abs(u3)
 if abs(u4) < umin
@@ -173,12 +184,14 @@ let t_enable_10mv_ns = (te10 - tl10)*1e9
 let en_overlap_ns = overlap*1e9
 let lowcm_error_mv = abs(cmerr)*1000
 let t_resolve_ns = tres*1e9
+let clk_to_dout_ns = tclk*1e9
 echo "u_min_mv = $&u_min_mv"
 echo "u_tie_mv = $&u_tie_mv"
 echo "u_10mv_mv = $&u_10mv_mv"
 echo "t_enable_10mv_ns = $&t_enable_10mv_ns"
 echo "en_overlap_ns = $&en_overlap_ns"
 echo "lowcm_error_mv = $&lowcm_error_mv"
+echo "clk_to_dout_ns = $&clk_to_dout_ns"
 * A resolve time only counts for 2 mV or less at the comparator, with enables that never
 * overlap and summing nodes that recover from the start at 0 V, so any failure withholds it.
 if $trim_good eq 0

@@ -47,7 +47,7 @@ rbp cmx BP 300
 rbn cmx BN 300
 
 * BLOCKS
-xclk CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH VDD 0 clkgen
+xclk CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH 0 0 EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 VDD 0 clkgen
 xsum ENP ENN P2L P1 P1B VCM XP XN AP AN BP BN PXP PXN PAP PAN PBP PBN SP SN RST VDD 0 ffsum
 xcap SP SN PXP PXN PAP PAN PBP PBN 0 ffcap
 xcmp SP SN LATCH OUTP OUTN VDD 0 comparator
