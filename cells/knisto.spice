@@ -1,44 +1,16 @@
-.subckt knisto VDD VSS VINP VINN REFP REFN VCM IBIAS CLK DOUT
+.subckt knisto VDD VSS VINP VINN REFP REFN VCM IBIAS CLK MODE DOUT DOUT2 EN2
 
-* CLOCKS AND BIAS
-xclk CLK rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch VDD VSS clkgen
-xbias IBIAS vbp vbpc vbnc vbn vcmb VDD VSS bias
-
-* INTEGRATORS
-xint1 VINP VINN cbp cbn i1p i1n VCM vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b VDD VSS int1
-xint2 i1p i1n i2p i2n VCM vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS int2
-
-* FEEDFORWARD SUM
-xsum enp enn p2l p1 p1b VCM VINP VINN i1p i1n i2p i2n pxp pxn pap pan pbp pbn sp sn rst VDD VSS ffsum
-xcap sp sn pxp pxn pap pan pbp pbn VSS ffcap
-
-* QUANTIZER AND DAC
-xcmp sp sn latch outp outn VDD VSS comparator
-xlat outp outn DOUT VDD VSS srlatch
-xdac outp outn p2d REFP REFN cbp cbn enp enn VDD VSS dac
+* STAGES
+xstage1 VDD VSS VINP VINN REFP REFN VCM IBIAS CLK MODE DOUT i2p i2n EN2 rst2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 vbp2 vbpc2 vbnc2 vbn2 vcmb2 stage1
+xstage2 VDD VSS i2p i2n REFP REFN VCM vbp2 vbpc2 vbnc2 vbn2 vcmb2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 rst2 DOUT2 stage2
 
 * WIRE LOADS
-cwi1p i1p VSS 10f          ; I1 runs to INT2 and the summing array
-cwi1n i1n VSS 10f
-cwi2p i2p VSS 5f
-cwi2n i2n VSS 5f
-cwcbp cbp VSS 5f           ; Cs1 bottom plates to the DAC
-cwcbn cbn VSS 5f
-cwop outp VSS 2f
-cwon outn VSS 2f
-cwbp vbp VSS 5f            ; bias lines to both OTAs
-cwbpc vbpc VSS 5f
-cwbnc vbnc VSS 5f
-cwbn vbn VSS 5f
-cwcmb vcmb VSS 5f
-cwp1 p1 VSS 10f              ; clock lines span both integrators
-cwp1b p1b VSS 10f
-cwp1d p1d VSS 10f
-cwp1db p1db VSS 10f
-cwp2 p2 VSS 10f
-cwp2b p2b VSS 10f
-cwp2d p2d VSS 10f
-cwp2db p2db VSS 10f
-cwp2l p2l VSS 2f
-cwlat latch VSS 2f
+cwi2p i2p VSS 10f          ; I2 runs across to INT3 and the second summing array
+cwi2n i2n VSS 10f
+cwrst2 rst2 VSS 10f        ; route back to the clock generator
+cwbp vbp2 VSS 5f           ; second-stage bias lines from the bias block
+cwbpc vbpc2 VSS 5f
+cwbnc vbnc2 VSS 5f
+cwbn vbn2 VSS 5f
+cwcmb vcmb2 VSS 5f
 .ends knisto
