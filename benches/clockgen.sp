@@ -21,8 +21,14 @@ vxn xn_source vcm pulse(0.05 -0.05 1n 100p 100p 15.525n 31.25n)
 rxp xp_source xp 100
 rxn xn_source xn 100
 
+* MODE
+* Low for three cycles, high for five, then low again, with each change away from a CLK edge.
+vmode mode_source 0 pwl(0 0 36n 0 36.1n {vdd} 114n {vdd} 114.1n 0)
+rmode mode_source mode 1k
+
 * DEVICE UNDER TEST
-xdut clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch vdd 0 clkgen
+xdut clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch mode rst2 en2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 vdd 0 clkgen
+cen2 en2 0 100f
 
 * GATING THAT FEEDS RST BACK
 * The real comparator, DAC gating and summing network, because RST, ENP and ENN fall
@@ -34,6 +40,15 @@ xdac outp outn p2d refp refn cbp cbn enp enn vdd 0 dac
 xcsp vcm cbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcsn vcm cbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 cwrst rst 0 10f
+
+* SECOND STAGE'S RST2 FEEDBACK
+xsum2 enp2 enn2 p2l_2 p1_2 p1b_2 vcm xn xp vcm vcm vcm vcm pxp2 pxn2 pap2 pan2 pbp2 pbn2 sp2 sn2 rst2 vdd 0 ffsum
+xcap2 sp2 sn2 pxp2 pxn2 pap2 pan2 pbp2 pbn2 0 ffcap2
+xcmp2 sp2 sn2 latch2 outp2 outn2 vdd 0 comparator
+xdac2 outp2 outn2 p2d_2 refp refn cbp2 cbn2 enp2 enn2 vdd 0 dac
+xcs3p vcm cbp2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcs3n vcm cbn2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+cwrst2 rst2 0 10f
 
 * P1 LOADS
 * INT1 and INT2 top plates to VCM, CMFB sampling
@@ -93,18 +108,61 @@ xs4b vcm b2b p2d p2db vdd 0 sw_int2
 cb2a b2a 0 50f
 cb2b b2b 0 50f
 
+* SECOND-STAGE P1 LOADS
+* INT3 and INT4 top plates to VCM, CMFB sampling
+xs5a vcm t3a p1_2 p1b_2 vdd 0 sw_int3
+xs5b vcm t3b p1_2 p1b_2 vdd 0 sw_int3
+xs5c vcm t4a p1_2 p1b_2 vdd 0 sw_int2
+xs5d vcm t4b p1_2 p1b_2 vdd 0 sw_int2
+cl5 p1_2 0 40f
+cl5b p1b_2 0 40f
+ct3a t3a 0 20f
+ct3b t3b 0 20f
+ct4a t4a 0 10f
+ct4b t4b 0 10f
+
+* SECOND-STAGE P1D LOADS
+xs6a vcm s3a p1d_2 p1db_2 vdd 0 sw_int3
+xs6b vcm s3b p1d_2 p1db_2 vdd 0 sw_int3
+xs6c vcm s4a p1d_2 p1db_2 vdd 0 sw_int2
+xs6d vcm s4b p1d_2 p1db_2 vdd 0 sw_int2
+cs3a s3a 0 100f
+cs3b s3b 0 100f
+cs4a s4a 0 50f
+cs4b s4b 0 50f
+
+* SECOND-STAGE P2 LOADS
+xs7a vcm o3a p2_2 p2b_2 vdd 0 sw_int3
+xs7b vcm o3b p2_2 p2b_2 vdd 0 sw_int3
+xs7c vcm o4a p2_2 p2b_2 vdd 0 sw_int2
+xs7d vcm o4b p2_2 p2b_2 vdd 0 sw_int2
+cl7 p2_2 0 40f
+cl7b p2b_2 0 40f
+co3a o3a 0 20f
+co3b o3b 0 20f
+co4a o4a 0 10f
+co4b o4b 0 10f
+
+* SECOND-STAGE P2D LOADS
+xs8a vcm b4a p2d_2 p2db_2 vdd 0 sw_int2
+xs8b vcm b4b p2d_2 p2db_2 vdd 0 sw_int2
+cb4a b4a 0 50f
+cb4b b4b 0 50f
+
 * OTHER LOADS
 
 .save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch) v(rst) v(enp) v(enn)
+.save v(mode) v(en2) v(p1_2) v(p1b_2) v(p1d_2) v(p1db_2) v(p2_2) v(p2b_2) v(p2d_2) v(p2db_2) v(p2l_2) v(latch2) v(rst2) v(enp2) v(enn2)
 
 .control
-tran 5p 113n 0 20p
+tran 5p 175n 0 20p
 let supply = v(vdd_source)[0]
 let low = 0.25 * supply
 let half = 0.5 * supply
 let edge_low = 0.1 * supply
 let edge_high = 0.9 * supply
 let enable = (v(enp) + v(enn) + abs(v(enp) - v(enn))) / 2
+let enable2 = (v(enp2) + v(enn2) + abs(v(enp2) - v(enn2))) / 2
 
 * The clock starts with a 1 ns low half, too short for a decision, so cycle 0 is left out.
 * Edges are found after each clock transition starts, not by count, so the
@@ -118,7 +176,7 @@ let latch_after = 0
 let good = 0
 let edges_found = 0
 let cycle = 1
-while cycle < 7
+while cycle < 11
   let rise_start = 1n + cycle * 15.625n
   let fall_start = rise_start + 7.8125n
 
@@ -173,7 +231,7 @@ while cycle < 7
   let cycle = cycle + 1
 end
 
-if good + edges_found = 54
+if good + edges_found = 90
   let gap_ns = gap * 1e9
   let lag_ns = lag * 1e9
   let edge_ns = edge * 1e9
@@ -191,6 +249,136 @@ else
   echo "p2l_delay_ns = failed"
   echo "latch_after_p1_ns = failed"
 end
+
+* SECOND STAGE
+* MODE enables cycles 4 to 8. The gaps start from cycle 5, since P1_2 of cycle 4 has no RST2 to wait for.
+let gap2 = 1
+let lag2 = 1
+let edge2 = 0
+let p2l_delay2 = 0
+let latch_after2 = 0
+let good2 = 0
+let edges_found2 = 0
+let cycle = 5
+while cycle < 9
+  let rise_start = 1n + cycle * 15.625n
+  let fall_start = rise_start + 7.8125n
+
+  * P2_2 off to P1_2 on, with the enables and RST on the falling side
+  unlet p2_off p2d_off enable_off reset_off p1_on
+  meas tran p2_off when v(p2_2)=$&low fall=1 td=$&rise_start
+  meas tran p2d_off when v(p2d_2)=$&low fall=1 td=$&rise_start
+  meas tran enable_off when enable2=$&low fall=1 td=$&rise_start
+  meas tran reset_off when v(rst2)=$&low fall=1 td=$&rise_start
+  meas tran p1_on when v(p1_2)=$&low rise=1 td=$&rise_start
+  let gap_on = p1_on - max(max(p2_off, p2d_off), max(enable_off, reset_off))
+
+  * P1_2 off to P2_2 on
+  unlet p1_off p1d_off p2_on
+  meas tran p1_off when v(p1_2)=$&low fall=1 td=$&fall_start
+  meas tran p1d_off when v(p1d_2)=$&low fall=1 td=$&fall_start
+  meas tran p2_on when v(p2_2)=$&low rise=1 td=$&fall_start
+  let gap_off = p2_on - max(p1_off, p1d_off)
+
+  * delayed copies at mid-rail
+  unlet p1_fall p1d_fall p2_fall p2d_fall
+  meas tran p1_fall when v(p1_2)=$&half fall=1 td=$&fall_start
+  meas tran p1d_fall when v(p1d_2)=$&half fall=1 td=$&fall_start
+  meas tran p2_fall when v(p2_2)=$&half fall=1 td=$&rise_start
+  meas tran p2d_fall when v(p2d_2)=$&half fall=1 td=$&rise_start
+  let lag_cycle = min(p1d_fall - p1_fall, p2d_fall - p2_fall)
+
+  * late P2 and LATCH
+  unlet p2_rise p2l_rise latch_rise
+  meas tran p2_rise when v(p2_2)=$&half rise=1 td=$&fall_start
+  meas tran p2l_rise when v(p2l_2)=$&half rise=1 td=$&fall_start
+  meas tran latch_rise when v(latch2)=$&half rise=1 td=$&fall_start
+  let p2l_cycle = p2l_rise - p2_rise
+  let latch_cycle = latch_rise - p1_fall
+
+  * 10-90% edges at the switch gates
+  let edge_cycle = 0
+  foreach net p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2
+    unlet rise_time fall_time
+    meas tran rise_time trig v($net) val=$&edge_low rise=1 td=$&rise_start targ v($net) val=$&edge_high rise=1 td=$&rise_start
+    meas tran fall_time trig v($net) val=$&edge_high fall=1 td=$&rise_start targ v($net) val=$&edge_low fall=1 td=$&rise_start
+    let edge_cycle = max(edge_cycle, max(rise_time, fall_time))
+    let edges_found2 = edges_found2 + 1 + 0 * (rise_time + fall_time)
+  end
+
+  let gap2 = min(gap2, min(gap_on, gap_off))
+  let lag2 = min(lag2, lag_cycle)
+  let edge2 = max(edge2, edge_cycle)
+  let p2l_delay2 = max(p2l_delay2, p2l_cycle)
+  let latch_after2 = max(latch_after2, latch_cycle)
+  let good2 = good2 + 1 + 0 * (gap_on + gap_off + lag_cycle + p2l_cycle + latch_cycle)
+  let cycle = cycle + 1
+end
+
+
+* WHOLE PULSES
+* Cycle 4 is the first enabled one and cycle 8 the last. Its P1_2, P2_2 and LATCH2 are compared
+* with the first stage's, and the second stage's phases must rest through cycles 2, 3, 9 and 10.
+let width_error = 0
+let widths_found = 0
+let cycle = 4
+while cycle < 9
+  let rise_start = 1n + cycle * 15.625n
+  let fall_start = rise_start + 7.8125n
+  unlet a_on a_off b_on b_off c_on c_off d_on d_off e_on e_off f_on f_off
+  meas tran a_on when v(p1)=$&half rise=1 td=$&rise_start
+  meas tran a_off when v(p1)=$&half fall=1 td=$&rise_start
+  meas tran b_on when v(p1_2)=$&half rise=1 td=$&rise_start
+  meas tran b_off when v(p1_2)=$&half fall=1 td=$&rise_start
+  meas tran c_on when v(p2)=$&half rise=1 td=$&fall_start
+  meas tran c_off when v(p2)=$&half fall=1 td=$&fall_start
+  meas tran d_on when v(p2_2)=$&half rise=1 td=$&fall_start
+  meas tran d_off when v(p2_2)=$&half fall=1 td=$&fall_start
+  meas tran e_on when v(latch)=$&half rise=1 td=$&fall_start
+  meas tran e_off when v(latch)=$&half fall=1 td=$&fall_start
+  meas tran f_on when v(latch2)=$&half rise=1 td=$&fall_start
+  meas tran f_off when v(latch2)=$&half fall=1 td=$&fall_start
+  let width_cycle = max(abs((b_off - b_on) - (a_off - a_on)), abs((d_off - d_on) - (c_off - c_on)))
+  let width_cycle = max(width_cycle, abs((f_off - f_on) - (e_off - e_on)))
+  let width_error = max(width_error, width_cycle)
+  let widths_found = widths_found + 1 + 0 * width_cycle
+  let cycle = cycle + 1
+end
+let positive = max(max(max(v(p1_2), v(p1d_2)), max(v(p2_2), v(p2d_2))), max(v(p2l_2), v(latch2)))
+let negative = min(min(v(p1b_2), v(p1db_2)), min(v(p2b_2), v(p2db_2)))
+meas tran idle1_high max positive from=36n to=63n
+meas tran idle2_high max positive from=148n to=173n
+meas tran idle1_low min negative from=36n to=63n
+meas tran idle2_low min negative from=148n to=173n
+meas tran mode_rise when v(mode)=$&half rise=1
+meas tran en2_rise when v(en2)=$&half rise=1 td=$&mode_rise
+meas tran mode_fall when v(mode)=$&half fall=1
+meas tran en2_fall when v(en2)=$&half fall=1 td=$&mode_fall
+
+if good2 + edges_found2 + widths_found = 41
+  let stage2_gap_ns = gap2 * 1e9
+  let stage2_lag_ns = lag2 * 1e9
+  let stage2_edge_ns = edge2 * 1e9
+  let stage2_p2l_delay_ns = p2l_delay2 * 1e9
+  let stage2_latch_after_p1_ns = latch_after2 * 1e9
+  let stage2_width_error_ns = width_error * 1e9
+  echo "stage2_gap_ns = $&stage2_gap_ns"
+  echo "stage2_lag_ns = $&stage2_lag_ns"
+  echo "stage2_edge_ns = $&stage2_edge_ns"
+  echo "stage2_p2l_delay_ns = $&stage2_p2l_delay_ns"
+  echo "stage2_latch_after_p1_ns = $&stage2_latch_after_p1_ns"
+  echo "stage2_width_error_ns = $&stage2_width_error_ns"
+else
+  echo "stage2 timing = failed"
+end
+let stage2_idle_high_v = max(idle1_high, idle2_high)
+let stage2_idle_bar_low_v = min(idle1_low, idle2_low)
+let mode_to_en2_rise_ns = (en2_rise - mode_rise) * 1e9
+let mode_to_en2_fall_ns = (en2_fall - mode_fall) * 1e9
+echo "stage2_idle_high_v = $&stage2_idle_high_v"
+echo "stage2_idle_bar_low_v = $&stage2_idle_bar_low_v"
+echo "mode_to_en2_rise_ns = $&mode_to_en2_rise_ns"
+echo "mode_to_en2_fall_ns = $&mode_to_en2_fall_ns"
 .endc
 
 .end

@@ -1,7 +1,7 @@
-Knisto whole modulator, DC input at a quarter of the reference
+Knisto first stage in GSM mode, DC input at a quarter of the reference
 .include ../cells/int1.spice
 .include ../cells/int2.spice
-.include ../cells/knisto.spice
+.include ../cells/stage1.spice
 
 .param period=15.625n
 .param tramp=100n
@@ -39,9 +39,43 @@ vck1 clkm 0 pwl(0 0 {tramp} {vdd})
 vck2 clks clkm pulse(0 {-vdd} {tstart+period/2} 100p 100p {period/2-100p} {period})
 rck clks clk 50
 
+* MODE
+vmode mode 0 0
+
 * DEVICE UNDER TEST
-xdut vddp vss vinp vinn refp refn vcm ibias clk dout knisto
+* I2 is a port of stage1, so its nets are named as the post script reads them.
+xdut vddp vss vinp vinn refp refn vcm ibias clk mode dout xdut.i2p xdut.i2n en2 rst2
++ p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 vbp2 vbpc2 vbnc2 vbn2 vcmb2 stage1
 cdout dout 0 100f
+cen2 en2 0 100f
+rrst2 rst2 0 1k                 ; RST2 rests low with the second stage off
+
+* SECOND STAGE ON I2, OFF
+* The second stage reaches the first only through its switches on I2. INT3's bottom-plate
+* switches with Cs3, and the second summing cell's X switches with their unit and reset
+* switches, are kept as kit devices, gated by the held-off phases from stage1.
+xs3p xdut.i2p cb3p p1d_2 p1db_2 vddp vss sw_int3
+xs3n xdut.i2n cb3n p1d_2 p1db_2 vddp vss sw_int3
+xcs3p t3p cb3p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcs3n t3n cb3n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+cb3p cb3p vss 8f
+cb3n cb3n vss 8f
+ct3p t3p vss 2f
+ct3n t3n vss 2f
+xf1 xdut.i2p p1_2 px2p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf2 xdut.i2p p1b_2 px2p vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3 xdut.i2n p1_2 px2n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf4 xdut.i2n p1b_2 px2n vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf5 vcm rst2 px2p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf6 vcm vddp px2p vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf7 vcm rst2 px2n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf8 vcm vddp px2n vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu2p sp2 px2p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xu2n sn2 px2n sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+cx2p px2p vss 2.75f
+cx2n px2n vss 2.75f
+csp2 sp2 vss 410f              ; the array's other 16 units and its routing
+csn2 sn2 vss 410f
 
 .save v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
 .save i(vdd) i(vrp) i(vrn) i(vcm) v(ibias) v(vdds) v(refps) v(refns) v(vcms) v(vddp)

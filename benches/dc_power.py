@@ -8,7 +8,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CELLS = os.path.join(HERE, "..", "cells")
 OUTPUTS = ("dc_power_save.inc", "dc_power_sum.inc")
 
-TOP = "knisto"
+TOP = "stage1"
 INSTANCE = "xdut"
 SUPPLY = "VDD"
 
@@ -20,7 +20,7 @@ SUPPLY = "VDD"
 GROUPS = {
     "ota1": ["xint1"],
     "ota2": ["xint2"],
-    "bias": ["xbias"],
+    "bias": ["xbias", "xbias2"],
     "logic": ["xdac", "xsum"],
 }
 REST = ["xclk", "xcmp", "xlat", "xcap"]
@@ -98,36 +98,63 @@ def supply_devices(cells, cell, path, supply_nets):
     return found
 
 
+def instances(cells, cell):
+    """Instances of a cell: name -> (nodes, model)."""
+    found = {}
+    for where, words in cells[cell][1]:
+        if words[0][0].lower() == "x":
+            nodes, model = instance_nodes(words)
+            found[words[0].lower()] = (nodes, model.lower(), where)
+    return found
+
+
+def check_covered(cells, cell, prefix, named):
+    """Every instance below cell is named, left to the rest, or above a named one."""
+    for block, (nodes, model, where) in instances(cells, cell).items():
+        path = prefix + block
+        if path in named:
+            continue
+        if any(name.startswith(path + ".") for name in named):
+            if model not in cells:
+                raise ValueError(f"{where}: no subcircuit {model}")
+            check_covered(cells, model, path + ".", named)
+            continue
+        raise ValueError(f"{cell} instance {path} is in no group and not left to the rest")
+
+
+def block_devices(cells, top, instance, supply, path):
+    """Supply devices of one block, named by its instance path below the top cell (a.b.c)."""
+    cell, nets, spice = top, {supply}, instance
+    for block in path.split("."):
+        if cell not in cells:
+            raise ValueError(f"no subcircuit {cell}")
+        found = instances(cells, cell)
+        if block not in found:
+            raise ValueError(f"{cell} has no instance {block}")
+        nodes, model, where = found[block]
+        if model not in cells:
+            raise ValueError(f"no subcircuit {model}")
+        child_ports = cells[model][0]
+        if len(child_ports) != len(nodes):
+            raise ValueError(f"{cell} instance {block} has {len(nodes)} nodes, {model} has {len(child_ports)} ports")
+        nets = {port for port, node in zip(child_ports, nodes) if node in nets}
+        cell, spice = model, f"{spice}.{block}"
+    return supply_devices(cells, cell, spice, nets)
+
+
 def grouped(cells, top=TOP, instance=INSTANCE, supply=SUPPLY, groups=GROUPS, rest=REST):
     """Supply devices of each group, checked against the top cell's instances."""
     if top not in cells:
         raise ValueError(f"no subcircuit {top}")
-    ports, lines = cells[top]
-    if supply not in ports:
+    if supply not in cells[top][0]:
         raise ValueError(f"{top} has no port {supply}")
-    blocks = {}
-    for where, words in lines:
-        if words[0][0].lower() == "x":
-            nodes, model = instance_nodes(words)
-            blocks[words[0].lower()] = (nodes, model.lower())
-    named = [block for members in groups.values() for block in members]
-    for block in blocks:
-        if block not in named and block not in rest:
-            raise ValueError(f"{top} instance {block} is in no group and not left to the rest")
+    named = [block for members in groups.values() for block in members] + list(rest)
+    check_covered(cells, top, "", set(named))
     result = {}
     for group, members in groups.items():
         devices = []
         for block in members:
-            if block not in blocks:
-                raise ValueError(f"{top} has no instance {block}")
-            nodes, model = blocks[block]
-            if model not in cells:
-                raise ValueError(f"no subcircuit {model}")
-            child_ports = cells[model][0]
-            if len(child_ports) != len(nodes):
-                raise ValueError(f"{top} instance {block} has {len(nodes)} nodes, {model} has {len(child_ports)} ports")
-            inner = {port for port, node in zip(child_ports, nodes) if node == supply}
-            devices += supply_devices(cells, model, f"{instance}.{block}", inner)
+            devices += block_devices(cells, top, instance, supply, block)
         if not devices:
             raise ValueError(f"group {group} has no device on {supply}")
         result[group] = devices

@@ -88,6 +88,18 @@ class Devices(unittest.TestCase):
         self.assertIn("let supply_clock = 0 - @m.x0[id] - @m.x1[id] - @m.x2[id] - @m.x3[id]\n", sums)
         self.assertIn("let supply_clock = supply_clock - @m.x4[id] - @m.x5[id]\n", sums)
 
+    def test_blocks_below_a_parent_are_named_by_path(self):
+        outer = ".subckt outer VDD VSS A\nxinner VDD VSS A b top\nxload b VSS cap\n.ends outer\n"
+        cells = self.cells((outer, TOP, AMP, BUFFER, CAP))
+        nested = {"amp": ["xinner.xamp"], "buffer": ["xinner.xbuf"]}
+        found = dc_power.grouped(cells, top="outer", groups=nested, rest=["xinner.xcap", "xload"])
+        self.assertEqual(found["amp"], [("@m.xdut.xinner.xamp.xload.msky130_fd_pr__pfet_01v8[id]", 1)])
+        self.assertEqual(len(found["buffer"]), 3)
+        with self.assertRaises(ValueError):
+            dc_power.grouped(cells, top="outer", groups=nested, rest=["xinner.xcap"])
+        with self.assertRaises(ValueError):
+            dc_power.grouped(cells, top="outer", groups={"amp": ["xinner.xnone"]}, rest=["xinner", "xload"])
+
     def test_block_in_no_group_fails(self):
         with self.assertRaises(ValueError):
             dc_power.grouped(self.cells(), top="top", groups=GROUPS, rest=[])
