@@ -1,0 +1,202 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import wcdma  # noqa: E402
+
+VDD = 1.8
+TIMING = {"tstart": 0.0, "period": 1.0, "ncycles": 6, "gsm": 0, "settle": 0, "vdd": VDD}
+
+
+def square_waves(bits1, bits2):
+    """Waveforms whose DOUT and DOUT2 hold each cycle's bit from its middle to the next middle."""
+    count = len(bits1)
+    edges = np.arange(1, 2 * count + 2) / 2
+    time = np.sort(np.concatenate([np.linspace(0, count + 0.5, 20 * count + 11), edges - 1e-12]))
+    cycle = np.clip(np.floor(time - 0.5).astype(int), 0, count - 1)
+    waves = {"time": time}
+    for name, bits in (("dout", bits1), ("dout2", bits2)):
+        waves[f"v({name})"] = np.where(np.asarray(bits)[cycle] > 0, VDD, 0.0)
+    waves["v(en2)"] = np.full(time.size, VDD)
+    waves["v(refp)"] = np.full(time.size, 1.4)
+    waves["v(refn)"] = np.full(time.size, 0.4)
+    waves["v(vcm)"] = np.full(time.size, 0.9)
+    for net in wcdma.STAGE_NETS.values():
+        # Differential output 0.2 V in P1 and -0.4 V in P2, common mode 0.9 V
+        differential = np.where(np.floor(2 * time) % 2 == 0, 0.2, -0.4)
+        waves[f"v({net}p)"] = 0.9 + differential / 2
+        waves[f"v({net}n)"] = 0.9 - differential / 2
+    return waves
+
+
+class Bits(unittest.TestCase):
+    def test_bits_are_read_as_clk_rises_at_the_cycle_end(self):
+        bits1 = [1, -1, -1, 1, 1, -1]
+        bits2 = [-1, -1, 1, -1, 1, 1]
+        samples = wcdma.cycles(square_waves(bits1, bits2), TIMING)
+        np.testing.assert_array_equal(samples["y1"], bits1)
+        np.testing.assert_array_equal(samples["y2"], bits2)
+
+    def test_held_states_are_read_at_each_phase_end(self):
+        samples = wcdma.cycles(square_waves([1] * 6, [1] * 6), TIMING)
+        np.testing.assert_allclose(samples["i3_p1"], 0.2)
+        np.testing.assert_allclose(samples["i3_p2"], -0.4)
+        np.testing.assert_allclose(samples["x2"], 0.2)
+        np.testing.assert_allclose(samples["i4_cm_p2"], 0.9)
+
+    def test_undecided_output_fails(self):
+        waves = square_waves([1] * 6, [1] * 6)
+        waves["v(dout2)"] = np.full(waves["time"].size, VDD / 2)
+        with self.assertRaises(ValueError):
+            wcdma.cycles(waves, TIMING)
+
+    def test_short_run_fails(self):
+        waves = square_waves([1] * 6, [1] * 6)
+        with self.assertRaises(ValueError):
+            wcdma.cycles(waves, dict(TIMING, ncycles=8))
+
+
+class Figures(unittest.TestCase):
+    def test_mean_error_against_the_sampled_input(self):
+        bits = np.array([1, 1, 1, -1] * 10, dtype=float)          # mean 0.5
+        self.assertAlmostEqual(wcdma.mean_error_pct(bits, np.full(40, 0.49)), 1.0)
+        self.assertAlmostEqual(wcdma.mean_error_pct(-bits, np.full(40, -0.49)), 1.0)
+        self.assertAlmostEqual(wcdma.mean_error_pct(bits, np.full(40, -0.5)), 100.0)
+
+    def test_mean_error_of_unequal_lengths_fails(self):
+        with self.assertRaises(ValueError):
+            wcdma.mean_error_pct(np.ones(4), np.ones(5))
+
+    def test_held_peak_takes_the_larger_magnitude_in_either_order(self):
+        self.assertEqual(wcdma.held_peak(np.array([0.3, -0.7]), np.array([0.5])), 0.7)
+        self.assertEqual(wcdma.held_peak(np.array([0.5]), np.array([-0.7, 0.3])), 0.7)
+
+    def test_cascade_word(self):
+        y1 = np.array([1, -1, 1, 1, -1])
+        y2 = np.array([1, 1, -1, 1, -1])
+        # Y[n] = Y1[n-2] + 4 (Y2[n] - 2 Y2[n-1] + Y2[n-2]) for n = 2, 3, 4
+        expected = [1 + 4 * (-1 - 2 + 1), -1 + 4 * (1 + 2 + 1), 1 + 4 * (-1 - 2 - 1)]
+        np.testing.assert_array_equal(wcdma.cascade(y1, y2), expected)
+
+    def test_cascade_of_unequal_streams_fails(self):
+        with self.assertRaises(ValueError):
+            wcdma.cascade(np.ones(5), np.ones(4))
+
+    def test_window_is_blackman_harris(self):
+        window = wcdma.blackman_harris(200)
+        self.assertAlmostEqual(window[0], 6e-5, places=6)
+        self.assertAlmostEqual(window.max(), 1.0, places=3)
+        np.testing.assert_allclose(window, window[::-1])
+
+    def test_windowed_dc_error(self):
+        self.assertAlmostEqual(wcdma.windowed_dc_error_pct(np.full(200, 0.26), 0.25), 1.0)
+        # The window weights the middle, so a step in the middle reads half of it.
+        step = np.where(np.arange(200) < 100, 0.0, 0.5)
+        self.assertAlmostEqual(wcdma.windowed_dc_error_pct(step, 0.0), 25.0, places=6)
+
+    def test_windowed_dc_error_of_nan_fails(self):
+        word = np.full(200, 0.25)
+        word[7] = np.nan
+        with self.assertRaises(ValueError):
+            wcdma.windowed_dc_error_pct(word, 0.25)
+
+
+class Startup(unittest.TestCase):
+    @staticmethod
+    def settling(length, settled, start=0.2):
+        level = np.full(length, 0.9)
+        level[:settled] = 0.9 + start
+        return level
+
+    def test_known_settling_index(self):
+        self.assertEqual(wcdma.settled_from([self.settling(300, 37)], mean_count=100), 37)
+
+    def test_later_signal_decides_in_either_order(self):
+        early, late = self.settling(300, 12), self.settling(300, 55, start=-0.1)
+        self.assertEqual(wcdma.settled_from([early, late], mean_count=100), 55)
+        self.assertEqual(wcdma.settled_from([late, early], mean_count=100), 55)
+
+    def test_band_is_around_its_own_mean(self):
+        level = self.settling(300, 20) + 0.03                     # 30 mV static offset
+        level[150] += 0.014
+        self.assertEqual(wcdma.settled_from([level], mean_count=100), 20)
+        level[250] += 0.02
+        self.assertIsNone(wcdma.settled_from([level], mean_count=100))
+
+    def test_startup_counts_cycles_from_mode(self):
+        count = 250
+        samples = {"cycle": np.arange(1, count + 1)}
+        for stage, settled in (("i3", 60), ("i4", 70)):
+            level = self.settling(count, settled)
+            samples[f"{stage}_cm_p1"] = level
+            samples[f"{stage}_cm_p2"] = level
+        samples["i4_cm_p2"] = self.settling(count, 72)
+        self.assertEqual(wcdma.startup_cycles(samples, 41), 72 - 40)
+
+    def test_never_settling_gives_no_figure(self):
+        count = 250
+        ramp = 0.9 + np.linspace(0, 0.1, count)
+        samples = {"cycle": np.arange(1, count + 1), "i3_cm_p1": ramp, "i3_cm_p2": ramp,
+                   "i4_cm_p1": np.full(count, 0.9), "i4_cm_p2": np.full(count, 0.9)}
+        self.assertIsNone(wcdma.startup_cycles(samples, 41))
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(ValueError):
+            wcdma.settled_from([np.full(50, 0.9)], mean_count=100)
+
+
+class Files(unittest.TestCase):
+    def test_good_waves(self):
+        waves = wcdma.read_waves(os.path.join(CASES, "wcdma_waves_good.dat"))
+        self.assertEqual(len(waves["time"]), 12)
+        self.assertAlmostEqual(waves["v(xdut.xstage2.i3p)"][1], 0.95)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(ValueError):
+            wcdma.read_waves(os.path.join(CASES, "wcdma_waves_missing.dat"))
+
+    def test_garbled_values_fail(self):
+        with self.assertRaises(ValueError):
+            wcdma.read_waves(os.path.join(CASES, "wcdma_waves_nan.dat"))
+
+    def test_timing_without_a_field_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "timing.txt")
+            with open(path, "w") as handle:
+                handle.write("timing tstart=5e-07 period=1.5625e-08 ncycles=280 gsm=40 vdd=1.8\n")
+            with self.assertRaises(ValueError):
+                wcdma.read_timing(path)
+
+    def test_figures_in_a_log(self):
+        text = "gsm_power_mw = 4.61\nnoise\nwcdma_power_mw = 5.3\n"
+        self.assertEqual(wcdma.read_figures(text, ["gsm_power_mw", "wcdma_power_mw"]),
+                         {"gsm_power_mw": 4.61, "wcdma_power_mw": 5.3})
+        for bad in ("gsm_power_mw = 4.61\n", "gsm_power_mw = 4.61\nwcdma_power_mw = nan\n",
+                    "gsm_power_mw = 4.61\nwcdma_power_mw = failed\n",
+                    "gsm_power_mw = 4.61\ngsm_power_mw = 4.7\nwcdma_power_mw = 5.3\n"):
+            with self.assertRaises(ValueError):
+                wcdma.read_figures(bad, ["gsm_power_mw", "wcdma_power_mw"])
+
+    def test_cycle_arrays_round_trip(self):
+        samples = {"cycle": np.arange(1, 4), "x2": np.array([0.1, -0.2, 0.3]), "i3_p1": np.array([0.01, 0.02, 0.03]),
+                   "i4_p1": np.array([-0.1, 0.0, 0.1]), "y1": np.array([1.0, -1.0, 1.0]), "y2": np.array([-1.0, -1.0, 1.0])}
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cycles.txt")
+            wcdma.write_cycles(path, samples)
+            read = wcdma.read_cycles(path)
+            with open(path, "a") as handle:
+                handle.write("4 nan 0 0 1 1\n")
+            with self.assertRaises(ValueError):
+                wcdma.read_cycles(path)
+        for name, values in samples.items():
+            np.testing.assert_allclose(read[name], values)
+
+
+if __name__ == "__main__":
+    unittest.main()
