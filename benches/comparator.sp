@@ -128,6 +128,7 @@ end
 if dt6 > tres
   let tres = dt6
 end
+* CLK falling to DOUT, the valid time that the logic's input registers take
 let tclk = td3 - tc3
 if td4 - tc4 > tclk
   let tclk = td4 - tc4
