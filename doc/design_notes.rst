@@ -546,3 +546,134 @@ Model measurements
   the expected tone.
 - Under mismatch the ripple fixture's saturation margin reaches 57 mV at
   ss_cold against the 50 mV that the bench asks for. The seeds in use pass.
+
+Dual-mode clock generator
+-------------------------
+
+The clock generator synchronises MODE with two flip-flops on CLK falling,
+clocked by their own buffer so that the first stage's clock path carries no
+extra load. The second stage's phases are gated from light taps on the
+first stage's split nodes, through two enable latches:
+
+- the P1 latch takes EN2 while P2 is high and holds it through P1, so
+  P1_2, P1B_2, P1D_2 and P1DB_2 change enable only while P1 and P1D are low
+- the P2 latch takes the P1 latch's value while P1 is high and holds it
+  through P2, so P2_2, P2D_2, their bars, P2L_2 and LATCH2 change enable
+  only while they are low
+
+EN2 changes only just after CLK falls. Cycle r of the second stage (P1,
+decision, P2) therefore runs whole exactly when EN2 is high at the CLK
+rising edge r that starts it, and its bit is the DOUT2 read at edge r+1.
+MODE is taken at the first CLK fall after it changes and reaches EN2 at the
+next one, so EN2 follows MODE after one to two cycles (20.1 to 20.6 ns in
+the clockgen bench, where MODE changes 4.4 ns before a CLK fall). The first
+second-stage cycle starts at the CLK rise that follows, 1.5 to 2.5 cycles
+after MODE. Like P1, P1_2 waits for its own summing reset, RST2.
+
+Figures of the clockgen bench, one run a corner
+(``signoff sim signoff/knisto.toml clockgen --corner CORNER``):
+
+=============================  ======  =======  ======  =======
+figure                         tt      ss_cold  ss_hot  ff_cold
+=============================  ======  =======  ======  =======
+gap_ns (row clock_gap)         0.359   0.447    0.544   0.249
+lag_ns (row clock_lag)         0.168   0.276    0.230   0.139
+stage2_gap_ns                  0.649   1.214    0.895   0.518
+stage2_lag_ns                  0.125   0.222    0.171   0.106
+stage2_edge_ns                 0.133   0.171    0.169   0.110
+stage2_latch_after_p1_ns       0.272   0.434    0.387   0.199
+stage2_width_error_ns          0.318   0.862    0.460   0.264
+stage2_idle_high_v             0.002   0.001    0.002   0.002
+=============================  ======  =======  ======  =======
+
+P1_2 is up to 0.86 ns shorter than P1 (ss_cold), because it starts only
+when RST2 has fallen, and RST2 falls a gate chain later than RST. That time
+comes out of the second summing array's sampling, whose 8-unit plates
+settle to 0.1 % in 3.8 ns at ss_cold (ron bench, 2.6 kohm on 211 fF).
+
+LATCH2 and the LATCH buffer
+---------------------------
+
+In the first clockgen run with the gating, LATCH rose only once. The new
+port LATCH2 had the name of the internal node latch2 of the LATCH buffer,
+and SPICE names are not case-sensitive, so the second stage's LATCH2
+driver fought the first stage's buffer. The buffer's internal nodes are
+now latch_inv1 and latch_inv2.
+
+Second-stage measures at the mode changes
+-----------------------------------------
+
+- The first enabled cycle has no RST2 pulse before it, so its gap measure
+  found the next cycle's reset and read -14.9 ns. The bench measures the
+  second stage's gaps from the second enabled cycle.
+- At ss_cold the idle window after MODE fell read 1.70 V, because LATCH2 of
+  the last enabled cycle ends only when P1 rises, 2.5 ns after CLK. The
+  window now starts 6 ns after that CLK edge.
+
+Run time of the GSM dc bench
+----------------------------
+
+The dc bench at tt now takes 1000 CPU-s against 530 to 630 before the
+split, far past the 15 % aim. Its deck holds stage1 with the clock
+generator's 172 new devices (synchroniser, enable latches, gates and
+second-stage drivers) and the 26 of bias2, all evaluated at every time
+point although they rest in GSM mode. The figures moved little: power
+4.607 mW (4.593 before), mean error 0, held INT1 and INT2 peaks 0.756 and
+0.394 V. A leaner second-stage driver chain or a separate driver cell
+outside stage1 would recover part of it.
+
+DOUT valid time
+---------------
+
+The comparator bench prints CLK falling to DOUT, at 50 % of both, as the
+largest over its four 2 mV cycles (clk_to_dout_ns). Both configurations
+give the same figures, since both simulate the extracted quantizer:
+
+========  =====  =======  ======  =======
+figure    tt     ss_cold  ss_hot  ff_cold
+========  =====  =======  ======  =======
+ns        1.52   3.34     2.24    1.15
+========  =====  =======  ======  =======
+
+The logic's input delay for DOUT takes the ss_cold figure. DOUT2 comes from
+copies of the same cells and was not measured separately.
+
+Whole-circuit WCDMA run
+-----------------------
+
+The wcdma bench runs the dual-mode top with the dc bench's sources, 40
+cycles in GSM mode, MODE rising through 1 kohm in the P1 half of cycle 41,
+then 240 cycles. EN2 rose after the CLK fall of cycle 42 and the second
+stage ran from cycle 43, as the gating rule says. Figures of the run at tt
+(``signoff sim signoff/wcdma.toml wcdma --corner tt``, 2054 CPU-s for the
+transient):
+
+=====================================  ==========
+figure                                 tt
+=====================================  ==========
+stage2_mean_error_pct                  0.777
+int3_peak_v, continuous maximum        0.383, 0.502
+int4_peak_v, continuous maximum        0.162, 0.174
+startup_cycles                         21
+INT3, INT4 static CM offset (mV)       -3.2, -4.5
+cascade DC error, first stage alone    0.0089, 0.0113 %FS
+power_gsm_mw (cycles 1 to 40)          4.646
+power_wcdma_mw (cycles 81 to 280)      5.970
+first stage mean error, both modes     0, 0
+held INT1 peak, GSM and WCDMA parts    0.500, 0.756 V
+held INT2 peak, GSM and WCDMA parts    0.247, 0.391 V
+=====================================  ==========
+
+Power by block (mW), GSM and WCDMA windows: OTA1 1.866 and 1.870, OTA2
+0.934 and 0.936, bias with the IBIAS feed 0.845 and 0.847, bias2 0.031 and
+0.233, INT3 0.013 and 0.311, INT4 0.013 and 0.311, DAC and summing logic
+0.135 and 0.267, clocks with both comparators 0.773 and 1.149, references
+0.026 and 0.034. WCDMA mode is 30 uW under its 6 mW row.
+
+- The flip-flops power up in either state. In this run EN2 came up high,
+  so the second stage's bias ran through the supply ramp and the first
+  two cycles, and its decay is in the GSM window's 31 uW of bias2.
+- The held INT1 peak is 0.500 V in the GSM part and 0.756 V later, the two
+  repeating patterns of the quarter-reference input.
+- The transient took 2054 CPU-s, about twice the plan's 950, so the bench's
+  45 minutes leave little room at the slow corners.
