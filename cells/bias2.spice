@@ -12,36 +12,37 @@ xoffcmb VCMB en2b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 * TOP SOURCE REFERENCE
 * The mirrors from IBIAS are switched at their drains, so the first stage's diode sees gates only
 * and the mirror ratio does not depend on a switch resistance.
-xsinkp sinkpd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; six 10 uA units, so VBP settles on about 10 pF of gates in about 150 ns
+xsinkp sinkpd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; five 10 uA units, VBP settles on its 2.6 pF within 80 ns
 xenp VBP EN2 sinkpd VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcasp VBP VBPC topd VDD sky130_fd_pr__pfet_01v8 l=0.2 w=55.8 nf=1 ad=16.182 as=16.182 pd=112.18 ps=112.18
-xtop topd VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=136.92 nf=1 ad=39.7068 as=39.7068 pd=274.42 ps=274.42  ; six units of the OTA1 top source density
+xcasp VBP VBPC topd VDD sky130_fd_pr__pfet_01v8 l=0.2 w=46.5 nf=1 ad=13.485 as=13.485 pd=93.58 ps=93.58
+xtop topd VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=57.05 nf=1 ad=16.5445 as=16.5445 pd=114.68 ps=114.68  ; five units at the OTA1 top source density, L as in ota3
 
 * TAIL GATE
-xsrcbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=22.8 nf=1 ad=6.612 as=6.612 pd=46.18 ps=46.18  ; one unit
+xsrcbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=11.4 nf=1 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; one unit
 xdiodebn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; one 10 uA unit of the OTA1 tail density
 
 * PMOS CASCODE GATE
-* One unit of the triode-replica column of bias.
+* One unit of the triode-replica column of bias. A third of its triode device gave VBPC 23 mV
+* high (narrow-width threshold), so it is 2.55 um, which matches bias within 5 mV at every corner.
 xsinkc sinkcd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenc VBPC EN2 sinkcd VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpccas VBPC VBPC pcx VDD sky130_fd_pr__pfet_01v8 l=0.2 w=9.27 nf=1 ad=2.6883 as=2.6883 pd=19.12 ps=19.12
 xpctop pcx VBPC VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2.55 nf=1 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
 
 * NMOS CASCODE GATE
-xsrcnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=22.8 nf=1 ad=6.612 as=6.612 pd=46.18 ps=46.18  ; one unit
+xsrcnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=11.4 nf=1 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; one unit
 xnccas VBNC VBNC ncx VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=3.33 nf=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
-xncsink ncx VBNC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=5.33 nf=1 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
+xncsink ncx VBNC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=5.33 nf=1 ad=1.5457 as=1.5457 pd=11.24 ps=11.24  ; trimmed from 5 um, VBNC within 7 mV of bias's
 
 * CMFB REFERENCE REPLICA
-* The replica of bias scaled to about 33 uA, which charges the 10 pF of sink gates of both
-* second-stage OTAs in about 200 ns.
-xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=68.8 nf=1 ad=19.952 as=19.952 pd=138.18 ps=138.18
+* The replica of bias scaled to about 33 uA, with the top source and sink at the lengths of ota3.
+* It charges the 2.6 pF of VCMB in about 100 ns.
+xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=34.4 nf=1 ad=9.976 as=9.976 pd=69.38 ps=69.38
 xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=30.2 nf=1 ad=8.758 as=8.758 pd=60.98 ps=60.98
 xrepin VCMB VCMB reptail reptail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xreptail reptail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xrepcasn VCMB VBNC repsink VSS sky130_fd_pr__nfet_01v8_lvt l=0.3 w=5.63 nf=1 ad=1.6327 as=1.6327 pd=11.84 ps=11.84
-xrepsink repsink VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=40.65 nf=1 ad=11.7885 as=11.7885 pd=81.88 ps=81.88
+xrepsink repsink VCMB VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=20.33 nf=1 ad=5.8957 as=5.8957 pd=41.24 ps=41.24
 
 * DECOUPLING
 xdecp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  ; PMOS gates ride on VDD for supply rejection
