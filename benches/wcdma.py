@@ -11,6 +11,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import dc_power                                   # noqa: E402
+sys.path.insert(0, ROOT)
+from model import blocks, second_stage            # noqa: E402
 
 PERIOD = 15.625e-9
 RAMP = 100e-9
@@ -410,8 +412,21 @@ def main():
     result = figures(samples, waves, timing)
     power = read_figures(log, [f"{mode}_{name}" for mode in ("gsm", "wcdma") for name in POWER_NAMES])
 
+    # MODEL AGREEMENT
+    # The second stage's block simulations at this corner, then the model from the held states of
+    # the 41st cycle after the mode change.
+    block_figures, block_times = blocks.measure_second_stage(os.path.join(run_folder, "blocks"), header, netlist, ROOT)
+    after_mode = samples["cycle"] > int(timing["gsm"])
+    record = {"x2": samples["x2"][after_mode], "i3": samples["i3_p1"][after_mode],
+              "i4": samples["i4_p1"][after_mode], "y2": samples["y2"][after_mode]}
+    result.update(second_stage.figures(record, block_figures))
+
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    for stage in blocks.SECOND_STAGES:
+        print(f"{stage}_step_error_last_max = {max(abs(row[-1]) for row in block_figures[f'{stage}_step_error']):.6g}")
+        print(f"{stage}_dc_gain_db = {max(block_figures[f'{stage}_gain_db']):.6g}")
+    print(f"blocks_cpu_s = {sum(block_times.values()):.1f}")
     print(f"power_gsm_mw = {power['gsm_power_mw']:.4f}")
     print(f"power_wcdma_mw = {power['wcdma_power_mw']:.4f}")
     for mode in ("gsm", "wcdma"):
