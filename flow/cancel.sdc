@@ -5,9 +5,9 @@ create_clock -name clk -period $period [get_ports CLK]
 
 # BIT INPUTS
 # DOUT, DOUT2 and EN2 change after CLK falls and are sampled on the next rise.
-# Their valid time after CLK falls at the slowest corner is the one number to
-# update when the comparator bench gives its figure. Hold is judged as if they
-# could change right at the fall.
+# The comparator bench reads CLK falling to DOUT at 3.34 ns at ss_cold, its
+# slowest corner, and DOUT2 comes from a copy of the same quantizer. Hold is
+# judged as if they could change right at the fall.
 set bit_valid_ns 3.4
 set bits [get_ports {DOUT DOUT2 EN2}]
 set_input_delay -max [expr {$period / 2 + $bit_valid_ns}] -clock clk $bits
