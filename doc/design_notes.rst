@@ -546,3 +546,225 @@ Model measurements
   the expected tone.
 - Under mismatch the ripple fixture's saturation margin reaches 57 mV at
   ss_cold against the 50 mV that the bench asks for. The seeds in use pass.
+
+Second-stage integrators
+------------------------
+
+INT3 and INT4 follow INT1 and INT2 with the capacitors of the cascade
+(Cs3 = 0.1 pF and Ci3 = 0.4 pF, Cs4 = 0.05 pF and Ci4 = 0.1 pF per side).
+One OTA (ota3), one CMFB (cmfb3) and one switch (sw_int3) serve both,
+because INT4's smaller capacitors leave its loop at about the speed of
+INT3's. The OTA is OTA2 at 0.3 of its widths and current. The CMFB is
+cmfb2 with 0.2 pF sense and refresh capacitors, and the switch is half of
+sw_int2 (1.17 kohm at mid-rail at ss_cold). bias2 repeats the scheme of
+bias at five units on VBP and one unit on each other column, mirrored from
+the first stage's IBIAS diode through gates only. Its mirrors are switched
+at their drains by EN2, and with EN2 low VBP and VBPC are pulled to VDD and
+VBN, VBNC and VCMB to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcircuit
+     - ports
+   * - int3
+     - VINP VINN CBP CBN I3P I3N VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B VDD VSS
+   * - int4
+     - I3P I3N I4P I4N VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
+   * - ota3
+     - INP INN OUTP OUTN CMC VBP VBPC VBNC VBN VCMB VDD VSS
+   * - cmfb3
+     - OUTP OUTN CMC VCM VCMB P1 P1B P2 P2B VDD VSS
+   * - sw_int3
+     - A B EN ENB VDD VSS
+   * - bias2
+     - IBIAS EN2 VBP VBPC VBNC VBN VCMB VDD VSS
+
+The loop benches (commit dffb330, ``signoff sim signoff/wcdma.toml
+int3_loop --corner CORNER`` and the same for int4_loop) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - int3 tt
+     - int3 ss_cold
+     - int3 ss_hot
+     - int3 ff_cold
+     - int4 tt
+     - int4 ss_cold
+     - int4 ss_hot
+     - int4 ff_cold
+   * - pm_deg
+     - 78.1
+     - 79.0
+     - 79.0
+     - 77.7
+     - 78.7
+     - 79.2
+     - 79.4
+     - 78.6
+   * - cm_pm_deg
+     - 77.1
+     - 79.3
+     - 78.8
+     - 77.1
+     - 67.7
+     - 69.7
+     - 69.6
+     - 67.7
+   * - linear_swing_v
+     - 1.061
+     - 0.975
+     - 0.829
+     - 1.313 (bound)
+     - 1.061
+     - 0.975
+     - 0.829
+     - 1.313 (bound)
+   * - step_err_large_pct
+     - 0.18
+     - 0.27
+     - 0.66
+     - 0.19
+     - 0.32
+     - 0.32
+     - 0.41
+     - 0.36
+   * - cm_gain_p1_db
+     - 26.9
+     - 22.6
+     - 23.7
+     - 28.0
+     - 27.3
+     - 23.0
+     - 24.1
+     - 28.5
+   * - cm_step_err_p1_mv
+     - -4.1
+     - -5.6
+     - -4.9
+     - -4.4
+     - -11.9
+     - -13.4
+     - -12.4
+     - -13.2
+
+The linear swing is the same in both benches, since the DC fixture holds
+the OTA alone. INT4's common-mode charge step leaves about three times
+INT3's error because the same 50 fC lands on a quarter of the capacitance.
+
+Power at tt (bias2 start-up deck, commit dffb330) is 552 uW for both OTAs
+and 216 uW for bias2, 0.77 mW in all. With EN2 low bias2 draws under
+0.1 nA at every corner.
+
+Second-stage loop benches
+-------------------------
+
+The loop fixture instantiates the first stage's bias inside phase2, phase1
+and dcfix, and model/blocks.py copies those subcircuits into the model's
+decks, so the fixture's subcircuits were left as they are. An ``.if`` on a
+bench parameter cannot choose between two sets of fixture instances either,
+because ngspice resolves the instances of both branches (scratch decks),
+so a first-stage bench would fail on the missing bias2. The second-stage
+benches therefore build their own bias inside the ``amp`` and ``sense``
+subcircuits: a bias cell for the IBIAS diode, as in the circuit, and bias2
+with EN2 high. The CMFB is referred to bias2's VBN. The fixture's bench-only
+DC path still takes the first stage's VBN, which differs by 3 to 4 mV, so
+the operating point shifts by that much.
+
+Two changes were made to loop_margin.inc, and int1_loop and int2_loop print
+exactly the same lines at tt before and after them (commit 4c6757d against
+the tree of commit dffb330):
+
+- The P2 step errors assumed an integrator gain of 0.5. The ideal steps now
+  follow Cs/Ci read from the fixture's own capacitors, which is exactly 0.5
+  for the first stage.
+- At ff_cold OTA3 keeps its gain within 6 dB over the whole positive half
+  of the DC ramp, so the 6 dB measure failed and voided the run. A side with
+  no 6 dB point now reads the ramp's end (1.31 V), which is a lower bound.
+
+The fixture's P2 switches are 350 ohm resistors, while sw_int3 is 1.17 kohm
+at ss_cold. Copies of the ss_cold decks of commit dffb330 with 1.17 kohm in
+the top-plate switches (and in INT4's bottom-plate switches) read
+pm_deg 81.4 and 81.4 degrees, cm_pm_deg 81.8 and 71.6 degrees and
+step_err_large_pct 0.35 and 0.34 %, against 79.0, 79.2, 79.3, 69.7, 0.27
+and 0.32 with 350 ohm. The fixture's resistors are therefore the harder
+case for the margins, and the real switch adds less than 0.1 % of step
+error.
+
+Second-stage power
+------------------
+
+The first cut (commit ceea034) had OTA3 at a third of OTA2. An operating
+point at tt gave 171 uA for each OTA and 128 uA for bias2, 0.85 mW against
+the 0.8 mW that the second stage may take. OTA3 now runs at 0.3 of OTA2
+(153 uA) and bias2's VBP column at five units instead of six (120 uA).
+
+Second-stage start-up
+---------------------
+
+With OTA2's lengths (top sources L = 2 um, sinks L = 4 um) the gates loaded
+VBP and VCMB with about 9 and 10 pF. After EN2 rose, VBP settled within
+1 mV in 255 ns and VCMB in 406 ns (bias2 start-up deck at tt, uncommitted
+tree). The top sources turned on before the sinks, so the outputs went
+to about 1.4 V and the CMFB started from there. In a scratch transient of
+int3 and int4 on bias2 (ideal phases, a repeating bit pattern, held common
+modes at every phase end) INT4's common mode came within 15 mV of its final
+value 29 cycles after EN2 at ss_hot, at the edge of the 30 cycles that the
+start-up row leaves after EN2.
+
+The top sources are now L = 1 um and the sinks L = 2 um at the same W/L,
+with bias2's copies changed to match, which cuts the gate area four times.
+The extra flicker noise was accepted because the cascade shapes the second
+stage's noise. The linear swing at
+ss_hot fell from 0.833 to 0.829 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias2 start-up deck, commit dffb330
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - vbp_settle_ns
+     - 76
+     - 82
+     - 71
+     - 79
+   * - vbpc_settle_ns
+     - 100
+     - 106
+     - 103
+     - 98
+   * - vbnc_settle_ns
+     - 94
+     - 92
+     - 95
+     - 92
+   * - vbn_settle_ns
+     - 76
+     - 95
+     - 79
+     - 82
+   * - vcmb_settle_ns
+     - 116
+     - 118
+     - 120
+     - 111
+
+The same scratch transient with these cells puts the last held common mode
+beyond 15 mV at 13.6 and 14.6 cycles after EN2 (INT3, INT4) at tt, 19.6 and
+18.1 at ss_cold, 17.6 and 16.6 at ss_hot, and 12.6 and 14.6 at ff_cold. The
+deck runs outside signoff/wcdma.toml, through a scratch configuration that
+includes it and adds the deck as a bench.
+
+Narrow triode device in bias2
+-----------------------------
+
+A third of bias's 9.5 um triode PMOS in the VBPC column put VBPC 23 mV
+above bias's at tt, because the narrow device has another threshold. At
+2.55 um VBPC lies within 5 mV of bias's at the four corners. The VBNC
+column's triode NMOS went from 5 to 5.33 um, and VBNC now lies within 7 mV
+of bias's.
