@@ -48,9 +48,39 @@ REFN
 VCM      input     common mode, VDD/2
 IBIAS    input     10 uA into the pin
 CLK      input     64 MHz, 50 % duty, P1 follows CLK high
-DOUT     output    bitstream, 1 = +REF, valid within 3 ns after CLK falls,
-                   read on CLK rising
+DOUT     output    bitstream, 1 = +REF, valid 3.4 ns after CLK falls
+                   (CLK to DOUT 1.15 to 3.34 ns, table below), read on
+                   CLK rising
+MODE     input     0 = GSM, 1 = WCDMA, asynchronous
+DOUT2    output    second-stage bitstream, same timing as DOUT
+EN2      output    MODE synchronised to CLK, the second stage runs while
+                   it is high
 ======== ========= ====================================================
+
+CLK falling to DOUT at 50 % of both, on the 2 mV cycles of the comparator
+bench with the extracted quantizer (``signoff sim signoff/knisto.toml
+comparator`` at each corner):
+
+========= ====== ======= ====== =======
+corner    tt     ss_cold ss_hot ff_cold
+========= ====== ======= ====== =======
+CLK to    1.52   3.34    2.24   1.15
+DOUT (ns)
+========= ====== ======= ====== =======
+
+The cancellation logic that follows the modulator in WCDMA mode
+(``rtl/cancel.sv``) takes DOUT, DOUT2 and EN2 on CLK rising and gives
+YOUT[5:0] one cycle later. Its latencies in cycles of CLK:
+
+================================== =================================
+event                              YOUT and VALID
+================================== =================================
+MODE changes                       EN2 follows after 1 to 2 cycles
+samples of rising edge r           their word after edge r + 1
+EN2 first high at edge s           cascaded word after edge s + 41
+EN2 first low at edge k            GSM word after edge k + 2
+RSTN high from edge a              VALID high after edge a + 3
+================================== =================================
 
 Operating conditions
 --------------------
