@@ -5,10 +5,15 @@ CORNERS       := tt ss_cold ss_hot ff_cold
 BENCH         ?= dc
 CORNER        ?= tt
 PYTHON        ?= python3
-JOBS          ?= $(shell nproc)
+CORES         ?= $(shell nproc)
+HALF          := $(shell n=$$(( $(CORES) / 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 
-# Longest first, since the configurations run side by side.
+# Longest first, since the configurations run side by side. The two long ones share the cores, so
+# no whole-circuit transient waits behind another configuration's time slices.
 CONFIGS := signoff/wcdma.toml signoff/knisto.toml signoff/comparator.toml
+JOBS_wcdma      := $(HALF)
+JOBS_knisto     := $(HALF)
+JOBS_comparator := 1
 
 .PHONY: all deps layout picture dc wcdma sim test unit signoff pending ron crossings records plots clean
 
@@ -54,7 +59,8 @@ signoff:
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run -j $(JOBS) $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  case $$name in wcdma) jobs=$(JOBS_wcdma);; knisto) jobs=$(JOBS_knisto);; *) jobs=$(JOBS_comparator);; esac; \
+	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
