@@ -1001,3 +1001,45 @@ above bias's at tt, because the narrow device has another threshold. At
 2.55 um VBPC lies within 5 mV of bias's at the four corners. The VBNC
 column's triode NMOS went from 5 to 5.33 um, and VBNC now lies within 7 mV
 of bias's.
+
+Second-stage model agreement
+----------------------------
+
+The agreement figure takes INT3 and INT4 from their block simulations at
+the corner (gain curve, loop gain, step errors and the MIM values of Cs and
+Ci), starts the model at the 41st cycle after the mode change from the
+transistors' held I3 and I4, and feeds it the run's sampled X2. Computed
+from the waveforms of the first whole run at tt (commit ceea034 cells), with
+block figures of the same cells, it read 9.3 %, with 56 % of its bits equal. A least-squares fit of the transistor run's held states
+gave I3 steps of 0.247 X2 - 0.243 Y2 and I4 steps of 0.476 I3 - 0.012 I4,
+so INT4 loses about 5 % of its gain and leaks about 1 % a cycle, far more
+than its loop bench's 0.3 % step error and 58 dB of gain predict. We have
+not found the cause. The switch charge on the 50 fF Cs4 and the sampling
+kick of INT3's output in P1 are the first suspects, and neither is in the
+loop fixture. With the faster second-stage OTA (commit dffb330) the figure
+reads 3.3 % at tt (`signoff sim signoff/wcdma.toml wcdma --corner tt`).
+
+A model test shows the limit of this figure: a model with INT4's gain
+halved moves the RMS of I3 by 8.7 %, inside the 10 % row, while a doubled
+or halved INT3 gain or a doubled INT4 gain fails it
+(``tests/test_second_stage.py``).
+
+Open points of the WCDMA first cut
+----------------------------------
+
+- The cascaded word's DC error under a 200-point Blackman-Harris window
+  reads 0.0086 %FS at tt against the ideal 0.0007 %FS, near the figure for
+  random second-stage bits. The word's cycle alignment was checked against
+  the ideal loop. The INT4 gain error above is the likely cause, and the
+  cascade model bench will judge it in band.
+- Whole-circuit power in WCDMA mode is 5.89 mW at tt against the 6 mW
+  row, so little is left for the repairs of the second stage.
+- The synchroniser flip-flops can power up with EN2 high. The second stage
+  then runs from the supply ramp until the first CLK falling edge passes
+  MODE through, which costs 31 uW in the GSM window of the wcdma bench.
+- The GSM dc transient grew from about 570 to about 1030 CPU-s at tt, most
+  of it the synchroniser and gating devices in clkgen and bias2, which are
+  evaluated at every time point although they rest in GSM mode. The wcdma
+  transient takes about 2050 CPU-s at tt. CI therefore takes longer than
+  its 30-minute aim (README), and on a machine with two cores it would
+  take about three times as long.
