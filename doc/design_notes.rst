@@ -1043,3 +1043,14 @@ Open points of the WCDMA first cut
   transient takes about 2050 CPU-s at tt. CI therefore takes longer than
   its 30-minute aim (README), and on a machine with two cores it would
   take about three times as long.
+
+Hysteresis search at ss_cold
+----------------------------
+
+The first CI run with the dual-mode clock generator stopped the model bench
+at ss_cold. After a negative decision the comparator's threshold sat near
+-0.08 mV while the search started from +0.43 mV, and with its first step of
+0.5 mV the halving search never got below -0.076 mV, so every decision was
+positive. The search now starts with a 1 mV step and takes seven tests, the
+same 16 uV of resolution. Run alone on that CI run's ss_cold netlist it
+reads a hysteresis of -0.08 mV.

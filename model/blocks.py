@@ -58,8 +58,8 @@ OFFSET_TESTS = 9
 OFFSET_STEP_V = 0.08            # first step of the X drive, so the search reaches about 0.16 V of X
 DECISION_INPUTS_V = (0.002, 0.01, 0.1)  # at the comparator input
 PRESET_V = 0.02                 # at the comparator input
-HYSTERESIS_TESTS = 6
-HYSTERESIS_STEP_V = 0.0005      # first step at the comparator input
+HYSTERESIS_TESTS = 7
+HYSTERESIS_STEP_V = 0.001       # first step at the comparator input
 
 
 class SimulationError(RuntimeError):
