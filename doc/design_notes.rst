@@ -1042,7 +1042,7 @@ Open points of the WCDMA first cut
   evaluated at every time point although they rest in GSM mode. The wcdma
   transient takes about 2050 CPU-s at tt. CI therefore takes longer than
   its 30-minute aim (README), and on a machine with two cores it would
-  take about three times as long.
+  take about three times as long. The clean-clone CI run at dca52e5 took 3666 s of wall time and 433 CPU-minutes on 8 cores.
 
 Hysteresis search at ss_cold
 ----------------------------

@@ -168,7 +168,13 @@ and ff_cold, and the logic's input delay takes 3.4 ns.
 
 ![layout of the comparator, SR latch and feedforward array](doc/quantizer_layout.png)
 
-Run time: the three configurations run side by side, four cores each for the two long ones. The first clean-clone run at commit 40fb573 took 53 minutes of wall time on 8 cores, most of it the four whole-circuit transients (1920 to 2420 CPU-s each) and the eight GSM transients of the dc and model benches (810 to 1290 CPU-s each). That is longer than the 30-minute aim, and `doc/design_notes.rst` says where the time goes.
+Run time of that CI run: 3666 s of wall time on 8 cores and 433 CPU-minutes
+in all (25796 s user, 158 s system). The three configurations run side by
+side, four cores each for the two long ones. Most of it is the four whole-
+circuit transients (1920 to 2420 CPU-s each in the run at 40fb573) and the
+eight GSM transients of the dc and model benches (810 to 1290 CPU-s each).
+That is twice the 30-minute aim, and `doc/design_notes.rst` says where the
+time goes.
 The long model records of the GSM stage (`make records` at commit ef0e383,
 outside CI, before the model repairs of this version) gave a peak SNDR of
 82.4 to 83.2 dB at -5 or -4 dBFS, and recovery from 100 cycles at +3 dBFS
