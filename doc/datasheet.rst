@@ -58,8 +58,8 @@ EN2      output    MODE synchronised to CLK, the second stage runs while
 ======== ========= ====================================================
 
 CLK falling to DOUT at 50 % of both, on the 2 mV cycles of the comparator
-bench with the extracted quantizer (``signoff sim signoff/knisto.toml
-comparator`` at each corner):
+bench with the extracted quantizer, from the clean-clone CI run at commit
+dca52e5 (the same in ``signoff/knisto.toml`` and ``signoff/comparator.toml``):
 
 ========= ====== ======= ====== =======
 corner    tt     ss_cold ss_hot ff_cold
