@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole dual-mode modulator at the corner: GSM cycles, MODE rising, then the cascade at a quarter of the reference."""
+import argparse
 import os
 import re
 import subprocess
@@ -16,8 +17,8 @@ from model import blocks, second_stage            # noqa: E402
 
 PERIOD = 15.625e-9
 RAMP = 100e-9
-START = 500e-9
-GSM_CYCLES = 40              # cycles 1 to 40, before MODE rises
+START = 300e-9
+GSM_CYCLES = 16              # cycles 1 to 16, before MODE rises; the GSM-mode power is taken over them
 SETTLE_CYCLES = 40           # cycles 41 to 80, second stage starting
 USED_CYCLES = 200            # cycles 81 to 280
 CYCLES = GSM_CYCLES + SETTLE_CYCLES + USED_CYCLES
@@ -62,7 +63,7 @@ def wave_columns():
 
 # DECK
 
-def deck(header, netlist):
+def deck(header, netlist, step):
     tstop = START + CYCLES * PERIOD + 1e-9
     mode_rise = START + GSM_CYCLES * PERIOD + MODE_DELAY
     windows = {"gsm": (START, START + GSM_CYCLES * PERIOD),
@@ -122,7 +123,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 .include wcdma_power_save.inc
-tran 20p {tstop} 0 50p
+tran 20p {tstop} 0 {step}
 shell python3 {ROOT}/benches/cpu_time.py wcdma_cpu.txt
 .include wcdma_power_sum.inc
 let p_dd = -v(vdds)*i(vdd)
@@ -167,12 +168,12 @@ def power_includes(folder):
             handle.write(text)
 
 
-def simulate(folder, header, netlist):
+def simulate(folder, header, netlist, step):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     power_includes(folder)
-    text = deck(header, netlist)
+    text = deck(header, netlist, step)
     with open(os.path.join(folder, "wcdma.sp"), "w") as handle:
         handle.write(text)
     with open(os.path.join(folder, "wcdma.log"), "w") as log:
@@ -402,9 +403,14 @@ def environment():
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", required=True, help="largest time step of the transient, as ngspice reads it")
+    step = parser.parse_args().step
+    if not re.fullmatch(r"[0-9.]+p", step):
+        raise ValueError(f"step {step!r} is not a time in ps")
     run_folder, header, netlist = environment()
     folder = os.path.join(run_folder, "wcdma")
-    log = simulate(folder, header, netlist)
+    log = simulate(folder, header, netlist, step)
     timing = read_timing(os.path.join(folder, "wcdma_timing.txt"))
     waves = read_waves(os.path.join(folder, "wcdma_wave.txt"))
     samples = cycles(waves, timing)
@@ -432,6 +438,7 @@ def main():
     for mode in ("gsm", "wcdma"):
         for name in POWER_NAMES[1:]:
             print(f"power_{mode}_{name} = {power[f'{mode}_{name}']:.4f}")
+    print(f"step_limit_ps = {float(step[:-1]):g}")
     print(f"cpu_s = {cpu_seconds(os.path.join(folder, 'wcdma_cpu.txt')):.1f}")
     if "startup_cycles" not in result:
         raise ValueError("the second stage's common modes never settled, so startup_cycles has no value")
