@@ -648,7 +648,6 @@ flow wall time              66-80 s  four runs, 2 threads, 81-100 CPU-s
 - The routed design's SPEF leaves three drivers unannotated: an adder's
   unused SUM output, the tie cell's unused LO and a clock-tree dummy load.
   None drives a net.
-=======
 Dual-mode clock generator
 -------------------------
 
@@ -779,7 +778,6 @@ Power by block (mW), GSM and WCDMA windows: OTA1 1.866 and 1.870, OTA2
   repeating patterns of the quarter-reference input.
 - The transient took 2054 CPU-s, about twice the plan's 950, so the bench's
   45 minutes leave little room at the slow corners.
-=======
 Second-stage integrators
 ------------------------
 
