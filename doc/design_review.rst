@@ -353,3 +353,69 @@ and overload recovery held.
        the wcdma bench's first 40 cycles. The configurations run side by
        side, longest first.
      - the CI run's time in the README
+
+Review of the WCDMA first cut
+-----------------------------
+
+The first cut of WCDMA mode was reviewed from its cells, benches, logic and
+model, with the ideal cascade equations run beside them and a clean-clone
+CI run on a machine of the same kind with slower cores. That run could not
+pass, because the GSM DC-input transient and the four whole-circuit
+transients reached their benches' time limits. What did run matched the
+project's own CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The cascaded word's windowed DC error was read as cancellation.
+       With ideal integrators the word equals the first stage's effective
+       input, so the figure only reads the first stage's static gain and
+       offset error (0.0075 %FS for a 0.03 % gain error in the ideal
+       equations), and it does not move with INT4's gain.
+     - The figure is relabelled as the first stage's static error.
+       Cancellation is shown by the interstage fit, the least-squares gain
+       of 4 (1 - z^-1)^2 X2 against X - Y1[n-2], held within 5 % of 1.
+     - wcdma bench (``interstage_gain``, ``interstage_error_pct``); row
+       interstage_gain; tests on the ideal equations with a one-cycle
+       slip, a sign error and INT2 at 0.4
+   * - W2
+     - high
+     - No WCDMA row failed on a wrong second-stage loop filter. An array
+       of 1 : 16 : 8 or INT4 at 0.25 keeps wcdma_dc under 1.2 % and often
+       passes the I3 agreement, and ffcap2's weights were measured nowhere.
+     - ffcap2's weights and INT3's and INT4's charge transfer are measured
+       in the block simulations at each corner and fed to the cascade
+       model, whose SNDR in 2 MHz is a row. The whole run's fitted
+       second-stage coefficients are printed beside the block values.
+     - wcdma_model bench; rows wcdma_model_sndr and
+       wcdma_model_dynamic_range; the second-stage circuit fault
+   * - W3
+     - high
+     - CI took 433 CPU-minutes on 8 cores. On a machine with slower cores
+       the GSM DC-input transient and the whole-circuit transients hit
+       their time limits, and a 2-core machine would need about 3.6 hours.
+     - The second stage's control and bias2 sit in a cell of their own
+       beside stage1, so the GSM decks carry only their gate load. The
+       DC-input run happens once a corner, in the model bench. The
+       transients take the step limit of a recorded study against a 20 ps
+       reference. The wcdma run's lead-in and GSM preamble are shorter.
+       Each bench's time limit is three times its measured time.
+     - the CI time table in the README; the step-limit study in the
+       design notes
+   * - W4
+     - medium
+     - WCDMA mode read 5.89 mW at tt against the project's 6 mW row. The
+       second stage's gated clock drivers, comparator2 and DAC2 were
+       budgeted nowhere, and sw_int3 looked oversized for its load.
+     - The power table carries every block of both modes. bias2 now turns
+       off only after the last enabled cycle's sample has ended.
+     - row power_wcdma_mode; the wcdma bench's breakdown; the clockgen
+       bench's mode-change measures
