@@ -25,6 +25,8 @@ class Stage:
     cs_f: float = np.inf                 # per side, for kT/C
     offset_v: float = 0.0                # OTA input-referred
     ripple_v: float = 0.0                # supply ripple at the stage input, amplitude
+    leak: float = 0.0                    # share of the held output lost each transfer, beyond finite gain
+    reference_scale: float = 1.0         # DAC charge per transfer against the input's
 
 
 @dataclass
@@ -92,12 +94,12 @@ def settling_error(stage, table, step, time_ns):
 
 
 def integrate(stage, table, state, stage_input, time_ns):
-    """One charge transfer: Vo' = Vo (1 + 1/A)/(1 + 1/(beta A)) + k Vin (1 - e_settle)/(1 + 1/(beta A))."""
+    """One charge transfer: Vo' = Vo (1 - leak) (1 + 1/A)/(1 + 1/(beta A)) + k Vin (1 - e_settle)/(1 + 1/(beta A))."""
     step = stage.ratio * stage_input
     gain = open_loop_gain(stage, state + step)
     loss = 1 + 1 / (stage.beta * gain)
     step = step * (1 - settling_error(stage, table, step, time_ns))
-    output = (state * (1 + 1 / gain) + step) / loss
+    output = (state * (1 - stage.leak) * (1 + 1 / gain) + step) / loss
     return max(-stage.limit_v, min(stage.limit_v, float(output)))
 
 
@@ -181,7 +183,8 @@ def run(loop, x, seed, bits=None, noise=True, start=(0.0, 0.0)):
         settle[n] = SETTLE_WINDOW_NS - decision_time_ns(loop, u[n] + loop.comparator_offset_v)
 
         # P2: both integrators transfer, INT1 after the decision
-        state1_next = integrate(loop.int1, table1, state1, input1[n] - y[n], settle[n])
+        state1_next = integrate(loop.int1, table1, state1, input1[n] - loop.int1.reference_scale * y[n],
+                                 settle[n])
         state2 = integrate(loop.int2, table2, state2, state1 + extra2[n], SETTLE_WINDOW_NS)
         state1 = state1_next
     return Trace(y=y, i1=i1, i2=i2, u=u, settle_ns=settle)
