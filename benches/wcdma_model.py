@@ -13,8 +13,8 @@ sys.path.insert(0, ROOT)
 
 from model import cascade_blocks, cascade_model, spectrum   # noqa: E402
 
-# 2^16 samples, since at 2^14 the ideal cascade's noise at -60 dBFS reads 0.7 dB from its 2^17
-# value (design notes, "Cascade model").
+# 2^16 samples: the ideal cascade's noise at -60 dBFS near 1 MHz reads within 0.2 dB of its
+# 2^17 value, against 0.6 dB at 2^14 (design notes, "Cascade model").
 LENGTH = 2 ** 16
 SEED = 7
 AMPLITUDES_DBFS = (-12, -9, -6, -4, -3, -2)
