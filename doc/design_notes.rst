@@ -1054,3 +1054,93 @@ at ss_cold. After a negative decision the comparator's threshold sat near
 positive. The search now starts with a 1 mV step and takes seven tests, the
 same 16 uV of resolution. Run alone on that CI run's ss_cold netlist it
 reads a hysteresis of -0.08 mV.
+
+Cascade model
+-------------
+
+The wcdma_model bench runs both stages' block simulations at the corner
+and then the 2-2 cascade in Python. Each stage is the GSM loop of
+``model/loop.py``, with the finite gain curve, settling and slew by step
+size and the time left after the decision, the sampled OTA noise, kT/C at
+the corner's temperature, the comparator's offset, hysteresis and decision
+time, and the measured capacitors and array weights. The second stage
+takes the first stage's held I2 as X2, and the word is formed as the logic
+forms it, Y[n] = Y1[n-2] + 4 (Y2[n] - 2 Y2[n-1] + Y2[n-2]).
+
+The first stage's figures come from the GSM model's block simulations. For
+the second stage the bench runs INT3's and INT4's loop and gain decks and
+reads their Cs and Ci, runs their noise deck, and runs a mismatch deck
+(``benches/model/sample2.sp``) under the five seeds of the first stage,
+which gives the offsets of both OTAs, the Cs/Ci of both integrators and
+the weights of ffcap2 from the corner's netlist. Two points are not
+obvious:
+
+- The second comparator takes the offset of the next seed, so the two
+  comparators of one sample are not the same draw.
+- The flicker figure of the block simulations is the excess over the
+  white floor in 200 kHz. Spread white over fs/2 it would read several
+  times high in 2 MHz, so the bench integrates the excess to 2 MHz again
+  from each noise deck's spectrum.
+
+When the block figures hold INT3's and INT4's measured charge transfer per
+cycle (int3_cycle_gain, int3_cycle_ref_gain, int3_cycle_leak,
+int4_cycle_gain, int4_cycle_leak), the model takes them, scaled by each
+sample's Cs/Ci, with the OTA's finite gain divided out since the loop
+applies it again. Without them it takes the capacitor ratio and gain
+curve, and the bench prints ``stage2_cycle_figures = 0``. The runs below
+had no cycle figures, so the transistor fit of the landed cells is not in
+them. Put into the ideal equations at 2^16 samples, that fit (INT3 steps
+by 0.2437 X2 - 0.2398 Y2, INT4 by 0.4715 I3 with a 1.6 % leak) takes the
+SNDR at -6 dBFS, averaged over five tones from 0.8 to 1.2 MHz, from 59.98
+to 59.40 dB. Most of it is INT3's (59.30 dB with INT3's fit alone, 59.92
+with INT4's alone).
+
+The noise by source is split as follows. Quantization and leakage come
+from a run with the noise off, as the in-band parts of
+4 (1 - z^-1)^2 (Y2 - X2) and of Y1[n-2] + 4 (1 - z^-1)^2 X2 - X[n-2].
+The first stage's kT/C and OTA noise and the whole second stage's noise
+are the model's own per-sample variances through their transfers to the
+word. The total is a separate run with every source on, so it does not
+equal the sum of the parts exactly.
+
+We use 2^16 samples. The ideal cascade's figures with a tone near 1 MHz
+were as follows.
+
+========  ==========================  =====================
+samples   noise at -60 dBFS (dBFS)    SNDR at -6 dBFS (dB)
+========  ==========================  =====================
+2^14      -66.22                      59.63
+2^15      -67.47                      60.05
+2^16      -66.96                      59.87
+2^17      -66.80                      59.94
+========  ==========================  =====================
+
+The figures of `signoff sim signoff/wcdma.toml wcdma_model` at commit
+db203fc, worst of the five samples, were as follows.
+
+===================================  ========  ========
+figure                               tt        ss_hot
+===================================  ========  ========
+dynamic range (dB)                   66.21     66.14
+SNDR at -6 dBFS near 1 MHz (dB)      59.04     59.11
+peak SNDR, -12 to -2 dBFS (dB)       61.20     60.36
+quantization (dBFS)                  -66.49    -66.38
+leakage of the first stage (dBFS)    -83.71    -81.64
+kT/C of the first stage (dBFS)       -83.30    -83.06
+OTAs of the first stage (dBFS)       -82.47    -82.04
+second stage (dBFS)                  -95.61    -95.35
+CPU of the first stage's decks (s)   221       212
+CPU of the second stage's decks (s)  52        46
+CPU of the model (s)                 173       172
+===================================  ========  ========
+
+The second-stage fault (``tests/faults/int4_ci_drawn_double.patch``)
+draws both of INT4's integrating capacitors at 0.2 pF. On a patched copy
+at tt the bench read an INT4 ratio of 0.25, an SNDR of 54.03 dB and a
+dynamic range of 60.19 dB, so wcdma_model_sndr fails.
+
+The first trial of the bench listed only the cells of the integrators and
+the quantizer, and the comparator deck stopped on an unknown subcircuit
+(clkgen). The comparator deck drives the comparator from the clock
+generator, DAC and summing switches, so the bench lists every cell of the
+library, as the wcdma bench does.

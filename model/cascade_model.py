@@ -80,13 +80,22 @@ def samples(figures):
 
 
 def cycle_figures(figures):
-    """The second stage's measured charge transfer per cycle, or None before those decks exist."""
+    """The second stage's measured charge transfer per cycle, or None before those decks exist.
+
+        I3[n+1] = (1 - int3_cycle_leak) I3[n] + int3_cycle_gain X2[n] - int3_cycle_ref_gain Y2[n]
+        I4[n+1] = (1 - int4_cycle_leak) I4[n] + int4_cycle_gain I3[n]
+    """
     present = [key for key in CYCLE_KEYS if key in figures]
     if not present:
         return None
     if len(present) != len(CYCLE_KEYS):
         raise ValueError(f"block figures hold {', '.join(present)} without the rest of {', '.join(CYCLE_KEYS)}")
-    return {key: float(parameters.require(figures, key)) for key in CYCLE_KEYS}
+    cycle = {key: float(parameters.require(figures, key)) for key in CYCLE_KEYS}
+    for key, value in cycle.items():
+        low, high = (0.05, 1.0) if "gain" in key else (-0.1, 0.2)
+        if not low < value < high:
+            raise ValueError(f"{key} reads {value}, outside {low} to {high}")
+    return cycle
 
 
 def wideband_flicker(flicker_v2):

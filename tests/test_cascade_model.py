@@ -194,6 +194,11 @@ class BadBlockFigures(unittest.TestCase):
     def test_one_sample_short(self):
         self.check_fails(lambda figures: figures.update(int3_offset_v=[1e-3]))
 
+    def test_cycle_gain_of_zero(self):
+        self.check_fails(lambda figures: figures.update(int3_cycle_gain=0.0, int3_cycle_ref_gain=0.25,
+                                                        int3_cycle_leak=0.0, int4_cycle_gain=0.5,
+                                                        int4_cycle_leak=0.01))
+
     def test_some_cycle_figures_without_the_rest(self):
         self.check_fails(lambda figures: figures.update(int4_cycle_gain=0.5))
 

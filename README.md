@@ -11,8 +11,8 @@ by the reference REFP - REFN.
 - In WCDMA mode a second stage of the same form joins it as a 2-2 cascade
   over a 2 MHz channel (oversampling ratio 16), and synthesised
   cancellation logic combines the two bitstreams into one word. This stage
-  is a first cut on transistors, working at every corner in CI, with its
-  model figures, layout and a circuit fault still open (`signoff/pending`).
+  is a first cut on transistors, working at every corner in CI, with the
+  layout of its summing array still open (`signoff/pending`).
 
 The input reaches the first quantizer directly through a passive summing
 network, so the signal transfer function is 1 and the integrators carry
@@ -145,8 +145,10 @@ the second summing network's I2 switches) held off, with the MODE pin low.
 
 The planted logic fault (the word switching back to GSM one cycle late
 after EN2 falls) was caught on cancel_bench. The cascade model's dynamic
-range and SNDR in 2 MHz, the drawn second summing array and a second-stage
-circuit fault are not built yet and stand in `signoff/pending`.
+range and SNDR in 2 MHz (the wcdma_model bench) and the second-stage
+circuit fault (INT4's integrating capacitors drawn at twice their size)
+came after that run, and `doc/design_notes.rst` gives their first figures.
+The drawn second summing array still stands in `signoff/pending`.
 
 | wcdma bench figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
