@@ -1136,8 +1136,9 @@ CPU of the model (s)                 173       172
 
 The second-stage fault (``tests/faults/int4_ci_drawn_double.patch``)
 draws both of INT4's integrating capacitors at 0.2 pF. On a patched copy
-at tt the bench read an INT4 ratio of 0.25, an SNDR of 54.03 dB and a
-dynamic range of 60.19 dB, so wcdma_model_sndr fails.
+the bench read an INT4 ratio of 0.250 at tt and 0.255 at ss_hot, an SNDR
+of 54.03 and 53.95 dB and a dynamic range of 60.19 and 60.23 dB, so
+wcdma_model_sndr fails.
 
 The first trial of the bench listed only the cells of the integrators and
 the quantizer, and the comparator deck stopped on an unknown subcircuit
