@@ -1,6 +1,6 @@
 CONFIG        := signoff/knisto.toml
 BENCHES       := dc model int1_loop int2_loop psrr comparator clockgen ron ripple
-WCDMA_BENCHES := wcdma int3_loop int4_loop cancel flow
+WCDMA_BENCHES := wcdma wcdma_model int3_loop int4_loop cancel flow
 CORNERS       := tt ss_cold ss_hot ff_cold
 BENCH         ?= dc
 CORNER        ?= tt
