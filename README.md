@@ -208,7 +208,8 @@ records` runs the long model records of the GSM stage into
 
 GSM benches (`signoff/knisto.toml`) are dc, model, int1_loop, int2_loop,
 psrr, comparator, clockgen, ron and ripple. WCDMA benches
-(`signoff/wcdma.toml`) are wcdma, int3_loop, int4_loop, cancel and flow.
+(`signoff/wcdma.toml`) are wcdma, wcdma_model, int3_loop, int4_loop, cancel
+and flow.
 Corners are tt, ss_cold, ss_hot and ff_cold.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A),
@@ -229,7 +230,7 @@ all that failed is listed in `signoff/pending`, which CI prints.
 | `rtl/` | the cancellation logic in SystemVerilog |
 | `flow/` | the logic's flow configuration, constraints and timing script |
 | `layout/` | the klayout.db script that draws the quantizer, and the picture script |
-| `benches/` | ngspice decks, one a bench, their post scripts, and the command benches (model, ripple, wcdma, cancel, flow) |
+| `benches/` | ngspice decks, one a bench, their post scripts, and the command benches (model, ripple, wcdma, wcdma_model, cancel, flow) |
 | `model/` | the Python model of both stages, its block simulations, noise and spectrum figures and long records |
 | `records/` | the configuration and script of the long model records, outside CI |
 | `signoff/` | the three configurations, the copies of the locked limits and the pending list |
