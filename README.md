@@ -11,8 +11,8 @@ by the reference REFP - REFN.
 - In WCDMA mode a second stage of the same form joins it as a 2-2 cascade
   over a 2 MHz channel (oversampling ratio 16), and synthesised
   cancellation logic combines the two bitstreams into one word. This stage
-  is a first cut on transistors, working at every corner in CI, with its
-  model figures, layout and a circuit fault still open (`signoff/pending`).
+  is a first cut on transistors, working at every corner in CI, with the
+  layout of its summing array still open (`signoff/pending`).
 
 The input reaches the first quantizer directly through a passive summing
 network, so the signal transfer function is 1 and the integrators carry
@@ -145,8 +145,10 @@ the second summing network's I2 switches) held off, with the MODE pin low.
 
 The planted logic fault (the word switching back to GSM one cycle late
 after EN2 falls) was caught on cancel_bench. The cascade model's dynamic
-range and SNDR in 2 MHz, the drawn second summing array and a second-stage
-circuit fault are not built yet and stand in `signoff/pending`.
+range and SNDR in 2 MHz (the wcdma_model bench) and the second-stage
+circuit fault (INT4's integrating capacitors drawn at twice their size)
+came after that run, and `doc/design_notes.rst` gives their first figures.
+The drawn second summing array still stands in `signoff/pending`.
 
 | wcdma bench figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -206,7 +208,8 @@ records` runs the long model records of the GSM stage into
 
 GSM benches (`signoff/knisto.toml`) are dc, model, int1_loop, int2_loop,
 psrr, comparator, clockgen, ron and ripple. WCDMA benches
-(`signoff/wcdma.toml`) are wcdma, int3_loop, int4_loop, cancel and flow.
+(`signoff/wcdma.toml`) are wcdma, wcdma_model, int3_loop, int4_loop, cancel
+and flow.
 Corners are tt, ss_cold, ss_hot and ff_cold.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A),
@@ -227,7 +230,7 @@ all that failed is listed in `signoff/pending`, which CI prints.
 | `rtl/` | the cancellation logic in SystemVerilog |
 | `flow/` | the logic's flow configuration, constraints and timing script |
 | `layout/` | the klayout.db script that draws the quantizer, and the picture script |
-| `benches/` | ngspice decks, one a bench, their post scripts, and the command benches (model, ripple, wcdma, cancel, flow) |
+| `benches/` | ngspice decks, one a bench, their post scripts, and the command benches (model, ripple, wcdma, wcdma_model, cancel, flow) |
 | `model/` | the Python model of both stages, its block simulations, noise and spectrum figures and long records |
 | `records/` | the configuration and script of the long model records, outside CI |
 | `signoff/` | the three configurations, the copies of the locked limits and the pending list |
