@@ -1,9 +1,8 @@
-.subckt stage1 VDD VSS VINP VINN REFP REFN VCM IBIAS CLK MODE DOUT I2P I2N EN2 RST2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 VBP2 VBPC2 VBNC2 VBN2 VCMB2
+.subckt stage1 VDD VSS VINP VINN REFP REFN VCM IBIAS CLK DOUT I2P I2N P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP
 
 * CLOCKS AND BIAS
-xclk CLK rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch MODE RST2 EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 VDD VSS clkgen
+xclk CLK rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP VDD VSS clkgen
 xbias IBIAS vbp vbpc vbnc vbn vcmb VDD VSS bias
-xbias2 IBIAS EN2 VBP2 VBPC2 VBNC2 VBN2 VCMB2 VDD VSS bias2        ; its mirror gate is the IBIAS net
 
 * INTEGRATORS
 xint1 VINP VINN cbp cbn i1p i1n VCM vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b VDD VSS int1
