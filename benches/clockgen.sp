@@ -27,8 +27,20 @@ vmode mode_source 0 pwl(0 0 36n 0 36.1n {vdd} 114n {vdd} 114.1n 0)
 rmode mode_source mode 1k
 
 * DEVICE UNDER TEST
-xdut clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch mode rst2 en2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 vdd 0 clkgen
+xdut clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap vdd 0 clkgen
+xdut2 clk mode rst2 p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap en2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 bias2_on vdd 0 clkgen2
 cen2 en2 0 100f
+
+* BIAS2 ENABLE LOAD
+* The enable gates of bias2 (its inverter, the off switches and the mirror drain switches)
+* with their channels on the rails, and the route of knisto.
+xbn1 0 bias2_on 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2 0 bias2_on 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbn3 0 bias2_on 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbp1 vdd bias2_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp2 vdd bias2_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbp3 vdd bias2_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwbias2on bias2_on 0 5f
 
 * GATING THAT FEEDS RST BACK
 * The real comparator, DAC gating and summing network, because RST, ENP and ENN fall
@@ -152,7 +164,7 @@ cb4b b4b 0 50f
 * OTHER LOADS
 
 .save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch) v(rst) v(enp) v(enn)
-.save v(mode) v(en2) v(p1_2) v(p1b_2) v(p1d_2) v(p1db_2) v(p2_2) v(p2b_2) v(p2d_2) v(p2db_2) v(p2l_2) v(latch2) v(rst2) v(enp2) v(enn2)
+.save v(mode) v(en2) v(bias2_on) v(p1_2) v(p1b_2) v(p1d_2) v(p1db_2) v(p2_2) v(p2b_2) v(p2d_2) v(p2db_2) v(p2l_2) v(latch2) v(rst2) v(enp2) v(enn2)
 
 .control
 tran 5p 175n 0 20p
@@ -355,6 +367,13 @@ meas tran en2_rise when v(en2)=$&half rise=1 td=$&mode_rise
 meas tran mode_fall when v(mode)=$&half fall=1
 meas tran en2_fall when v(en2)=$&half fall=1 td=$&mode_fall
 
+* BIAS2 TURN-OFF
+* bias2 must stay on until the last enabled cycle's P1D_2 and P2D_2 have fallen.
+meas tran bias2_rise when v(bias2_on)=$&half rise=1 td=$&mode_rise
+meas tran bias2_fall when v(bias2_on)=$&half fall=1 td=$&mode_fall
+meas tran p1d2_last when v(p1d_2)=$&half fall=last
+meas tran p2d2_last when v(p2d_2)=$&half fall=last
+
 if good2 + edges_found2 + widths_found = 41
   let stage2_gap_ns = gap2 * 1e9
   let stage2_lag_ns = lag2 * 1e9
@@ -379,6 +398,14 @@ echo "stage2_idle_high_v = $&stage2_idle_high_v"
 echo "stage2_idle_bar_low_v = $&stage2_idle_bar_low_v"
 echo "mode_to_en2_rise_ns = $&mode_to_en2_rise_ns"
 echo "mode_to_en2_fall_ns = $&mode_to_en2_fall_ns"
+let mode_to_bias2_rise_ns = (bias2_rise - mode_rise) * 1e9
+let bias2_off_after_p1d_ns = (bias2_fall - p1d2_last) * 1e9
+let bias2_off_after_p2d_ns = (bias2_fall - p2d2_last) * 1e9
+let en2_fall_after_p1d_ns = (en2_fall - p1d2_last) * 1e9
+echo "mode_to_bias2_rise_ns = $&mode_to_bias2_rise_ns"
+echo "bias2_off_after_p1d_ns = $&bias2_off_after_p1d_ns"
+echo "bias2_off_after_p2d_ns = $&bias2_off_after_p2d_ns"
+echo "en2_fall_after_p1d_ns = $&en2_fall_after_p1d_ns"
 .endc
 
 .end

@@ -2,6 +2,7 @@ Knisto first stage in GSM mode, DC input at a quarter of the reference
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/stage1.spice
+.include clkgen2_load.inc
 
 .param period=15.625n
 .param tramp=100n
@@ -39,36 +40,37 @@ vck1 clkm 0 pwl(0 0 {tramp} {vdd})
 vck2 clks clkm pulse(0 {-vdd} {tstart+period/2} 100p 100p {period/2-100p} {period})
 rck clks clk 50
 
-* MODE
-vmode mode 0 0
-
 * DEVICE UNDER TEST
 * I2 is a port of stage1, so its nets are named as the post script reads them.
-xdut vddp vss vinp vinn refp refn vcm ibias clk mode dout xdut.i2p xdut.i2n en2 rst2
-+ p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 vbp2 vbpc2 vbnc2 vbn2 vcmb2 stage1
+xdut vddp vss vinp vinn refp refn vcm ibias clk dout xdut.i2p xdut.i2n
++ p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap stage1
 cdout dout 0 100f
-cen2 en2 0 100f
-rrst2 rst2 0 1k                 ; RST2 rests low with the second stage off
+
+* SECOND-STAGE CLOCK GENERATOR, GATES ONLY
+* In GSM mode clkgen2 holds every second-stage phase at rest and bias2 is off, so of
+* them the first stage sees only clkgen2's gates on CLK and on its phase taps.
+xclk2 clk p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap vddp vss clkgen2_load
 
 * SECOND STAGE ON I2, OFF
 * The second stage reaches the first only through its switches on I2. INT3's bottom-plate
 * switches with Cs3, and the second summing cell's X switches with their unit and reset
-* switches, are kept as kit devices, gated by the held-off phases from stage1.
-xs3p xdut.i2p cb3p p1d_2 p1db_2 vddp vss sw_int3
-xs3n xdut.i2n cb3n p1d_2 p1db_2 vddp vss sw_int3
+* switches, are kept as kit devices, gated off at the rails as clkgen2 holds them
+* (P1_2, P1D_2 and RST2 low).
+xs3p xdut.i2p cb3p vss vddp vddp vss sw_int3
+xs3n xdut.i2n cb3n vss vddp vddp vss sw_int3
 xcs3p t3p cb3p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs3n t3n cb3n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 cb3p cb3p vss 8f
 cb3n cb3n vss 8f
 ct3p t3p vss 2f
 ct3n t3n vss 2f
-xf1 xdut.i2p p1_2 px2p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf2 xdut.i2p p1b_2 px2p vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3 xdut.i2n p1_2 px2n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf4 xdut.i2n p1b_2 px2n vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf5 vcm rst2 px2p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1 xdut.i2p vss px2p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf2 xdut.i2p vddp px2p vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3 xdut.i2n vss px2n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf4 xdut.i2n vddp px2n vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf5 vcm vss px2p vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xf6 vcm vddp px2p vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf7 vcm rst2 px2n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf7 vcm vss px2n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xf8 vcm vddp px2n vddp sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xu2p sp2 px2p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xu2n sn2 px2n sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
@@ -85,7 +87,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 .include dc_power_save.inc
-tran 20p $&tstop 0 50p
+* The model bench sets step_limit, the largest time step, from its --step.
+tran 20p $&tstop 0 $step_limit
 shell python3 $ROOT/benches/cpu_time.py dc_cpu.txt
 
 * POWER, cycles 41 to 240

@@ -73,6 +73,27 @@ def figures(waves, timing):
     return result, bits
 
 
+POWER_NAMES = ("power_mw", "power_ota1_mw", "power_ota2_mw", "power_bias_mw", "power_clock_mw",
+               "power_logic_mw", "power_references_mw")
+
+
+def read_power(text, names=POWER_NAMES):
+    """The power figures that the deck echoes to its log, each exactly once."""
+    result = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"the log has {len(found)} lines of {name}, expected one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"{name} = {found[0]} is not a number")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} = {found[0]} is not finite")
+        result[name] = value
+    return result
+
+
 def cpu_seconds(path):
     match = re.fullmatch(r"cpu_s = ([0-9.]+)\s*", open(path).read())
     if not match:

@@ -20,7 +20,7 @@ SUPPLY = "VDD"
 GROUPS = {
     "ota1": ["xint1"],
     "ota2": ["xint2"],
-    "bias": ["xbias", "xbias2"],
+    "bias": ["xbias"],
     "logic": ["xdac", "xsum"],
 }
 REST = ["xclk", "xcmp", "xlat", "xcap"]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block figures and the whole-modulator transient at the corner, then the Python model."""
+import argparse
 import json
 import os
 import re
@@ -64,17 +65,28 @@ def inline(path, seen=()):
     return lines
 
 
-def dc_deck(header, netlist):
+def dc_deck(header, netlist, step):
     body = inline(os.path.join(ROOT, "benches", "dc.sp"))
+    controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise ValueError(f"benches/dc.sp has {len(controls)} .control lines, expected one")
+    body.insert(controls[0] + 1, f"set step_limit = {step}")
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 
-def run_dc(folder, header, netlist):
+def step_limit(text):
+    """The --step value, a time in ps such as 50p."""
+    if not re.fullmatch(r"([0-9]+(\.[0-9]*)?|\.[0-9]+)p", text) or float(text[:-1]) <= 0:
+        raise ValueError(f"step {text!r} is not a positive time in ps (for example 50p)")
+    return text
+
+
+def run_dc(folder, header, netlist, step):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(folder, "dc.sp"), "w") as handle:
-        handle.write(dc_deck(header, netlist))
+        handle.write(dc_deck(header, netlist, step))
     with open(os.path.join(folder, "dc.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(folder, "dc.log")).read()
@@ -83,6 +95,7 @@ def run_dc(folder, header, netlist):
     timing = dc_post.read_timing(os.path.join(folder, "dc_timing.txt"))
     waves = dc_post.read_waves(os.path.join(folder, "dc_wave.txt"))
     figures, bits = dc_post.figures(waves, timing)
+    figures.update(dc_post.read_power(text))
     np.savetxt(os.path.join(folder, "dc_bits.txt"), bits, fmt="%d")
     return figures, bits, dc_post.cpu_seconds(os.path.join(folder, "dc_cpu.txt"))
 
@@ -109,6 +122,10 @@ def transistor_i2_rms(folder, cycles):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", required=True, type=step_limit,
+                        help="largest time step of the DC-input transient, in ps (for example 50p)")
+    step = parser.parse_args().step
     env = environment()
     folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     temperature = float(env["SIGNOFF_TEMP"])
@@ -120,7 +137,7 @@ def main():
         json.dump(figures, handle, indent=1)
     blocks_cpu = children_cpu() - started
 
-    transistor, bits, dc_cpu = run_dc(os.path.join(folder, "dc"), header, netlist)
+    transistor, bits, dc_cpu = run_dc(os.path.join(folder, "dc"), header, netlist, step)
 
     # Peak SNDR and dynamic range, the worst over the mismatch samples
     frequency = spectrum.coherent_frequency(50e3, SAMPLE_RATE, LENGTH)
@@ -161,7 +178,12 @@ def main():
         print(f"sndr_sample{index + 1}_db = {value:.2f}")
     print(f"int1_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int1'):.2f}")
     print(f"int2_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int2'):.2f}")
-    print(f"dc_mean_error_pct = {transistor['mean_error_pct']:.4g}")
+    print(f"mean_error_pct = {transistor['mean_error_pct']:.4g}")
+    print(f"int1_peak_v = {transistor['int1_peak_v']:.4f}")
+    print(f"int2_peak_v = {transistor['int2_peak_v']:.4f}")
+    for name in dc_post.POWER_NAMES:
+        print(f"{name} = {transistor[name]:.4f}")
+    print(f"step_limit_ps = {float(step[:-1]):g}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"dc_cpu_s = {dc_cpu:.1f}")
 

@@ -41,12 +41,12 @@ GROUPS = {
     "ota1": ["xstage1.xint1"],
     "ota2": ["xstage1.xint2"],
     "bias": ["xstage1.xbias"],
-    "bias2": ["xstage1.xbias2"],
+    "bias2": ["xbias2"],
     "int3": ["xstage2.xint3"],
     "int4": ["xstage2.xint4"],
     "logic": ["xstage1.xdac", "xstage1.xsum", "xstage2.xdac", "xstage2.xsum"],
 }
-REST = ["xstage1.xclk", "xstage1.xcmp", "xstage1.xlat", "xstage1.xcap",
+REST = ["xstage1.xclk", "xclk2", "xstage1.xcmp", "xstage1.xlat", "xstage1.xcap",
         "xstage2.xcmp", "xstage2.xlat", "xstage2.xcap"]
 
 STAGE_NETS = {"i1": "xdut.xstage1.i1", "i2": "xdut.i2", "i3": "xdut.xstage2.i3", "i4": "xdut.xstage2.i4"}

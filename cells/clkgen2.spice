@@ -1,4 +1,4 @@
-.subckt clkgen2 CLK MODE RST2 P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 VDD VSS
+.subckt clkgen2 CLK MODE RST2 P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 BIAS2_ON VDD VSS
 
 * MODE SYNCHRONISER
 * Two flip-flops on CLK falling, with their own clock buffer so that the first
@@ -45,8 +45,8 @@ xmn95 sync2_slave_keep sync_clock sync2_slave VSS sky130_fd_pr__nfet_01v8 l=0.15
 xmp107 sync2_slave_keep sync_clock_bar sync2_slave VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ flip-flop 2 slave keeper
 xmn96 en2_bar sync2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ EN2 buffer
 xmp108 en2_bar sync2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN2 buffer
-xmn97 EN2 en2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN2 buffer, the pin, the bias switch and the logic's input register
-xmp109 EN2 en2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ EN2 buffer, the pin, the bias switch and the logic's input register
+xmn97 EN2 en2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN2 buffer, the pin and the logic's input register
+xmp109 EN2 en2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ EN2 buffer, the pin and the logic's input register
 
 * SECOND-STAGE CYCLE ENABLE
 * The first latch takes EN2 while P2 is high and holds it through P1, so the P1 gating
@@ -185,6 +185,21 @@ xmp172 latch2_buffer latch2_on VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 a
 xmn161 LATCH2 latch2_buffer VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ LATCH2 buffer, 20 fF
 xmp173 LATCH2 latch2_buffer VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ LATCH2 buffer, 20 fF
 
+* SECOND-STAGE BIAS ENABLE
+* BIAS2_ON is EN2 OR run2. It rises with EN2, so bias2 starts as early as before. EN2 falls just
+* after CLK falls, while P1_2 of the last enabled cycle is still high (its fall comes through
+* p1_tap_bar and the P1_2 drivers) and P2_2 of that cycle has yet to run. run2 falls only when
+* P1 rises again, through p1_tap and the P2 enable latch, and P1 waits for P2D to fall, so
+* bias2 turns off after every phase of the last enabled cycle has ended.
+xmn162 bias2_hold_stack1 en2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bias enable gate
+xmn163 bias2_hold run2_bar bias2_hold_stack1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bias enable gate
+xmp174 bias2_hold en2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bias enable gate
+xmp175 bias2_hold run2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bias enable gate
+xmn164 bias2_off bias2_hold VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ bias enable buffer
+xmp176 bias2_off bias2_hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bias enable buffer
+xmn165 BIAS2_ON bias2_off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias enable buffer, 20 um of bias2 gates
+xmp177 BIAS2_ON bias2_off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias enable buffer, 20 um of bias2 gates
+
 * WIRING
 cw_sync_clock_bar sync_clock_bar VSS 2f
 cw_sync_clock sync_clock VSS 2f
@@ -241,4 +256,7 @@ cw_s2p2l_on s2p2l_on VSS 2f
 cw_s2p2l_buffer s2p2l_buffer VSS 2f
 cw_latch2_on latch2_on VSS 2f
 cw_latch2_buffer latch2_buffer VSS 2f
+cw_bias2_hold_stack1 bias2_hold_stack1 VSS 2f
+cw_bias2_hold bias2_hold VSS 2f
+cw_bias2_off bias2_off VSS 2f
 .ends

@@ -5,8 +5,8 @@ xstage1 VDD VSS VINP VINN REFP REFN VCM IBIAS CLK DOUT i2p i2n p1_tap p1_tap_bar
 xstage2 VDD VSS i2p i2n REFP REFN VCM vbp2 vbpc2 vbnc2 vbn2 vcmb2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 rst2 DOUT2 stage2
 
 * SECOND-STAGE CLOCKS AND BIAS
-xclk2 CLK MODE rst2 p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap EN2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 VDD VSS clkgen2
-xbias2 IBIAS EN2 vbp2 vbpc2 vbnc2 vbn2 vcmb2 VDD VSS bias2        ; its mirror gate is the IBIAS net
+xclk2 CLK MODE rst2 p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap EN2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 bias2_on VDD VSS clkgen2
+xbias2 IBIAS bias2_on vbp2 vbpc2 vbnc2 vbn2 vcmb2 VDD VSS bias2        ; its mirror gate is the IBIAS net
 
 * WIRE LOADS
 cwi2p i2p VSS 10f          ; I2 runs across to INT3 and the second summing array
@@ -17,4 +17,5 @@ cwbpc vbpc2 VSS 5f
 cwbnc vbnc2 VSS 5f
 cwbn vbn2 VSS 5f
 cwcmb vcmb2 VSS 5f
+cwbias2on bias2_on VSS 5f      ; enable route to bias2
 .ends knisto

@@ -421,7 +421,7 @@ def run_comparator(folder, name, header, netlist, schedule, step, root, times, s
             "  meas tran te$k when enabled=$&half rise=1 td=$&latched",
             "end",
         ]
-    values = dict(schedule.values(), HEADER=header, NETLIST=netlist, STEP=step, TIMING="\n".join(timing))
+    values = dict(schedule.values(), HEADER=header, NETLIST=netlist, ROOT=root, STEP=step, TIMING="\n".join(timing))
     count = len(schedule.cycles)
     names = [f"{kind}{cycle}" for cycle in range(1, count + 1) for kind in ("tl", "u", "x", "d")]
     names += [f"te{cycle}" for cycle in timed]

@@ -89,6 +89,47 @@ class Figures(unittest.TestCase):
             dc_post.figures({name: values[cut] for name, values in waves.items()}, TIMING)
 
 
+class Power(unittest.TestCase):
+    VALUES = {"power_mw": 4.607, "power_ota1_mw": 2.101, "power_ota2_mw": 0.902, "power_bias_mw": 0.455,
+              "power_clock_mw": 0.611, "power_logic_mw": 0.073, "power_references_mw": 0.465}
+
+    def log(self, values, order=None):
+        names = order or list(values)
+        return "\n".join(["Circuit: Knisto", "tran done"] + [f"{name} = {values[name]}" for name in names]) + "\n"
+
+    def test_reads_every_figure_by_name(self):
+        found = dc_post.read_power(self.log(self.VALUES))
+        self.assertEqual(found, self.VALUES)
+
+    def test_order_of_lines_does_not_matter(self):
+        found = dc_post.read_power(self.log(self.VALUES, order=list(reversed(list(self.VALUES)))))
+        self.assertEqual(found, self.VALUES)
+
+    def test_total_is_not_taken_from_a_block_line(self):
+        values = dict(self.VALUES)
+        del values["power_mw"]
+        with self.assertRaises(ValueError):
+            dc_post.read_power(self.log(values))
+
+    def test_missing_figure_fails(self):
+        values = dict(self.VALUES)
+        del values["power_logic_mw"]
+        with self.assertRaises(ValueError):
+            dc_post.read_power(self.log(values))
+
+    def test_repeated_figure_fails(self):
+        text = self.log(self.VALUES) + "power_ota1_mw = 2.5\n"
+        with self.assertRaises(ValueError):
+            dc_post.read_power(text)
+
+    def test_garbled_figure_fails(self):
+        for bad in ("failed", "nan", "$&power_clock_mw"):
+            with self.subTest(bad=bad):
+                values = dict(self.VALUES, power_clock_mw=bad)
+                with self.assertRaises(ValueError):
+                    dc_post.read_power(self.log(values))
+
+
 class Files(unittest.TestCase):
     def run_post(self, folder):
         script = os.path.join(HERE, "..", "benches", "dc_post.py")

@@ -2,6 +2,7 @@ Knisto comparator decisions on its summing network for the model
 
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/benches/clkgen2_load.inc
 
 .csparam half={vdd/2}
 .csparam high={0.9*vdd}
@@ -47,7 +48,8 @@ rbp cmx BP 300
 rbn cmx BN 300
 
 * BLOCKS
-xclk CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH 0 0 EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 VDD 0 clkgen
+xclk CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP VDD 0 clkgen
+xclk2 CLK P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP VDD 0 clkgen2_load
 xsum ENP ENN P2L P1 P1B VCM XP XN AP AN BP BN PXP PXN PAP PAN PBP PBN SP SN RST VDD 0 ffsum
 xcap SP SN PXP PXN PAP PAN PBP PBN 0 ffcap
 xcmp SP SN LATCH OUTP OUTN VDD 0 comparator
