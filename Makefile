@@ -1,8 +1,8 @@
 CONFIG        := signoff/knisto.toml
-BENCHES       := dc model int1_loop int2_loop psrr comparator clockgen ron ripple
+BENCHES       := model int1_loop int2_loop psrr comparator clockgen ron ripple
 WCDMA_BENCHES := wcdma int3_loop int4_loop cancel flow
 CORNERS       := tt ss_cold ss_hot ff_cold
-BENCH         ?= dc
+BENCH         ?= model
 CORNER        ?= tt
 PYTHON        ?= python3
 CORES         ?= $(shell nproc)
@@ -34,8 +34,9 @@ picture: layout
 wcdma: deps
 	$(MAKE) sim BENCH=wcdma CORNER=tt
 
+# The GSM DC-input transient runs inside the model bench.
 dc: deps
-	$(MAKE) sim BENCH=dc CORNER=tt
+	$(MAKE) sim BENCH=model CORNER=tt
 
 # ONE BENCH AT ONE CORNER
 sim: layout
