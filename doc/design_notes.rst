@@ -1054,3 +1054,52 @@ at ss_cold. After a negative decision the comparator's threshold sat near
 positive. The search now starts with a 1 mV step and takes seven tests, the
 same 16 uV of resolution. Run alone on that CI run's ss_cold netlist it
 reads a hysteresis of -0.08 mV.
+
+Second-stage clock generator and bias2 beside stage1
+----------------------------------------------------
+
+The GSM decks carried the whole second-stage control inside stage1 (the
+MODE synchroniser, both enable latches, the second-stage phase gates and
+drivers, P2L_2, LATCH2 and bias2), all resting in GSM mode but evaluated
+at every time point. These now sit in their own cell, clkgen2, which is
+placed with bias2 beside stage1 in knisto. clkgen keeps the first stage's
+phases and the small tap inverters, and stage1 brings out the taps and the
+late P2 buffer (P2L_TAP) to clkgen2, so the first stage's split nodes load
+exactly the devices they loaded before.
+
+We flattened knisto before and after the move and compared it device by
+device: 1385 devices with the same models and sizes, and a one-to-one map
+between the 326 nets. Only the bias enable below differs, with eight
+MOSFETs and four wire capacitors added and bias2's six enable gates moved
+from EN2 to BIAS2_ON.
+
+The GSM decks (the DC-input deck of the model bench, comparator and the
+model's comparator deck) now carry clkgen2_load, which has one kit device
+for each of clkgen2's 22 gates on CLK and the taps, with its channel on a
+rail, and the second stage's off-state switches on I2 gated off at the
+rails. The clockgen bench runs clkgen and clkgen2 together, so it still
+measures both stages' phases. At tt the first-stage figures are the same
+to the last digit (clock_gap 0.35867 ns, clock_lag 0.16789 ns, P2L delay
+4.0974 ns), and the second stage's gap, lag and pulse-width error moved by
+less than 1 ps. The comparator bench gives t_resolve_ns 0.80707 both
+before and after, with u_min_mv 1.93776 and 1.93773.
+
+The DC-input deck leaves out the switching of clkgen2's own synchroniser
+clock and bias2's off-state leakage, so its power is a few microwatts
+below the whole circuit's. The GSM-mode power of the wcdma bench keeps them.
+
+We kept the 500 ns lead-in with the clock parked. The bias start-up note
+above shows VCMB within 2 mV of its final value only by 450 ns, and a
+shorter lead-in would have to be shown against the first integrations.
+
+bias2 turn-off
+--------------
+
+EN2 falls a few gates after CLK falls, and bias2 took its enable straight
+from EN2. In the last enabled cycle P1_2 ends later than that, through the
+taps and the P1_2 drivers, and P2_2 of that cycle has yet to run, so the
+last cycle's sample and integration ran while bias2 was collapsing. bias2
+now takes BIAS2_ON from clkgen2, which is EN2 OR the P2 enable latch. It
+rises with EN2, so the start-up is unchanged, and it falls only when P1
+rises again, which waits for P2D. The clockgen bench prints the time from
+the last P1D_2 fall to the fall of BIAS2_ON.
