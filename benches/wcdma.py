@@ -35,8 +35,8 @@ set ngbehavior=hsa
 """
 
 # BLOCKS OF THE POWER BREAKDOWN
-# As in the dc bench, the clock figure is the rest of the supply current, with both comparators
-# and SR latches in it.
+# As in the GSM DC-input run, the clock figure is the rest of the supply current, with clkgen2,
+# both comparators and SR latches in it.
 GROUPS = {
     "ota1": ["xstage1.xint1"],
     "ota2": ["xstage1.xint2"],
