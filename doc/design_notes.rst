@@ -1088,6 +1088,15 @@ The DC-input deck leaves out the switching of clkgen2's own synchroniser
 clock and bias2's off-state leakage, so its power is a few microwatts
 below the whole circuit's. The GSM-mode power of the wcdma bench keeps them.
 
+The DC-input transient at tt took 631 CPU-s after the move against 954
+CPU-s for the deck before it, both run on this machine at the 50 ps step
+limit (``signoff sim signoff/knisto.toml model --corner tt``, and the dc
+bench of the tree before). The figures agree: mean error 0 in both, held
+INT1 peak 0.7556 against 0.7558 V, RMS of I1 0.3321 against 0.3320 V,
+power 4.604 against 4.607 mW. The held INT2 peak reads 0.4029 against
+0.3974 V, within the spread that the step-limit study found on I2. The
+block simulations of the model bench took 135 CPU-s.
+
 We kept the 500 ns lead-in with the clock parked. The bias start-up note
 above shows VCMB within 2 mV of its final value only by 450 ns, and a
 shorter lead-in would have to be shown against the first integrations.
@@ -1103,3 +1112,25 @@ now takes BIAS2_ON from clkgen2, which is EN2 OR the P2 enable latch. It
 rises with EN2, so the start-up is unchanged, and it falls only when P1
 rises again, which waits for P2D. The clockgen bench prints the time from
 the last P1D_2 fall to the fall of BIAS2_ON.
+
+The clockgen bench at the four corners (``signoff sim signoff/knisto.toml
+clockgen --corner CORNER``) gives, in ns after the last enabled cycle's
+P1D_2 or P2D_2 fall:
+
+========  ====================  ====================  ===============
+corner    BIAS2_ON after P1D_2  BIAS2_ON after P2D_2  EN2 after P1D_2
+========  ====================  ====================  ===============
+tt        8.97                  1.24                  -0.43
+ss_cold   9.55                  1.87                  -0.67
+ss_hot    9.47                  1.77                  -0.57
+ff_cold   8.68                  0.94                  -0.36
+========  ====================  ====================  ===============
+
+BIAS2_ON rises 20.1 to 20.5 ns after MODE, within 0.11 ns of EN2. The new
+gate on en2_bar delays EN2 by about 20 ps at tt.
+
+The flip-flops can still power up with EN2 high (see the open points of
+the WCDMA first cut). bias2 then stays on until the P2 enable latch clears,
+one cycle after EN2, so a 700 ns run of the whole circuit at tt read 4.682
+mW over the wcdma bench's GSM window against 4.654 mW before, all of it
+in bias2, INT3 and INT4 during the start.
