@@ -1131,6 +1131,6 @@ gate on en2_bar delays EN2 by about 20 ps at tt.
 
 The flip-flops can still power up with EN2 high (see the open points of
 the WCDMA first cut). bias2 then stays on until the P2 enable latch clears,
-one cycle after EN2, so a 700 ns run of the whole circuit at tt read 4.682
+up to a cycle after EN2, so a 700 ns run of the whole circuit at tt read 4.682
 mW over the wcdma bench's GSM window against 4.654 mW before, all of it
 in bias2, INT3 and INT4 during the start.
