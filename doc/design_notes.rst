@@ -1143,3 +1143,83 @@ the quantizer, and the comparator deck stopped on an unknown subcircuit
 (clkgen). The comparator deck drives the comparator from the clock
 generator, DAC and summing switches, so the bench lists every cell of the
 library, as the wcdma bench does.
+
+Second-stage clock generator and bias2 beside stage1
+----------------------------------------------------
+
+The GSM decks carried the whole second-stage control inside stage1 (the
+MODE synchroniser, both enable latches, the second-stage phase gates and
+drivers, P2L_2, LATCH2 and bias2), all resting in GSM mode but evaluated
+at every time point. These now sit in their own cell, clkgen2, which is
+placed with bias2 beside stage1 in knisto. clkgen keeps the first stage's
+phases and the small tap inverters, and stage1 brings out the taps and the
+late P2 buffer (P2L_TAP) to clkgen2, so the first stage's split nodes load
+exactly the devices they loaded before.
+
+We flattened knisto before and after the move and compared it device by
+device: 1385 devices with the same models and sizes, and a one-to-one map
+between the 326 nets. Only the bias enable below differs, with eight
+MOSFETs and four wire capacitors added and bias2's six enable gates moved
+from EN2 to BIAS2_ON.
+
+The GSM decks (the DC-input deck of the model bench, comparator and the
+model's comparator deck) now carry clkgen2_load, which has one kit device
+for each of clkgen2's 22 gates on CLK and the taps, with its channel on a
+rail, and the second stage's off-state switches on I2 gated off at the
+rails. The clockgen bench runs clkgen and clkgen2 together, so it still
+measures both stages' phases. At tt the first-stage figures are the same
+to the last digit (clock_gap 0.35867 ns, clock_lag 0.16789 ns, P2L delay
+4.0974 ns), and the second stage's gap, lag and pulse-width error moved by
+less than 1 ps. The comparator bench gives t_resolve_ns 0.80707 both
+before and after, with u_min_mv 1.93776 and 1.93773.
+
+The DC-input deck leaves out the switching of clkgen2's own synchroniser
+clock and bias2's off-state leakage, so its power is a few microwatts
+below the whole circuit's. The GSM-mode power of the wcdma bench keeps them.
+
+The DC-input transient at tt took 631 CPU-s after the move against 954
+CPU-s for the deck before it, both run on this machine at the 50 ps step
+limit (``signoff sim signoff/knisto.toml model --corner tt``, and the dc
+bench of the tree before). The figures agree: mean error 0 in both, held
+INT1 peak 0.7556 against 0.7558 V, RMS of I1 0.3321 against 0.3320 V,
+power 4.604 against 4.607 mW. The held INT2 peak reads 0.4029 against
+0.3974 V, within the spread that the step-limit study found on I2. The
+block simulations of the model bench took 135 CPU-s.
+
+We kept the 500 ns lead-in with the clock parked. The bias start-up note
+above shows VCMB within 2 mV of its final value only by 450 ns, and a
+shorter lead-in would have to be shown against the first integrations.
+
+bias2 turn-off
+--------------
+
+EN2 falls a few gates after CLK falls, and bias2 took its enable straight
+from EN2. In the last enabled cycle P1_2 ends later than that, through the
+taps and the P1_2 drivers, and P2_2 of that cycle has yet to run, so the
+last cycle's sample and integration ran while bias2 was collapsing. bias2
+now takes BIAS2_ON from clkgen2, which is EN2 OR the P2 enable latch. It
+rises with EN2, so the start-up is unchanged, and it falls only when P1
+rises again, which waits for P2D. The clockgen bench prints the time from
+the last P1D_2 fall to the fall of BIAS2_ON.
+
+The clockgen bench at the four corners (``signoff sim signoff/knisto.toml
+clockgen --corner CORNER``) gives, in ns after the last enabled cycle's
+P1D_2 or P2D_2 fall:
+
+========  ====================  ====================  ===============
+corner    BIAS2_ON after P1D_2  BIAS2_ON after P2D_2  EN2 after P1D_2
+========  ====================  ====================  ===============
+tt        8.97                  1.24                  -0.43
+ss_cold   9.55                  1.87                  -0.67
+ss_hot    9.47                  1.77                  -0.57
+ff_cold   8.68                  0.94                  -0.36
+========  ====================  ====================  ===============
+
+BIAS2_ON rises 20.1 to 20.5 ns after MODE, within 0.11 ns of EN2. The new
+gate on en2_bar delays EN2 by about 20 ps at tt.
+
+The flip-flops can still power up with EN2 high (see the open points of
+the WCDMA first cut). bias2 then stays on until the P2 enable latch clears,
+up to a cycle after EN2, so a 700 ns run of the whole circuit at tt read 4.682
+mW over the wcdma bench's GSM window against 4.654 mW before, all of it
+in bias2, INT3 and INT4 during the start.
