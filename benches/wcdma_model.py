@@ -46,23 +46,32 @@ def main():
 
     # CASCADE MODEL, EACH MISMATCH SAMPLE
     started = time.process_time()
-    per_sample = []
+    models, per_sample = [], []
     for sample in range(cascade_model.samples(figures)):
-        model = cascade_model.cascade(figures, temperature, sample)
-        per_sample.append(cascade_model.sample_figures(model, LENGTH, SEED, AMPLITUDES_DBFS))
+        models.append(cascade_model.cascade(figures, temperature, sample))
+        per_sample.append(cascade_model.sample_figures(models[-1], LENGTH, SEED, ()))
+
+    # The amplitude sweep runs on the sample with the least SNDR at -6 dBFS alone, because the
+    # five samples differ by well under a dB and the sweep is most of the model's time.
+    weakest = min(range(len(per_sample)), key=lambda index: per_sample[index]["sndr_db"])
+    sweep = cascade_model.sndr_sweep(models[weakest], LENGTH, SEED, AMPLITUDES_DBFS)
+    peak = cascade_model.peak_figures(sweep, AMPLITUDES_DBFS)
+    for result in per_sample:
+        result.update(peak)
     worst = cascade_model.worst(per_sample)
     model_cpu = time.process_time() - started
 
     print(f"dynamic_range_db = {spectrum.dynamic_range_db(worst['noise_dbfs']):.2f}")
     print(f"sndr_db = {worst['sndr_db']:.2f}")
     print(f"peak_sndr_db = {worst['peak_sndr_db']:.2f}")
+    print(f"peak_dbfs = {peak['peak_dbfs']:.0f}")
+    print(f"peak_sample = {weakest + 1}")
     for key in ("noise_dbfs", "noise_quantization_dbfs", "noise_leakage_dbfs", "noise_ktc1_dbfs",
                 "noise_ota1_dbfs", "noise_stage2_dbfs"):
         print(f"{key} = {worst[key]:.2f}")
     for index, result in enumerate(per_sample, start=1):
         print(f"sample{index}_sndr_db = {result['sndr_db']:.2f}")
         print(f"sample{index}_noise_dbfs = {result['noise_dbfs']:.2f}")
-        print(f"sample{index}_peak_dbfs = {result['peak_dbfs']:.0f}")
 
     # SECOND-STAGE BLOCK FIGURES
     cycle = cascade_model.cycle_figures(figures)

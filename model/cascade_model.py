@@ -230,21 +230,35 @@ def sine(dbfs, frequency, length, sample_rate=SAMPLE_RATE):
     return 10 ** (dbfs / 20) * np.sin(2 * np.pi * frequency * np.arange(length) / sample_rate)
 
 
+def sndr_sweep(model, length, seed, levels_dbfs, near_hz=1e6):
+    """SNDR of the cascade at each input level, for a sine near near_hz."""
+    frequency = spectrum.coherent_frequency(near_hz, SAMPLE_RATE, length)
+    sndr = {}
+    for level in sorted(set(levels_dbfs)):
+        trace = run(model, sine(level, frequency, length), seed)
+        sndr[level] = spectrum.sndr_db(trace.y, SAMPLE_RATE, BAND, frequency)
+    return sndr
+
+
+def peak_figures(sndr, amplitudes_dbfs):
+    peak = max(amplitudes_dbfs, key=lambda level: sndr[level])
+    return {"peak_sndr_db": sndr[peak], "peak_dbfs": peak}
+
+
 def sample_figures(model, length, seed, amplitudes_dbfs, small_dbfs=-60.0, sndr_dbfs=-6.0, near_hz=1e6):
-    """Figures of one cascade: the noise of a small input, SNDR against amplitude and the noise by source."""
+    """Figures of one cascade: the noise of a small input, SNDR against amplitude and the noise by source.
+
+    With no amplitudes the sweep is left out, and so are the peak figures."""
     frequency = spectrum.coherent_frequency(near_hz, SAMPLE_RATE, length)
     small = sine(small_dbfs, frequency, length)
     result = {"noise_dbfs": spectrum.inband_noise_dbfs(run(model, small, seed).y, SAMPLE_RATE, BAND, frequency)}
     result.update(split_dbfs(run(model, small, seed, noise=False), frequency))
     result.update(source_noise_dbfs(model))
 
-    sndr = {}
-    for level in sorted(set(amplitudes_dbfs) | {sndr_dbfs}):
-        trace = run(model, sine(level, frequency, length), seed)
-        sndr[level] = spectrum.sndr_db(trace.y, SAMPLE_RATE, BAND, frequency)
+    sndr = sndr_sweep(model, length, seed, set(amplitudes_dbfs) | {sndr_dbfs}, near_hz)
     result["sndr_db"] = sndr[sndr_dbfs]
-    result["peak_sndr_db"] = max(sndr[level] for level in amplitudes_dbfs)
-    result["peak_dbfs"] = max(amplitudes_dbfs, key=lambda level: sndr[level])
+    if amplitudes_dbfs:
+        result.update(peak_figures(sndr, amplitudes_dbfs))
     return result
 
 
