@@ -334,6 +334,29 @@ def cascade(y1, y2):
     return y1[:-2] + 4 * (y2[2:] - 2 * y2[1:-1] + y2[:-2])
 
 
+def interstage_fit(x2, y1, x):
+    """Least-squares gain of 4 (X2[n] - 2 X2[n-1] + X2[n-2]) against X[n-2] - Y1[n-2], with a constant.
+
+    The three records run over the same cycles, the first two of which only feed the differences.
+    Returns the gain, the constant and the residual RMS."""
+    x2, y1 = np.asarray(x2, dtype=float), np.asarray(y1, dtype=float)
+    x = np.broadcast_to(np.asarray(x, dtype=float), x2.shape)
+    if x2.ndim != 1 or y1.shape != x2.shape or x2.size < 10:
+        raise ValueError("X2 and Y1 differ in length or are too short")
+    if not (np.all(np.isfinite(x2)) and np.all(np.isfinite(x))):
+        raise ValueError("X2 or X holds a value that is not a number")
+    if not np.all(np.abs(y1) == 1):
+        raise ValueError("Y1 holds values other than +1 and -1")
+    target = 4 * (x2[2:] - 2 * x2[1:-1] + x2[:-2])
+    error = x[:-2] - y1[:-2]
+    if np.ptp(error) == 0:
+        raise ValueError("X - Y1 is constant, so the gain can't be fitted")
+    design = np.column_stack([error, np.ones_like(error)])
+    (gain, constant), *_ = np.linalg.lstsq(design, target, rcond=None)
+    residual = target - design @ (gain, constant)
+    return float(gain), float(constant), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def write_cycles(path, samples):
     names = ["cycle", "x2", "i3_p1", "i4_p1", "y1", "y2"]
     table = np.column_stack([samples[name] for name in names])
@@ -375,10 +398,19 @@ def figures(samples, waves, timing):
     result["int4_cm_offset_mv"] = cm_offset_mv(samples, "i4")
 
     # The word needs Y1 and Y2 two cycles back, so the window's first word uses cycles 79 and 80.
+    # Cancellation leaves the first stage's own gain and offset error in the word, so its mean
+    # reads that static error and nothing of the second stage.
     window = np.flatnonzero(used)
     lead = slice(window[0] - 2, window[-1] + 1)
-    result["cascade_dc_error_pct"] = windowed_dc_error_pct(cascade(samples["y1"][lead], samples["y2"][lead]), INPUT_RATIO)
+    result["stage1_static_error_pct"] = windowed_dc_error_pct(cascade(samples["y1"][lead], samples["y2"][lead]),
+                                                              INPUT_RATIO)
     result["stage1_dc_error_pct"] = windowed_dc_error_pct(samples["y1"][lead][:-2], INPUT_RATIO)
+
+    # INTERSTAGE GAIN
+    gain, _, residual = interstage_fit(samples["x2"][lead], samples["y1"][lead], INPUT_RATIO)
+    result["interstage_gain"] = gain
+    result["interstage_residual_rms"] = residual
+    result["interstage_error_pct"] = 100 * abs(1 - gain)
 
     for part, mask in (("gsm", gsm_part), ("wcdma", used)):
         result[f"stage1_mean_error_pct_{part}"] = mean_error_pct(samples["y1"][mask], np.full(np.count_nonzero(mask), INPUT_RATIO))

@@ -8,7 +8,9 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, ".."))
 import wcdma  # noqa: E402
+from model import cascade  # noqa: E402
 
 VDD = 1.8
 TIMING = {"tstart": 0.0, "period": 1.0, "ncycles": 6, "gsm": 0, "settle": 0, "vdd": VDD}
@@ -105,6 +107,83 @@ class Figures(unittest.TestCase):
         word[7] = np.nan
         with self.assertRaises(ValueError):
             wcdma.windowed_dc_error_pct(word, 0.25)
+
+
+def first_stage(x, int1=0.5, int2=0.5):
+    """The ideal first stage of model/cascade.py with its integrator gains free."""
+    y1, i2 = np.empty_like(x), np.empty_like(x)
+    state1 = state2 = 0.0
+    for n, sample in enumerate(x):
+        i2[n] = state2
+        y1[n] = cascade.decide(sample + 4 * state1 + 4 * state2)
+        state1, state2 = state1 + int1 * (sample - y1[n]), state2 + int2 * state1
+    return y1, i2
+
+
+class Interstage(unittest.TestCase):
+    LIMIT_PCT = 5
+    INPUTS = {"quarter": np.full(242, 0.25),
+              "sine": 0.5 * np.sin(2 * np.pi * 13 * np.arange(242) / 242)}
+
+    def error_pct(self, x2, y1, x):
+        gain, _, _ = wcdma.interstage_fit(x2, y1, x)
+        return gain, 100 * abs(1 - gain)
+
+    def test_ideal_loop_reads_one(self):
+        for name, x in self.INPUTS.items():
+            with self.subTest(input=name):
+                y1, _, i2 = cascade.first_stage(x)
+                gain, constant, residual = wcdma.interstage_fit(i2, y1, x)
+                self.assertAlmostEqual(gain, 1.0, places=9)
+                self.assertAlmostEqual(constant, 0.0, places=9)
+                self.assertLess(residual, 1e-9)
+
+    def test_one_cycle_slip_fails(self):
+        for name, x in self.INPUTS.items():
+            y1, _, i2 = cascade.first_stage(x)
+            for label, x2, bits, inputs in (("early", i2[1:], y1[:-1], x[:-1]), ("late", i2[:-1], y1[1:], x[1:])):
+                with self.subTest(input=name, x2=label):
+                    gain, error = self.error_pct(x2, bits, inputs)
+                    self.assertLess(gain, -0.3)
+                    self.assertGreater(gain, -0.45)
+                    self.assertGreater(error, self.LIMIT_PCT)
+
+    def test_sign_error_fails(self):
+        y1, _, i2 = cascade.first_stage(self.INPUTS["quarter"])
+        gain, error = self.error_pct(-i2, y1, 0.25)
+        self.assertAlmostEqual(gain, -1.0, places=9)
+        self.assertGreater(error, self.LIMIT_PCT)
+
+    def test_second_integrator_at_0p4_fails(self):
+        for name, x in self.INPUTS.items():
+            with self.subTest(input=name):
+                y1, i2 = first_stage(x, int2=0.4)
+                gain, error = self.error_pct(i2, y1, x)
+                self.assertAlmostEqual(gain, 0.8, places=6)
+                self.assertGreater(error, self.LIMIT_PCT)
+
+    def test_first_stage_gains_multiply(self):
+        # 0.98 on each integrator of the first stage reads 0.9604, within the 5 % bound.
+        y1, i2 = first_stage(self.INPUTS["quarter"], int1=0.49, int2=0.49)
+        gain, error = self.error_pct(i2, y1, 0.25)
+        self.assertAlmostEqual(gain, 0.9604, places=6)
+        self.assertLess(error, self.LIMIT_PCT)
+
+    def test_garbled_inputs_fail(self):
+        y1, _, i2 = cascade.first_stage(self.INPUTS["quarter"])
+        garbled = i2.copy()
+        garbled[40] = np.nan
+        half_bits = y1.copy()
+        half_bits[7] = 0.5
+        for x2, bits in ((garbled, y1), (i2, half_bits), (i2, np.ones_like(y1))):
+            with self.assertRaises(ValueError):
+                wcdma.interstage_fit(x2, bits, 0.25)
+
+    def test_missing_inputs_fail(self):
+        y1, _, i2 = cascade.first_stage(self.INPUTS["quarter"])
+        for x2, bits in ((i2[:-1], y1), (i2[:5], y1[:5]), (np.array([]), np.array([]))):
+            with self.assertRaises(ValueError):
+                wcdma.interstage_fit(x2, bits, 0.25)
 
 
 class Startup(unittest.TestCase):
