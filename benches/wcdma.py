@@ -419,6 +419,22 @@ def figures(samples, waves, timing):
     return result
 
 
+BLOCK_CYCLE_KEYS = ("int3_cycle_gain", "int3_cycle_ref_gain", "int3_cycle_leak", "int4_cycle_gain", "int4_cycle_leak")
+
+
+def stage2_fit(samples, used):
+    """Per-cycle coefficients of INT3 and INT4 fitted over the used cycles, named as the block keys
+    with run_ in front."""
+    x2, y2 = samples["x2"][used], samples["y2"][used]
+    i3, i4 = samples["i3_p1"][used], samples["i4_p1"][used]
+    third = blocks.fit_cycles(i3, x2, y2)
+    fourth = blocks.fit_cycles(i4, i3)
+    return {"run_int3_cycle_gain": third["gain"], "run_int3_cycle_ref_gain": third["ref_gain"],
+            "run_int3_cycle_leak": third["leak"], "run_int3_cycle_residual_v": third["residual_rms"],
+            "run_int4_cycle_gain": fourth["gain"], "run_int4_cycle_leak": fourth["leak"],
+            "run_int4_cycle_residual_v": fourth["residual_rms"]}
+
+
 def cpu_seconds(path):
     match = re.fullmatch(r"cpu_s = ([0-9.]+)\s*", open(path).read())
     if not match:
@@ -458,6 +474,10 @@ def main():
     record = {"x2": samples["x2"][after_mode], "i3": samples["i3_p1"][after_mode],
               "i4": samples["i4_p1"][after_mode], "y2": samples["y2"][after_mode]}
     result.update(second_stage.figures(record, block_figures))
+
+    result.update(stage2_fit(samples, samples["cycle"] > int(timing["gsm"]) + int(timing["settle"])))
+    for key in BLOCK_CYCLE_KEYS:
+        result[f"block_{key}"] = block_figures[key]
 
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -538,8 +538,178 @@ def measure_capacitors(folder, stage, header, netlist, root, times):
             f"{stage}_ci_f": (figures["xcip_f"] + figures["xcin_f"]) / 2}
 
 
+# Phase edges inside a cycle (ns from its start, 50 % points), as the clockgen bench reads them at tt:
+# 0.13 ns edges, the delayed phases 0.13 ns late, 0.65 ns between the phases.
+CLOCKED_PHASES = {"p1": (0.40, 8.00), "p1d": (0.53, 8.13), "p2": (8.78, 15.20), "p2d": (8.91, 15.33)}
+CLOCKED_EDGE_NS = 0.13
+CLOCKED_WARMUP = 8              # cycles before the fit, for the CMFB's refresh
+CLOCKED_FITTED = 32
+CLOCKED_INPUT_CHANGE_NS = 11.0  # in P2, while the input plates are off the source
+CLOCKED_DECISION_NS = (8.40, 15.50)  # comparator outputs part after P1 falls and rest again after P2D
+CLOCKED_HELD_NS = 7.90          # held state, 0.1 ns before P1 falls
+CLOCKED_SOURCE_OHM = 1000       # about the closed-loop output resistance of the driving OTA in its hold phase
+CLOCKED_STEP = "20p"
+CLOCKED_INT3_LEVELS = (0.35, -0.2, 0.05, -0.4, 0.25, -0.05, 0.15, -0.3)
+CLOCKED_INT4_LEVELS = (0.3, 0.1, 0.4, 0.2, 0.05, 0.35, 0.15, 0.25)
+
+
+def clocked_sequence(stage):
+    """Input level X and reference sign Y of each cycle, chosen so the ideal state stays within 0.4 V.
+
+    INT3 follows a first-order loop on its own ideal state, INT4 takes each level against the sign
+    of its ideal state."""
+    count = CLOCKED_WARMUP + CLOCKED_FITTED
+    inputs, signs, state = [], [], 0.0
+    for cycle in range(count):
+        if stage == "int3":
+            level = CLOCKED_INT3_LEVELS[(3 * cycle) % len(CLOCKED_INT3_LEVELS)]
+            sign = 1.0 if state + 0.5 * level >= 0 else -1.0
+            state += 0.25 * (level - sign)
+        else:
+            level = CLOCKED_INT4_LEVELS[(3 * cycle) % len(CLOCKED_INT4_LEVELS)]
+            level = -level if state > 0 else level
+            sign = 0.0
+            state += 0.5 * level
+        inputs.append(level)
+        signs.append(sign)
+    return inputs, signs
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e-9:.6g} {level}" for time, level in points) + ")"
+
+
+def clocked_phase(name, count, high="{vdd}", low=0):
+    """A phase with real edges; every phase starts high so that the operating point ties the
+    OTA inputs to VCM, and P2 and P2D leave that start 0.2 ns in."""
+    half = CLOCKED_EDGE_NS / 2
+    period = CLOCK_PERIOD * 1e9
+    rise, fall = CLOCKED_PHASES[name]
+    points = [(0, high)]
+    first = 0
+    if name in ("p2", "p2d"):
+        points += [(0.2 - half, high), (0.2 + half, low)]
+    else:
+        points += [(fall - half, high), (fall + half, low)]
+        first = 1
+    for cycle in range(first, count):
+        start = cycle * period
+        points += [(start + rise - half, low), (start + rise + half, high),
+                   (start + fall - half, high), (start + fall + half, low)]
+    return _pwl(points)
+
+
+def clocked_levels(values, change_ns, edge_ns=0.2):
+    """A level per cycle, changing at change_ns of the cycle before."""
+    period = CLOCK_PERIOD * 1e9
+    points = [(0, values[0])]
+    for cycle in range(1, len(values)):
+        time = (cycle - 1) * period + change_ns
+        points += [(time, values[cycle - 1]), (time + edge_ns, values[cycle])]
+    return points
+
+
+def clocked_deck(stage, header, netlist, root):
+    inputs, signs = clocked_sequence(stage)
+    count = len(inputs)
+    period = CLOCK_PERIOD * 1e9
+    stop = count * period
+    lines = [f"Knisto {stage} clocked with its own switches", f".include {header}", f".include {netlist}",
+             f".include {root / SECOND_STAGES[stage]['parent']}", "", ".param vcm={vdd/2}", "",
+             "* SUPPLY, REFERENCES AND BIAS",
+             "vdd vdd 0 {vdd}", "vcm vcms 0 {vcm}", "rcm vcms vcm 20",
+             "vrp refps 0 {vcm+0.5}", "rrp refps refp 20", "vrn refns 0 {vcm-0.5}", "rrn refns refn 20",
+             "ibias 0 ibias 10u", "rbias ibias 0 10meg",
+             "xbias ibias nbp nbpc nbnc nbn ncmb vdd 0 bias                 ; IBIAS diode, as in the circuit",
+             "xbias2 ibias vdd vbp vbpc vbnc vbn vcmb vdd 0 bias2", "", "* PHASES"]
+    phases = ("p1", "p1d", "p2", "p2d")
+    for name in phases:
+        lines.append(f"v{name} {name} 0 {clocked_phase(name, count)}")
+        lines.append(f"v{name}b {name}b 0 {clocked_phase(name, count, high=0, low='{vdd}')}")
+
+    # Input around VCM through the driving OTA's output resistance
+    points = clocked_levels(inputs, CLOCKED_INPUT_CHANGE_NS)
+    lines += ["", "* INPUT",
+              "vxp xps 0 " + _pwl([(time, f"{{vcm+{level / 2:.6g}}}") for time, level in points]),
+              "vxn xns 0 " + _pwl([(time, f"{{vcm-{level / 2:.6g}}}") for time, level in points]),
+              f"rxp xps xp {CLOCKED_SOURCE_OHM}", f"rxn xns xn {CLOCKED_SOURCE_OHM}",
+              "cxp xp 0 10f", "cxn xn 0 10f", ""]
+
+    common = "vcm vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b"
+    if stage == "int3":
+        # The comparator outputs rest high and one falls with the decision; OUTN low is a positive bit.
+        begin, end = CLOCKED_DECISION_NS
+        rows = {"outp": [(0, "{vdd}")], "outn": [(0, "{vdd}")]}
+        for cycle, sign in enumerate(signs):
+            low = "outn" if sign > 0 else "outp"
+            start = cycle * period
+            rows[low] += [(start + begin, "{vdd}"), (start + begin + 0.1, 0),
+                          (start + end, 0), (start + end + 0.1, "{vdd}")]
+        lines += ["* REFERENCE SIGNS"] + [f"v{name} {name} 0 {_pwl(points)}" for name, points in rows.items()]
+        lines += ["xdac outp outn p2d refp refn cbp cbn enp enn vdd 0 dac",
+                  f"xdut xp xn cbp cbn outp_i outn_i {common} vdd 0 int3",
+                  "cwcbp cbp 0 5f", "cwcbn cbn 0 5f", "cwop outp_i 0 10f", "cwon outn_i 0 10f"]
+    else:
+        lines += [f"xdut xp xn outp_i outn_i {common} p2d p2db vdd 0 int4",
+                  "cwop outp_i 0 5f", "cwon outn_i 0 5f"]
+
+    lines += ["", ".control", f"tran 10p {stop * 1e-9:.6g} 0 {CLOCKED_STEP}",
+              "let differential = v(outp_i) - v(outn_i)", "let common = v(outp_i) + v(outn_i)"]
+    for cycle in range(count):
+        time = (cycle * period + CLOCKED_HELD_NS) * 1e-9
+        lines.append(f"meas tran held{cycle} find differential at={time:.6g}")
+        lines.append(f"meas tran cm{cycle} find common at={time:.6g}")
+    lines += ["meas tran vcm_held avg v(vcm) from=0 to=1n", ".endc", ".end"]
+    names = [f"held{cycle}" for cycle in range(count)] + [f"cm{cycle}" for cycle in range(count)] + ["vcm_held"]
+    return "\n".join(lines) + "\n", names, inputs, signs
+
+
+def fit_cycles(states, inputs, signs=None):
+    """I[n+1] = (1 - leak) I[n] + gain X[n] - ref_gain Y[n] + constant, by least squares.
+
+    Returns gain, ref_gain (None without signs), leak, constant and the residual RMS."""
+    states, inputs = np.asarray(states, float), np.asarray(inputs, float)
+    columns = [states[:-1], inputs[:-1]]
+    if signs is not None:
+        signs = np.asarray(signs, float)
+        if signs.shape != states.shape or not np.all(np.abs(signs) == 1):
+            raise ValueError("the reference signs must be +1 or -1, one a cycle")
+        columns.append(-signs[:-1])
+    if states.ndim != 1 or inputs.shape != states.shape or states.size < len(columns) + 4:
+        raise ValueError("states and inputs differ in length or are too short")
+    if not (np.all(np.isfinite(states)) and np.all(np.isfinite(inputs))):
+        raise ValueError("a state or an input is not a number")
+    design = np.column_stack(columns + [np.ones(states.size - 1)])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("the cycles don't separate the coefficients")
+    coefficients, *_ = np.linalg.lstsq(design, states[1:], rcond=None)
+    residual = states[1:] - design @ coefficients
+    return {"gain": float(coefficients[1]), "ref_gain": float(coefficients[2]) if signs is not None else None,
+            "leak": float(1 - coefficients[0]), "constant": float(coefficients[-1]),
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def measure_clocked(folder, stage, header, netlist, root, times):
+    """Per-cycle gains and leak of INT3 or INT4 with its switches, phases and CMFB, clocked."""
+    text, names, inputs, signs = clocked_deck(stage, header, netlist, root)
+    figures, times[f"{stage}_clocked"] = simulate(folder, f"{stage}_clocked", text, names)
+    count = len(inputs)
+    held = np.array([figures[f"held{cycle}"] for cycle in range(count)])
+    common = np.array([figures[f"cm{cycle}"] for cycle in range(count)]) / 2 - figures["vcm_held"]
+    fitted = slice(CLOCKED_WARMUP, count)
+    if np.max(np.abs(common[fitted])) > 0.05:
+        raise SimulationError(f"{stage}: held common mode up to {np.max(np.abs(common[fitted])) * 1e3:.0f} mV from VCM")
+    fit = fit_cycles(held[fitted], np.array(inputs)[fitted], np.array(signs)[fitted] if stage == "int3" else None)
+    result = {f"{stage}_cycle_gain": fit["gain"], f"{stage}_cycle_leak": fit["leak"],
+              f"{stage}_cycle_offset_v": fit["constant"], f"{stage}_cycle_residual_v": fit["residual_rms"]}
+    if stage == "int3":
+        result["int3_cycle_ref_gain"] = fit["ref_gain"]
+    return result
+
+
 def measure_second_stage(folder, header, netlist, root):
-    """Gain curves, loop gain, P2 step errors and capacitors of INT3 and INT4 at the header's corner."""
+    """Gain curves, loop gain, P2 step errors, capacitors and clocked per-cycle coefficients of INT3
+    and INT4 at the header's corner."""
     folder, root = Path(folder), Path(root)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -549,6 +719,7 @@ def measure_second_stage(folder, header, netlist, root):
         result.update(measure_loop(folder, stage, values, vstep, root, times))
         result.update(measure_gain(folder, stage, values, root, times))
         result.update(measure_capacitors(folder, stage, header, netlist, root, times))
+        result.update(measure_clocked(folder, stage, header, netlist, root, times))
     return result, times
 
 

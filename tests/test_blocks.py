@@ -139,5 +139,51 @@ class Search(unittest.TestCase):
         self.assertEqual(select[1::2], [0.0, 0.0, 1.0, 1.0, 0.0])
 
 
+class ClockedFit(unittest.TestCase):
+    @staticmethod
+    def integrate(stage, gain, ref_gain=0.0, leak=0.0, offset=0.0):
+        inputs, signs = blocks.clocked_sequence(stage)
+        states = [0.1]
+        for level, sign in zip(inputs[:-1], signs[:-1]):
+            states.append((1 - leak) * states[-1] + gain * level - ref_gain * sign + offset)
+        return np.array(states), np.array(inputs), np.array(signs)
+
+    def test_known_third_integrator(self):
+        states, inputs, signs = self.integrate("int3", 0.243, 0.239, 0.012, 0.002)
+        fit = blocks.fit_cycles(states, inputs, signs)
+        self.assertAlmostEqual(fit["gain"], 0.243, places=9)
+        self.assertAlmostEqual(fit["ref_gain"], 0.239, places=9)
+        self.assertAlmostEqual(fit["leak"], 0.012, places=9)
+        self.assertAlmostEqual(fit["constant"], 0.002, places=9)
+
+    def test_known_fourth_integrator(self):
+        states, inputs, _ = self.integrate("int4", 0.47, leak=0.016)
+        fit = blocks.fit_cycles(states, inputs)
+        self.assertAlmostEqual(fit["gain"], 0.47, places=9)
+        self.assertAlmostEqual(fit["leak"], 0.016, places=9)
+        self.assertIsNone(fit["ref_gain"])
+
+    def test_swapped_sign_reads_negative(self):
+        states, inputs, signs = self.integrate("int3", 0.25, 0.25)
+        self.assertAlmostEqual(blocks.fit_cycles(states, inputs, -signs)["ref_gain"], -0.25, places=9)
+
+    def test_sequences_stay_in_range_and_separate_the_terms(self):
+        for stage, gain, ref_gain in (("int3", 0.25, 0.25), ("int4", 0.5, 0.0)):
+            states, inputs, signs = self.integrate(stage, gain, ref_gain)
+            self.assertLess(np.max(np.abs(states)), 0.45)
+            self.assertEqual(len(states), blocks.CLOCKED_WARMUP + blocks.CLOCKED_FITTED)
+            self.assertGreater(np.ptp(states), 0.2)
+
+    def test_garbled_or_missing_cycles_fail(self):
+        states, inputs, signs = self.integrate("int3", 0.25, 0.25)
+        garbled = states.copy()
+        garbled[5] = np.nan
+        cases = [(garbled, inputs, signs), (states[:-1], inputs, signs), (states[:4], inputs[:4], signs[:4]),
+                 (states, inputs, signs * 0.5), (states, np.zeros_like(inputs), signs)]
+        for states_case, inputs_case, signs_case in cases:
+            with self.assertRaises(ValueError):
+                blocks.fit_cycles(states_case, inputs_case, signs_case)
+
+
 if __name__ == "__main__":
     unittest.main()
