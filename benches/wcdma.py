@@ -485,6 +485,8 @@ def main():
         print(f"{stage}_step_error_last_max = {max(abs(row[-1]) for row in block_figures[f'{stage}_step_error']):.6g}")
         print(f"{stage}_dc_gain_db = {max(block_figures[f'{stage}_gain_db']):.6g}")
     print(f"blocks_cpu_s = {sum(block_times.values()):.1f}")
+    for stage in blocks.SECOND_STAGES:
+        print(f"{stage}_clocked_cpu_s = {block_times[f'{stage}_clocked']:.1f}")
     print(f"power_gsm_mw = {power['gsm_power_mw']:.4f}")
     print(f"power_wcdma_mw = {power['wcdma_power_mw']:.4f}")
     for mode in ("gsm", "wcdma"):

@@ -648,7 +648,6 @@ flow wall time              66-80 s  four runs, 2 threads, 81-100 CPU-s
 - The routed design's SPEF leaves three drivers unannotated: an adder's
   unused SUM output, the tie cell's unused LO and a clock-tree dummy load.
   None drives a net.
-=======
 Dual-mode clock generator
 -------------------------
 
@@ -758,7 +757,7 @@ int3_peak_v, continuous maximum        0.383, 0.502
 int4_peak_v, continuous maximum        0.162, 0.174
 startup_cycles                         21
 INT3, INT4 static CM offset (mV)       -3.2, -4.5
-cascade DC error, first stage alone    0.0089, 0.0113 %FS
+first stage static error, Y1 alone     0.0089, 0.0113 %FS
 power_gsm_mw (cycles 1 to 40)          4.646
 power_wcdma_mw (cycles 81 to 280)      5.970
 first stage mean error, both modes     0, 0
@@ -779,7 +778,6 @@ Power by block (mW), GSM and WCDMA windows: OTA1 1.866 and 1.870, OTA2
   repeating patterns of the quarter-reference input.
 - The transient took 2054 CPU-s, about twice the plan's 950, so the bench's
   45 minutes leave little room at the slow corners.
-=======
 Second-stage integrators
 ------------------------
 
@@ -1028,10 +1026,12 @@ Open points of the WCDMA first cut
 ----------------------------------
 
 - The cascaded word's DC error under a 200-point Blackman-Harris window
-  reads 0.0086 %FS at tt against the ideal 0.0007 %FS, near the figure for
-  random second-stage bits. The word's cycle alignment was checked against
-  the ideal loop. The INT4 gain error above is the likely cause, and the
-  cascade model bench will judge it in band.
+  reads 0.0086 %FS at tt. With any second stage the cancelled word equals
+  the first stage's effective input, so this figure reads only the first
+  stage's own static gain and offset error (0.0086 %FS is about 1e-4 of
+  full scale). It says nothing about cancellation or INT4, and the bench
+  now prints it as stage1_static_error_pct. Cancellation is judged by
+  interstage_gain (see "Cancellation and the second stage's coefficients").
 - Whole-circuit power in WCDMA mode is 5.89 mW at tt against the 6 mW
   row, so little is left for the repairs of the second stage.
 - The synchroniser flip-flops can power up with EN2 high. The second stage

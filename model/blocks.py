@@ -538,15 +538,15 @@ def measure_capacitors(folder, stage, header, netlist, root, times):
             f"{stage}_ci_f": (figures["xcip_f"] + figures["xcin_f"]) / 2}
 
 
-# Phase edges inside a cycle (ns from its start, 50 % points), as the clockgen bench reads them at tt:
-# 0.13 ns edges, the delayed phases 0.13 ns late, 0.65 ns between the phases.
-CLOCKED_PHASES = {"p1": (0.40, 8.00), "p1d": (0.53, 8.13), "p2": (8.78, 15.20), "p2d": (8.91, 15.33)}
+# Phase edges of the second stage (ns from CLK rising, 50 % points), as the whole circuit runs them
+# at tt: P1_2 waits for RST2 and starts late, and P2_2 runs on past the next CLK rise.
+CLOCKED_PHASES = {"p1": (2.28, 8.69), "p1d": (2.40, 8.80), "p2": (9.48, 16.37), "p2d": (9.64, 16.56)}
 CLOCKED_EDGE_NS = 0.13
 CLOCKED_WARMUP = 8              # cycles before the fit, for the CMFB's refresh
 CLOCKED_FITTED = 32
 CLOCKED_INPUT_CHANGE_NS = 11.0  # in P2, while the input plates are off the source
-CLOCKED_DECISION_NS = (8.40, 15.50)  # comparator outputs part after P1 falls and rest again after P2D
-CLOCKED_HELD_NS = 7.90          # held state, 0.1 ns before P1 falls
+CLOCKED_DECISION_NS = (9.10, 17.00)  # comparator outputs part after LATCH2 rises and rest again after P2D
+CLOCKED_HELD_NS = 8.59          # held state, 0.1 ns before P1 falls, as the next stage samples it
 CLOCKED_SOURCE_OHM = 1000       # about the closed-loop output resistance of the driving OTA in its hold phase
 CLOCKED_STEP = "20p"
 CLOCKED_INT3_LEVELS = (0.35, -0.2, 0.05, -0.4, 0.25, -0.05, 0.15, -0.3)
