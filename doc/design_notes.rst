@@ -1011,10 +1011,9 @@ from the waveforms of the first whole run at tt (commit ceea034 cells), with
 block figures of the same cells, it read 9.3 %, with 56 % of its bits equal. A least-squares fit of the transistor run's held states
 gave I3 steps of 0.247 X2 - 0.243 Y2 and I4 steps of 0.476 I3 - 0.012 I4,
 so INT4 loses about 5 % of its gain and leaks about 1 % a cycle, far more
-than its loop bench's 0.3 % step error and 58 dB of gain predict. We have
-not found the cause. The switch charge on the 50 fF Cs4 and the sampling
-kick of INT3's output in P1 are the first suspects, and neither is in the
-loop fixture. With the faster second-stage OTA (commit dffb330) the figure
+than its loop bench's 0.3 % step error and 58 dB of gain predict. The cause
+is the hold-phase restore of the OTA outputs (see "Cancellation and the
+second stage's coefficients"). With the faster second-stage OTA (commit dffb330) the figure
 reads 3.3 % at tt (`signoff sim signoff/wcdma.toml wcdma --corner tt`).
 
 A model test shows the limit of this figure: a model with INT4's gain
@@ -1054,3 +1053,71 @@ at ss_cold. After a negative decision the comparator's threshold sat near
 positive. The search now starts with a 1 mV step and takes seven tests, the
 same 16 uV of resolution. Run alone on that CI run's ss_cold netlist it
 reads a hysteresis of -0.08 mV.
+
+Cancellation and the second stage's coefficients
+------------------------------------------------
+
+The cascaded word cancels the first stage's quantization error only if the
+second stage receives exactly 0.25 E1 with the delay that the logic
+assumes. The wcdma bench fits 4 (X2[n] - 2 X2[n-1] + X2[n-2]) against
+X - Y1[n-2] with a constant over the 200 used cycles and prints the gain
+(interstage_gain), its residual and 100 |1 - gain| (interstage_error_pct,
+the project's row interstage_gain, at most 5 % at every corner). In the
+ideal equations the gain is exactly g1 g2 / 0.25, with g1 INT1's reference
+gain and g2 INT2's gain, so a one-cycle slip reads -0.33 to -0.37, a sign
+error -1 and INT2 at 0.4 reads 0.8 (``tests/test_wcdma.py``).
+
+The record of the step-limit study at tt (wcdma deck at commit a63eb85,
+50 ps, 1887 CPU-s) reads an interstage gain of 0.9586 with a residual of
+0.0155. Per-cycle fits of the same record show where the first stage's
+4 % goes:
+
+==========================  ====================  ====================
+coefficient                 states at P1's end    states at P2's end
+==========================  ====================  ====================
+INT1 reference gain         0.4956                0.4987
+INT2 gain                   0.4854                0.4964
+INT3 input, reference gain  0.2447, 0.2404        0.2520, 0.2474
+INT4 gain, leak             0.4697, 1.56 %        0.4828, -0.48 %
+==========================  ====================  ====================
+
+Read at the end of P2, after each output has settled from its own
+integration, the integrators are within 1 % of their design gains and do
+not leak. Read at the end of P1, the instant at which the next integrator
+and the summing arrays sample them, they are 1 to 3 % low. When P1 starts,
+the next stage's sampling capacitor, the summing array's plates (reset to
+VCM in P2) and the CMFB's refresh capacitors (at VCM - VCMB) all land on
+the OTA outputs. A scratch transient of the whole circuit at tt (60 cycles
+in WCDMA mode, 516 CPU-s) shows I4 kicked by about 30 % of its value at P1's
+start and restored with a tail of about 3 ns, leaving about 2 % at the end
+of P1. A fit at the P1 ends reads that as part gain loss, part leak. The
+interstage gain shortfall is the same effect on I1 and I2. cmfb2 has the
+same 0.5 um hold-phase refresh switches on 0.6 pF capacitors, so widening
+them is the first step to restore the interstage margin. It was not done
+here, because it changes the first stage's rows.
+
+The clocked block runs (``measure_second_stage`` in ``model/blocks.py``)
+drive each parent with its own switches, its CMFB, phases with 0.13 ns
+edges at the whole circuit's tt timing (P1_2 from 2.28 to 8.69 ns after
+CLK rises, P2_2 from 9.48 to 16.37 ns), the real DAC for INT3 and a
+1 kohm source, and fit 40 cycles of known levels and reference signs.
+They leave out the next stage's load. Run alone at tt with the study's
+netlist:
+
+=====================================  =======  =======
+block run, tt                          INT3     INT4
+=====================================  =======  =======
+gain, cmfb3 refresh switches 0.5 um    0.2462   0.4873
+gain, refresh switches 2 um            0.2488   0.4945
+INT4 with 8 unit plates on its output  -        0.4790, 0.4864
+=====================================  =======  =======
+
+The hold-phase refresh switches of cmfb3 and the summing array's plates
+therefore cost about 1.5 % each. The refresh switches were a sizing error:
+at 0.5 um they put a time constant of about 2 ns on 0.2 pF at the OTA
+output. They are now 2 um NMOS and 4 um PMOS, which adds no current.
+int3_loop and int4_loop at tt then read pm_deg 78.2 and 78.8, cm_pm_deg
+77.4 and 68.4 and linear_swing_v 1.061, and int4_loop at ff_cold cm_pm_deg
+68.3 (``signoff sim signoff/wcdma.toml int3_loop --corner tt`` and the same
+for int4_loop). The plates' share would need a faster OTA3, which the power
+row leaves no room for today.

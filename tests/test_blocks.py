@@ -174,6 +174,22 @@ class ClockedFit(unittest.TestCase):
             self.assertEqual(len(states), blocks.CLOCKED_WARMUP + blocks.CLOCKED_FITTED)
             self.assertGreater(np.ptp(states), 0.2)
 
+    def test_clocked_phases_do_not_overlap(self):
+        count = 6
+        times = np.linspace(0.5e-9, count * blocks.CLOCK_PERIOD, 20000)
+        levels = {}
+        for name in ("p1", "p1d", "p2", "p2d"):
+            text = blocks.clocked_phase(name, count, high=1.0, low=0.0)
+            values = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+            self.assertTrue(np.all(np.diff(values[:, 0]) > 0), name)
+            levels[name] = np.interp(times, values[:, 0], values[:, 1]) > 0.5
+        for first, second in (("p1", "p2"), ("p1d", "p2d"), ("p1", "p2d"), ("p1d", "p2")):
+            self.assertFalse(np.any(levels[first] & levels[second]), f"{first} and {second}")
+        # The delayed phases open after their own phase
+        falls = {name: times[np.flatnonzero(levels[name][:-1] & ~levels[name][1:])] for name in levels}
+        np.testing.assert_array_less(falls["p1"], falls["p1d"])
+        np.testing.assert_array_less(falls["p2"], falls["p2d"])
+
     def test_garbled_or_missing_cycles_fail(self):
         states, inputs, signs = self.integrate("int3", 0.25, 0.25)
         garbled = states.copy()
