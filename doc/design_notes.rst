@@ -1104,13 +1104,16 @@ CLK rises, P2_2 from 9.48 to 16.37 ns), the real DAC for INT3 and a
 They leave out the next stage's load. Run alone at tt with the study's
 netlist:
 
-=====================================  =======  =======
-block run, tt                          INT3     INT4
-=====================================  =======  =======
-gain, cmfb3 refresh switches 0.5 um    0.2462   0.4873
-gain, refresh switches 2 um            0.2488   0.4945
-INT4 with 8 unit plates on its output  -        0.4790, 0.4864
-=====================================  =======  =======
+==============================================  ==========  ==========
+block run at tt, input gain                     0.5 um      2 um
+==============================================  ==========  ==========
+INT3                                            0.2462      0.2488
+INT4                                            0.4873      0.4945
+INT4 with 8 unit plates on its outputs          0.4790      0.4864
+==============================================  ==========  ==========
+
+The columns are the widths of cmfb3's hold-phase refresh NMOS (the PMOS
+is twice as wide), and the plates were switched as ffsum switches them.
 
 The hold-phase refresh switches of cmfb3 and the summing array's plates
 therefore cost about 1.5 % each. The refresh switches were a sizing error:
