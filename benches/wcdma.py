@@ -419,7 +419,8 @@ def figures(samples, waves, timing):
     return result
 
 
-BLOCK_CYCLE_KEYS = ("int3_cycle_gain", "int3_cycle_ref_gain", "int3_cycle_leak", "int4_cycle_gain", "int4_cycle_leak")
+BLOCK_CYCLE_KEYS = ("int3_cycle_gain", "int3_cycle_ref_gain", "int3_cycle_leak", "int3_cycle_carry",
+                    "int4_cycle_gain", "int4_cycle_leak", "int4_cycle_carry")
 
 
 def stage2_fit(samples, used):
@@ -427,12 +428,13 @@ def stage2_fit(samples, used):
     with run_ in front."""
     x2, y2 = samples["x2"][used], samples["y2"][used]
     i3, i4 = samples["i3_p1"][used], samples["i4_p1"][used]
-    third = blocks.fit_cycles(i3, x2, y2)
-    fourth = blocks.fit_cycles(i4, i3)
+    third = blocks.fit_cycles(i3, x2, y2, carry=True)
+    fourth = blocks.fit_cycles(i4, i3, carry=True)
     return {"run_int3_cycle_gain": third["gain"], "run_int3_cycle_ref_gain": third["ref_gain"],
-            "run_int3_cycle_leak": third["leak"], "run_int3_cycle_residual_v": third["residual_rms"],
+            "run_int3_cycle_leak": third["leak"], "run_int3_cycle_carry": third["carry"],
+            "run_int3_cycle_residual_v": third["residual_rms"],
             "run_int4_cycle_gain": fourth["gain"], "run_int4_cycle_leak": fourth["leak"],
-            "run_int4_cycle_residual_v": fourth["residual_rms"]}
+            "run_int4_cycle_carry": fourth["carry"], "run_int4_cycle_residual_v": fourth["residual_rms"]}
 
 
 def cpu_seconds(path):

@@ -549,24 +549,25 @@ CLOCKED_DECISION_NS = (9.10, 17.00)  # comparator outputs part after LATCH2 rise
 CLOCKED_HELD_NS = 8.59          # held state, 0.1 ns before P1 falls, as the next stage samples it
 CLOCKED_SOURCE_OHM = 1000       # about the closed-loop output resistance of the driving OTA in its hold phase
 CLOCKED_STEP = "20p"
-CLOCKED_INT3_LEVELS = (0.35, -0.2, 0.05, -0.4, 0.25, -0.05, 0.15, -0.3)
-CLOCKED_INT4_LEVELS = (0.3, 0.1, 0.4, 0.2, 0.05, 0.35, 0.15, 0.25)
+CLOCKED_SEED = 3
 
 
 def clocked_sequence(stage):
-    """Input level X and reference sign Y of each cycle, chosen so the ideal state stays within 0.4 V.
+    """Input level X and reference sign Y of each cycle, chosen so the ideal state stays within 0.45 V.
 
-    INT3 follows a first-order loop on its own ideal state, INT4 takes each level against the sign
-    of its ideal state."""
+    The levels are drawn from a fixed seed, so the states don't repeat in a short pattern, which
+    would leave the leak and the constant term nearly collinear. INT3 follows a first-order loop on
+    its own ideal state, INT4 takes each level against the sign of its ideal state."""
     count = CLOCKED_WARMUP + CLOCKED_FITTED
+    draws = np.random.default_rng(CLOCKED_SEED).uniform(0.0, 1.0, count)
     inputs, signs, state = [], [], 0.0
-    for cycle in range(count):
+    for draw in draws:
         if stage == "int3":
-            level = CLOCKED_INT3_LEVELS[(3 * cycle) % len(CLOCKED_INT3_LEVELS)]
+            level = round(0.8 * draw - 0.4, 4)
             sign = 1.0 if state + 0.5 * level >= 0 else -1.0
             state += 0.25 * (level - sign)
         else:
-            level = CLOCKED_INT4_LEVELS[(3 * cycle) % len(CLOCKED_INT4_LEVELS)]
+            level = round(0.05 + 0.35 * draw, 4)
             level = -level if state > 0 else level
             sign = 0.0
             state += 0.5 * level
@@ -664,28 +665,45 @@ def clocked_deck(stage, header, netlist, root):
     return "\n".join(lines) + "\n", names, inputs, signs
 
 
-def fit_cycles(states, inputs, signs=None):
+def fit_cycles(states, inputs, signs=None, carry=False):
     """I[n+1] = (1 - leak) I[n] + gain X[n] - ref_gain Y[n] + constant, by least squares.
 
-    Returns gain, ref_gain (None without signs), leak, constant and the residual RMS."""
+    With carry, the previous cycle's X (and Y) enter too, as carry and ref_carry, so that a step
+    that finishes settling one cycle late is not read as a leak. Returns gain, ref_gain (None
+    without signs), leak, constant, carry, ref_carry (None where not fitted) and the residual RMS."""
     states, inputs = np.asarray(states, float), np.asarray(inputs, float)
-    columns = [states[:-1], inputs[:-1]]
     if signs is not None:
         signs = np.asarray(signs, float)
         if signs.shape != states.shape or not np.all(np.abs(signs) == 1):
             raise ValueError("the reference signs must be +1 or -1, one a cycle")
-        columns.append(-signs[:-1])
-    if states.ndim != 1 or inputs.shape != states.shape or states.size < len(columns) + 4:
+    if states.ndim != 1 or inputs.shape != states.shape or states.size < 10:
         raise ValueError("states and inputs differ in length or are too short")
     if not (np.all(np.isfinite(states)) and np.all(np.isfinite(inputs))):
         raise ValueError("a state or an input is not a number")
-    design = np.column_stack(columns + [np.ones(states.size - 1)])
+
+    # Rows n from 1 when the previous cycle enters, so every fit has the same rows.
+    rows = slice(1 if carry else 0, states.size - 1)
+    names = ["hold", "gain"]
+    columns = [states[rows], inputs[rows]]
+    if signs is not None:
+        names.append("ref_gain")
+        columns.append(-signs[rows])
+    if carry:
+        previous = slice(0, states.size - 2)
+        names.append("carry")
+        columns.append(inputs[previous])
+        if signs is not None:
+            names.append("ref_carry")
+            columns.append(-signs[previous])
+    design = np.column_stack(columns + [np.ones(len(columns[0]))])
+    target = states[rows.start + 1:]
     if np.linalg.matrix_rank(design) < design.shape[1]:
         raise ValueError("the cycles don't separate the coefficients")
-    coefficients, *_ = np.linalg.lstsq(design, states[1:], rcond=None)
-    residual = states[1:] - design @ coefficients
-    return {"gain": float(coefficients[1]), "ref_gain": float(coefficients[2]) if signs is not None else None,
-            "leak": float(1 - coefficients[0]), "constant": float(coefficients[-1]),
+    coefficients, *_ = np.linalg.lstsq(design, target, rcond=None)
+    fitted = dict(zip(names, (float(value) for value in coefficients)))
+    residual = target - design @ coefficients
+    return {"gain": fitted["gain"], "ref_gain": fitted.get("ref_gain"), "leak": 1 - fitted["hold"],
+            "constant": float(coefficients[-1]), "carry": fitted.get("carry"), "ref_carry": fitted.get("ref_carry"),
             "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
@@ -699,9 +717,11 @@ def measure_clocked(folder, stage, header, netlist, root, times):
     fitted = slice(CLOCKED_WARMUP, count)
     if np.max(np.abs(common[fitted])) > 0.05:
         raise SimulationError(f"{stage}: held common mode up to {np.max(np.abs(common[fitted])) * 1e3:.0f} mV from VCM")
-    fit = fit_cycles(held[fitted], np.array(inputs)[fitted], np.array(signs)[fitted] if stage == "int3" else None)
+    fit = fit_cycles(held[fitted], np.array(inputs)[fitted], np.array(signs)[fitted] if stage == "int3" else None,
+                     carry=True)
     result = {f"{stage}_cycle_gain": fit["gain"], f"{stage}_cycle_leak": fit["leak"],
-              f"{stage}_cycle_offset_v": fit["constant"], f"{stage}_cycle_residual_v": fit["residual_rms"]}
+              f"{stage}_cycle_carry": fit["carry"], f"{stage}_cycle_offset_v": fit["constant"],
+              f"{stage}_cycle_residual_v": fit["residual_rms"]}
     if stage == "int3":
         result["int3_cycle_ref_gain"] = fit["ref_gain"]
     return result

@@ -163,6 +163,20 @@ class ClockedFit(unittest.TestCase):
         self.assertAlmostEqual(fit["leak"], 0.016, places=9)
         self.assertIsNone(fit["ref_gain"])
 
+    def test_late_settling_is_not_read_as_leak(self):
+        # 2 % of each step lands one cycle late; the plain fit reads part of it as a leak.
+        inputs, signs = blocks.clocked_sequence("int4")
+        states, late = [0.1], 0.0
+        for level in inputs[:-1]:
+            states.append(states[-1] + 0.49 * level + late)
+            late = 0.02 * 0.49 * level
+        states = np.array(states)
+        fit = blocks.fit_cycles(states, np.array(inputs), carry=True)
+        self.assertAlmostEqual(fit["gain"], 0.49, places=9)
+        self.assertAlmostEqual(fit["carry"], 0.0098, places=9)
+        self.assertAlmostEqual(fit["leak"], 0.0, places=9)
+        self.assertGreater(abs(blocks.fit_cycles(states, np.array(inputs))["leak"]), 1e-3)
+
     def test_swapped_sign_reads_negative(self):
         states, inputs, signs = self.integrate("int3", 0.25, 0.25)
         self.assertAlmostEqual(blocks.fit_cycles(states, inputs, -signs)["ref_gain"], -0.25, places=9)
