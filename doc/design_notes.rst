@@ -1114,6 +1114,30 @@ INT4 with 8 unit plates on its outputs          0.4790      0.4864
 
 The columns are the widths of cmfb3's hold-phase refresh NMOS (the PMOS
 is twice as wide), and the plates were switched as ffsum switches them.
+These runs drew their levels in a repeating pattern of eight and fitted no
+carry term.
+
+At ss_cold the first fits read a leak of -0.5 to -2 % with a residual near
+1 mV, and halving the time step changed nothing. About 1 % of each step
+there lands in the next cycle's held value, and with the states of a short
+repeating pattern the fit took that as a negative leak. The block runs now
+draw their levels from a fixed seed and fit the previous cycle's input as
+a carry term. With the 2 um switches they read:
+
+==========================  =======  =======  =======  =======
+clocked block run           tt       ss_cold  ss_hot   ff_cold
+==========================  =======  =======  =======  =======
+int3_cycle_gain             0.2488   0.2495   0.2489   0.2460
+int3_cycle_ref_gain         0.2491   0.2498   0.2497   0.2462
+int3_cycle_leak (%)         0.05     0.05     0.06     0.05
+int4_cycle_gain             0.4943   0.4936   0.4908   0.4916
+int4_cycle_leak (%)         0.22     0.12     0.18     0.20
+int4 carry (% of a step)    0.03     1.0      0.4      0.01
+==========================  =======  =======  =======  =======
+
+Every corner runs the tt phase timing, and the ss_hot and ff_cold headers
+were written by hand from the ss_cold one, so those two columns are a
+check of the method rather than sign-off figures.
 
 The hold-phase refresh switches of cmfb3 and the summing array's plates
 therefore cost about 1.5 % each. The refresh switches were a sizing error:
