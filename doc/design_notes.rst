@@ -1148,3 +1148,32 @@ int3_loop and int4_loop at tt then read pm_deg 78.2 and 78.8, cm_pm_deg
 68.3 (``signoff sim signoff/wcdma.toml int3_loop --corner tt`` and the same
 for int4_loop). The plates' share would need a faster OTA3, which the power
 row leaves no room for today.
+
+The wcdma bench at tt with the 2 um refresh switches (``signoff sim
+signoff/wcdma.toml wcdma --corner tt``, commit 132bfa0 cells, 1995 CPU-s
+for the transient and 90 CPU-s for the block runs) met every row:
+interstage_gain 0.9615 (error 3.85 %), stage2_mean_error_pct 0.653,
+int3_peak_v 0.395, int4_peak_v 0.184, startup_cycles 12,
+wcdma_model_agreement 9.38 %, power 5.897 mW in WCDMA mode and 4.654 mW in
+GSM mode (5.892 and 4.654 mW in the study's run of the old cells). The run
+landed in another quarter-reference pattern than the study's
+(stage2_mean_error_pct 0.653 against 0.325), and its model agreement is
+9.38 % against 6.40 %, close to the 10 % row. Fits of its record with the
+carry term:
+
+=================================  ===============  ===============  ===============
+whole run at tt, states read at    7.76 ns (bench)  8.6 ns           P2's end
+=================================  ===============  ===============  ===============
+INT3 input, reference gain         0.2481, 0.2438   0.2441, 0.2460   0.2496, 0.2475
+INT4 gain, leak                    0.4753, 2.24 %   0.4804, 1.44 %   0.4897, -0.62 %
+INT4, same fit of the study's run  0.4692, 1.84 %   0.4730, 1.31 %   0.4828, -0.48 %
+interstage gain                    0.9615           0.9869           -
+=================================  ===============  ===============  ===============
+
+The times are from CLK rising. The bench reads the held states 50 ps before
+CLK falls, while P1_2 falls 0.84 ns after CLK falls at tt, so its reading
+still carries part of the restore that runs through P1. Read at the end of
+P2, INT4 is 2 % low and does not leak, and the 2 um switches moved it from
+0.4828 to 0.4897. The run's INT4 leak of 1.4 to 2.2 % is the restore
+error, which scales with the state at P1's start, seen through a fit that
+has no term for it.
