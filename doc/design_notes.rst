@@ -1091,10 +1091,7 @@ the OTA outputs. A scratch transient of the whole circuit at tt (60 cycles
 in WCDMA mode, 516 CPU-s) shows I4 kicked by about 30 % of its value at P1's
 start and restored with a tail of about 3 ns, leaving about 2 % at the end
 of P1. A fit at the P1 ends reads that as part gain loss, part leak. The
-interstage gain shortfall is the same effect on I1 and I2. cmfb2 has the
-same 0.5 um hold-phase refresh switches on 0.6 pF capacitors, so widening
-them is the first step to restore the interstage margin. It was not done
-here, because it changes the first stage's rows.
+interstage gain shortfall is the same effect on I2.
 
 The clocked block runs (``measure_second_stage`` in ``model/blocks.py``)
 drive each parent with its own switches, its CMFB, phases with 0.13 ns
@@ -1158,8 +1155,8 @@ wcdma_model_agreement 9.38 %, power 5.897 mW in WCDMA mode and 4.654 mW in
 GSM mode (5.892 and 4.654 mW in the study's run of the old cells). The run
 landed in another quarter-reference pattern than the study's
 (stage2_mean_error_pct 0.653 against 0.325), and its model agreement is
-9.38 % against 6.40 %, close to the 10 % row. Fits of its record with the
-carry term:
+9.38 % against 6.40 %, close to the 10 % row. Fits of its record (with the
+carry term at 7.76 and 8.6 ns, without it at P2's end):
 
 =================================  ===============  ===============  ===============
 whole run at tt, states read at    7.76 ns (bench)  8.6 ns           P2's end
@@ -1177,3 +1174,19 @@ P2, INT4 is 2 % low and does not leak, and the 2 um switches moved it from
 0.4828 to 0.4897. The run's INT4 leak of 1.4 to 2.2 % is the restore
 error, which scales with the state at P1's start, seen through a fit that
 has no term for it.
+
+Most of the interstage shortfall is the bench's reading instant, not the
+cancellation. A short transient of the whole circuit at tt (12 cycles in
+WCDMA mode, first-stage phases saved) puts the first stage's P1 fall at
+8.45 ns and P1D_2, which ends INT3's sample, at 8.80 ns, with the first
+stage's P2 rising at 9.03 ns, so INT3 samples I2 while INT2 still holds.
+Between 8.4 and 8.8 ns the magnitude of I2 grows by 2.9 to 3.2 %, because
+cmfb2's hold-phase refresh switches open with P1 and the slow refresh load
+they carried leaves the output. INT3 therefore samples an I2 close to its
+settled value, and the interstage gain read at 8.6 ns is 0.987, the product
+of INT1's 0.4987 and INT2's 0.4964 read at the P2 ends. The bench's 0.9615
+reads I2 at 7.76 ns, during the restore. Reading X2 at each cycle's P1D_2
+fall would need that net in the bench's saved waveforms. cmfb2 has the same
+0.5 um refresh switches on 0.6 pF, and widening them would shorten the
+restore in the first stage too; that changes the first stage's rows and
+was not done here.
