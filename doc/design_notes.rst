@@ -1147,7 +1147,7 @@ for int4_loop). The plates' share would need a faster OTA3, which the power
 row leaves no room for today.
 
 The wcdma bench at tt with the 2 um refresh switches (``signoff sim
-signoff/wcdma.toml wcdma --corner tt``, commit 132bfa0 cells, 1995 CPU-s
+signoff/wcdma.toml wcdma --corner tt``, cells of commit bc61777, 1995 CPU-s
 for the transient and 90 CPU-s for the block runs) met every row:
 interstage_gain 0.9615 (error 3.85 %), stage2_mean_error_pct 0.653,
 int3_peak_v 0.395, int4_peak_v 0.184, startup_cycles 12,
