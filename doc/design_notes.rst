@@ -757,7 +757,7 @@ int3_peak_v, continuous maximum        0.383, 0.502
 int4_peak_v, continuous maximum        0.162, 0.174
 startup_cycles                         21
 INT3, INT4 static CM offset (mV)       -3.2, -4.5
-cascade DC error, first stage alone    0.0089, 0.0113 %FS
+first stage static error, Y1 alone     0.0089, 0.0113 %FS
 power_gsm_mw (cycles 1 to 40)          4.646
 power_wcdma_mw (cycles 81 to 280)      5.970
 first stage mean error, both modes     0, 0
@@ -1011,10 +1011,9 @@ from the waveforms of the first whole run at tt (commit ceea034 cells), with
 block figures of the same cells, it read 9.3 %, with 56 % of its bits equal. A least-squares fit of the transistor run's held states
 gave I3 steps of 0.247 X2 - 0.243 Y2 and I4 steps of 0.476 I3 - 0.012 I4,
 so INT4 loses about 5 % of its gain and leaks about 1 % a cycle, far more
-than its loop bench's 0.3 % step error and 58 dB of gain predict. We have
-not found the cause. The switch charge on the 50 fF Cs4 and the sampling
-kick of INT3's output in P1 are the first suspects, and neither is in the
-loop fixture. With the faster second-stage OTA (commit dffb330) the figure
+than its loop bench's 0.3 % step error and 58 dB of gain predict. The cause
+is the hold-phase restore of the OTA outputs (see "Cancellation and the
+second stage's coefficients"). With the faster second-stage OTA (commit dffb330) the figure
 reads 3.3 % at tt (`signoff sim signoff/wcdma.toml wcdma --corner tt`).
 
 A model test shows the limit of this figure: a model with INT4's gain
@@ -1026,10 +1025,12 @@ Open points of the WCDMA first cut
 ----------------------------------
 
 - The cascaded word's DC error under a 200-point Blackman-Harris window
-  reads 0.0086 %FS at tt against the ideal 0.0007 %FS, near the figure for
-  random second-stage bits. The word's cycle alignment was checked against
-  the ideal loop. The INT4 gain error above is the likely cause, and the
-  cascade model bench will judge it in band.
+  reads 0.0086 %FS at tt. With any second stage the cancelled word equals
+  the first stage's effective input, so this figure reads only the first
+  stage's own static gain and offset error (0.0086 %FS is about 1e-4 of
+  full scale). It says nothing about cancellation or INT4, and the bench
+  now prints it as stage1_static_error_pct. Cancellation is judged by
+  interstage_gain (see "Cancellation and the second stage's coefficients").
 - Whole-circuit power in WCDMA mode is 5.89 mW at tt against the 6 mW
   row, so little is left for the repairs of the second stage.
 - The synchroniser flip-flops can power up with EN2 high. The second stage
@@ -1223,3 +1224,140 @@ the WCDMA first cut). bias2 then stays on until the P2 enable latch clears,
 up to a cycle after EN2, so a 700 ns run of the whole circuit at tt read 4.682
 mW over the wcdma bench's GSM window against 4.654 mW before, all of it
 in bias2, INT3 and INT4 during the start.
+
+Cancellation and the second stage's coefficients
+------------------------------------------------
+
+The cascaded word cancels the first stage's quantization error only if the
+second stage receives exactly 0.25 E1 with the delay that the logic
+assumes. The wcdma bench fits 4 (X2[n] - 2 X2[n-1] + X2[n-2]) against
+X - Y1[n-2] with a constant over the 200 used cycles and prints the gain
+(interstage_gain), its residual and 100 |1 - gain| (interstage_error_pct,
+the project's row interstage_gain, at most 5 % at every corner). In the
+ideal equations the gain is exactly g1 g2 / 0.25, with g1 INT1's reference
+gain and g2 INT2's gain, so a one-cycle slip reads -0.33 to -0.37, a sign
+error -1 and INT2 at 0.4 reads 0.8 (``tests/test_wcdma.py``).
+
+The record of the step-limit study at tt (wcdma deck at commit a63eb85,
+50 ps, 1887 CPU-s) reads an interstage gain of 0.9586 with a residual of
+0.0155. Per-cycle fits of the same record show where the first stage's
+4 % goes:
+
+==========================  ====================  ====================
+coefficient                 states at P1's end    states at P2's end
+==========================  ====================  ====================
+INT1 reference gain         0.4956                0.4987
+INT2 gain                   0.4854                0.4964
+INT3 input, reference gain  0.2447, 0.2404        0.2520, 0.2474
+INT4 gain, leak             0.4697, 1.56 %        0.4828, -0.48 %
+==========================  ====================  ====================
+
+Read at the end of P2, after each output has settled from its own
+integration, the integrators are within 1 % of their design gains and do
+not leak. Read at the end of P1, the instant at which the next integrator
+and the summing arrays sample them, they are 1 to 3 % low. When P1 starts,
+the next stage's sampling capacitor, the summing array's plates (reset to
+VCM in P2) and the CMFB's refresh capacitors (at VCM - VCMB) all land on
+the OTA outputs. A scratch transient of the whole circuit at tt (60 cycles
+in WCDMA mode, 516 CPU-s) shows I4 kicked by about 30 % of its value at P1's
+start and restored with a tail of about 3 ns, leaving about 2 % at the end
+of P1. A fit at the P1 ends reads that as part gain loss, part leak. The
+interstage gain shortfall is the same effect on I2.
+
+The clocked block runs (``measure_second_stage`` in ``model/blocks.py``)
+drive each parent with its own switches, its CMFB, phases with 0.13 ns
+edges at the whole circuit's tt timing (P1_2 from 2.28 to 8.69 ns after
+CLK rises, P2_2 from 9.48 to 16.37 ns), the real DAC for INT3 and a
+1 kohm source, and fit 40 cycles of known levels and reference signs.
+They leave out the next stage's load. Run alone at tt with the study's
+netlist:
+
+==============================================  ==========  ==========
+block run at tt, input gain                     0.5 um      2 um
+==============================================  ==========  ==========
+INT3                                            0.2462      0.2488
+INT4                                            0.4873      0.4945
+INT4 with 8 unit plates on its outputs          0.4790      0.4864
+==============================================  ==========  ==========
+
+The columns are the widths of cmfb3's hold-phase refresh NMOS (the PMOS
+is twice as wide), and the plates were switched as ffsum switches them.
+These runs drew their levels in a repeating pattern of eight and fitted no
+carry term.
+
+At ss_cold the first fits read a leak of -0.5 to -2 % with a residual near
+1 mV, and halving the time step changed nothing. About 1 % of each step
+there lands in the next cycle's held value, and with the states of a short
+repeating pattern the fit took that as a negative leak. The block runs now
+draw their levels from a fixed seed and fit the previous cycle's input as
+a carry term. With the 2 um switches they read:
+
+==========================  =======  =======  =======  =======
+clocked block run           tt       ss_cold  ss_hot   ff_cold
+==========================  =======  =======  =======  =======
+int3_cycle_gain             0.2488   0.2495   0.2489   0.2460
+int3_cycle_ref_gain         0.2491   0.2498   0.2497   0.2462
+int3_cycle_leak (%)         0.05     0.05     0.06     0.05
+int4_cycle_gain             0.4943   0.4936   0.4908   0.4916
+int4_cycle_leak (%)         0.22     0.12     0.18     0.20
+int4 carry (% of a step)    0.03     1.0      0.4      0.01
+==========================  =======  =======  =======  =======
+
+Every corner runs the tt phase timing, and the ss_hot and ff_cold headers
+were written by hand from the ss_cold one, so those two columns are a
+check of the method rather than sign-off figures.
+
+The hold-phase refresh switches of cmfb3 and the summing array's plates
+therefore cost about 1.5 % each. The refresh switches were a sizing error:
+at 0.5 um they put a time constant of about 2 ns on 0.2 pF at the OTA
+output. They are now 2 um NMOS and 4 um PMOS, which adds no current.
+int3_loop and int4_loop at tt then read pm_deg 78.2 and 78.8, cm_pm_deg
+77.4 and 68.4 and linear_swing_v 1.061, and int4_loop at ff_cold cm_pm_deg
+68.3 (``signoff sim signoff/wcdma.toml int3_loop --corner tt`` and the same
+for int4_loop). The plates' share would need a faster OTA3, which the power
+row leaves no room for today.
+
+The wcdma bench at tt with the 2 um refresh switches (``signoff sim
+signoff/wcdma.toml wcdma --corner tt``, cells of commit bc61777, 1995 CPU-s
+for the transient and 90 CPU-s for the block runs) met every row:
+interstage_gain 0.9615 (error 3.85 %), stage2_mean_error_pct 0.653,
+int3_peak_v 0.395, int4_peak_v 0.184, startup_cycles 12,
+wcdma_model_agreement 9.38 %, power 5.897 mW in WCDMA mode and 4.654 mW in
+GSM mode (5.892 and 4.654 mW in the study's run of the old cells). The run
+landed in another quarter-reference pattern than the study's
+(stage2_mean_error_pct 0.653 against 0.325), and its model agreement is
+9.38 % against 6.40 %, close to the 10 % row. Fits of its record (with the
+carry term at 7.76 and 8.6 ns, without it at P2's end):
+
+=================================  ===============  ===============  ===============
+whole run at tt, states read at    7.76 ns (bench)  8.6 ns           P2's end
+=================================  ===============  ===============  ===============
+INT3 input, reference gain         0.2481, 0.2438   0.2441, 0.2460   0.2496, 0.2475
+INT4 gain, leak                    0.4753, 2.24 %   0.4804, 1.44 %   0.4897, -0.62 %
+INT4, same fit of the study's run  0.4692, 1.84 %   0.4730, 1.31 %   0.4828, -0.48 %
+interstage gain                    0.9615           0.9869           -
+=================================  ===============  ===============  ===============
+
+The times are from CLK rising. The bench reads the held states 50 ps before
+CLK falls, while P1_2 falls 0.84 ns after CLK falls at tt, so its reading
+still carries part of the restore that runs through P1. Read at the end of
+P2, INT4 is 2 % low and does not leak, and the 2 um switches moved it from
+0.4828 to 0.4897. The run's INT4 leak of 1.4 to 2.2 % is the restore
+error, which scales with the state at P1's start, seen through a fit that
+has no term for it.
+
+Most of the interstage shortfall is the bench's reading instant, not the
+cancellation. A short transient of the whole circuit at tt (12 cycles in
+WCDMA mode, first-stage phases saved) puts the first stage's P1 fall at
+8.45 ns and P1D_2, which ends INT3's sample, at 8.80 ns, with the first
+stage's P2 rising at 9.03 ns, so INT3 samples I2 while INT2 still holds.
+Between 8.4 and 8.8 ns the magnitude of I2 grows by 2.9 to 3.2 %, because
+cmfb2's hold-phase refresh switches open with P1 and the slow refresh load
+they carried leaves the output. INT3 therefore samples an I2 close to its
+settled value, and the interstage gain read at 8.6 ns is 0.987, the product
+of INT1's 0.4987 and INT2's 0.4964 read at the P2 ends. The bench's 0.9615
+reads I2 at 7.76 ns, during the restore. Reading X2 at each cycle's P1D_2
+fall would need that net in the bench's saved waveforms. cmfb2 has the same
+0.5 um refresh switches on 0.6 pF, and widening them would shorten the
+restore in the first stage too; that changes the first stage's rows and
+was not done here.
