@@ -92,7 +92,7 @@ def cycle_figures(figures):
         raise ValueError(f"block figures hold {', '.join(present)} without the rest of {', '.join(CYCLE_KEYS)}")
     cycle = {key: float(parameters.require(figures, key)) for key in CYCLE_KEYS}
     for key, value in cycle.items():
-        low, high = (0.05, 1.0) if "gain" in key else (-0.1, 0.2)
+        low, high = (0.05, 1.5) if "gain" in key else (-0.1, 0.2)
         if not low < value < high:
             raise ValueError(f"{key} reads {value}, outside {low} to {high}")
     return cycle

@@ -1,7 +1,7 @@
 """Second stage of the cascade in the model, against the third integrator of a transistor run."""
 import numpy as np
 
-from model import agreement, parameters
+from model import agreement, cascade_model, parameters
 from model.loop import Loop, run
 
 FEEDFORWARD = (1.0, 8.0, 8.0)   # second summing array, units on X2, I3 and I4
@@ -10,9 +10,19 @@ START_CYCLE = 40                # the model starts at cycle 41 from the mode cha
 
 
 def model_loop(figures, offset_v=TIE_OFFSET_V):
-    """INT3 and INT4 from their block figures, without noise or mismatch."""
-    return Loop(int1=parameters.quiet_stage(figures, "int3"), int2=parameters.quiet_stage(figures, "int4"),
-                feedforward=FEEDFORWARD, comparator_offset_v=offset_v)
+    """INT3 and INT4 from their block figures, without noise or mismatch.
+
+    Each integrator transfers the charge per cycle of its clocked block run, read at the end of
+    P1 as the summing array and the next stage see it, on its OTA's gain curve.
+    """
+    cycle = cascade_model.cycle_figures(figures)
+    if cycle is None:
+        raise ValueError("block figures lack the clocked runs' per-cycle gains of INT3 and INT4")
+    int3 = cascade_model.measured_transfer(parameters.quiet_stage(figures, "int3"), cycle["int3_cycle_gain"],
+                                           cycle["int3_cycle_leak"], cycle["int3_cycle_ref_gain"])
+    int4 = cascade_model.measured_transfer(parameters.quiet_stage(figures, "int4"), cycle["int4_cycle_gain"],
+                                           cycle["int4_cycle_leak"])
+    return Loop(int1=int3, int2=int4, feedforward=FEEDFORWARD, comparator_offset_v=offset_v)
 
 
 def read_cycles(cycles):

@@ -27,9 +27,11 @@ def stage_figures(name, cs, ci):
     }
 
 
-def block_figures(ratio3=0.25, ratio4=0.5):
+def block_figures(ratio3=0.25, ratio4=0.5, leak4=0.0):
     result = stage_figures("int3", 0.1e-12 * ratio3 / 0.25, 0.4e-12)
     result.update(stage_figures("int4", 0.05e-12 * ratio4 / 0.5, 0.1e-12))
+    result.update(int3_cycle_gain=ratio3, int3_cycle_ref_gain=ratio3, int3_cycle_leak=0.0,
+                  int4_cycle_gain=ratio4, int4_cycle_leak=leak4)
     return result
 
 
@@ -68,11 +70,17 @@ class Agreement(unittest.TestCase):
             with self.assertRaises(ValueError):
                 second_stage.figures(broken, block_figures())
 
+    def test_leaking_fourth_integrator_moves_the_figure(self):
+        ideal = second_stage.figures(transistor_record(), block_figures())
+        leaking = second_stage.figures(transistor_record(), block_figures(leak4=0.05))
+        self.assertGreater(abs(leaking["int3_rms_error_pct"] - ideal["int3_rms_error_pct"]), 1)
+
     def test_missing_block_figure_fails(self):
-        figures = block_figures()
-        figures.pop("int4_step_error")
-        with self.assertRaises(ValueError):
-            second_stage.figures(transistor_record(), figures)
+        for key in ("int4_step_error", "int4_cycle_leak", "int3_cycle_ref_gain"):
+            figures = block_figures()
+            figures.pop(key)
+            with self.subTest(key=key), self.assertRaises(ValueError):
+                second_stage.figures(transistor_record(), figures)
 
 
 if __name__ == "__main__":
