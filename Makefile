@@ -6,13 +6,13 @@ BENCH         ?= model
 CORNER        ?= tt
 PYTHON        ?= python3
 CORES         ?= $(shell nproc)
-HALF          := $(shell n=$$(( $(CORES) / 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 
-# Longest first, since the configurations run side by side. The two long ones share the cores, so
-# no whole-circuit transient waits behind another configuration's time slices.
+# Longest first, since the configurations run side by side. The cores are split in the ratio of
+# the two long configurations' CPU time (about 2 : 1), so no whole-circuit transient waits behind
+# another configuration's time slices.
 CONFIGS := signoff/wcdma.toml signoff/knisto.toml signoff/comparator.toml
-JOBS_wcdma      := $(HALF)
-JOBS_knisto     := $(HALF)
+JOBS_wcdma      := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
+JOBS_knisto     := $(shell echo $$(( ($(CORES) * 3 + 7) / 8 )))
 JOBS_comparator := 1
 
 .PHONY: all deps layout picture dc wcdma sim test unit signoff pending ron crossings records plots clean
