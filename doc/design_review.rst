@@ -27,7 +27,8 @@ First review
        flips.
      - ENP and ENN come from the StrongARM outputs gated by P2D. The SR
        latch drives DOUT only.
-     - comparator bench (``en_overlap_ns``, ``t_enable_10mv_ns``), dc bench
+     - comparator bench (``en_overlap_ns``, ``t_enable_10mv_ns``), the
+       model bench's DC-input run
    * - R2
      - high
      - OTA1 budgeted at 1.2 mS and 0.375 V of slew. The reference kick,
@@ -199,10 +200,10 @@ the bench that now shows it. The figures of the repairs are in
    * - F5
      - medium
      - Power at tt was 4.51 mW with no figure showing where it goes.
-     - The dc bench prints the power of OTA1, OTA2, bias, the clock
-       generator (with the comparator and SR latch), the DAC and summing
-       logic and the references.
-     - dc bench, ``power_*_mw``; row power
+     - The DC-input run (now in the model bench) prints the power of OTA1,
+       OTA2, bias, the clock generator (with the comparator and SR latch),
+       the DAC and summing logic and the references.
+     - model bench, ``power_*_mw``; row power
    * - F6
      - medium
      - int2 held 60.7 degrees at ss_cold, and the repairs would move it.

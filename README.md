@@ -45,9 +45,10 @@ Y[n]    = Y1[n-2] + 4 (Y2[n] - 2 Y2[n-1] + Y2[n-2])
                        │                   second summing array (1:8:8)                │
                  DAC2 (REFP/REFN) ◄──── StrongARM ─► SR latch ─► DOUT2 ──────────────┐ │
                                                                                      ▼ ▼
- CLK, MODE ─► clock generator: phases, MODE synchroniser ─► EN2 ───────────────► cancellation
-              (EN2 gates the second stage's phases, LATCH2 and its bias)          logic ─► YOUT[5:0], VALID
- IBIAS ─► bias (first stage), bias2 (second stage, off while EN2 is low)
+ CLK ─► clkgen (in stage1): P1, P2, their delayed copies, taps ─┐                cancellation
+ MODE ─► clkgen2: MODE synchroniser ─► EN2, cycle-enable latches,◄┘                logic ─► YOUT[5:0], VALID
+         the second stage's phase gates and drivers, BIAS2_ON
+ IBIAS ─► bias (first stage); bias2 (second stage, on while BIAS2_ON is high)
 ```
 
 In GSM mode the second stage's phases are held low and its bias branch is
