@@ -1361,3 +1361,75 @@ fall would need that net in the bench's saved waveforms. cmfb2 has the same
 0.5 um refresh switches on 0.6 pF, and widening them would shorten the
 restore in the first stage too; that changes the first stage's rows and
 was not done here.
+
+Step-limit study
+----------------
+
+Each whole-circuit transient runs with a largest time step (``step`` in the
+``[vars]`` of signoff/knisto.toml and signoff/wcdma.toml). We ran the
+DC-input deck (benches/dc.sp, which the model bench now runs) and the
+wcdma deck, both of commit a63eb85, over their full length at tt and
+ss_cold with the limit at 20 ps
+(the reference), 50, 100, 200 and 400 ps, one ngspice thread a run, with up
+to eleven runs sharing the eight cores, so the CPU times below carry that
+load. The run folders were lost in a machine restart before their records
+were copied; the figures are the ones written down from each run's
+printout, and the RMS of I3 and the wcdma runs' RMS of I1 were not written
+down.
+
+DC-input deck (GSM mode, input at a quarter of the reference):
+
+=======  ======  =====  ======  =========  =========  =========  =========
+corner   step    CPU-s  power   INT1 peak  INT2 peak  RMS of I1  bits as
+                        (mW)    (V)        (V)        (V)        20 ps
+=======  ======  =====  ======  =========  =========  =========  =========
+tt       20 ps   1934   4.6057  0.7573     0.3914     0.3282     -
+tt       50 ps   1050   4.6070  0.7558     0.3974     -          no
+tt       100 ps  786    4.6169  0.7501     0.4148     -          no
+ss_cold  20 ps   2022   3.9949  0.7582     0.3981     -          -
+ss_cold  50 ps   1085   3.9935  0.7746     0.3974     -          no
+ss_cold  100 ps  655    3.9915  0.7526     0.4198     -          no
+=======  ======  =====  ======  =========  =========  =========  =========
+
+The 200 and 400 ps runs of this deck were stopped unfinished after more
+than 1540 CPU-s each, longer than the 100 ps runs had taken, so they give
+no figures.
+
+wcdma deck (GSM cycles, then WCDMA mode at a quarter of the reference):
+
+=======  ======  =====  ===========  =========  =========
+corner   step    CPU-s  WCDMA power  INT1 peak  INT3 peak
+                        (mW)         (V)        (V)
+=======  ======  =====  ===========  =========  =========
+tt       20 ps   3484   5.887        0.760      0.350
+tt       50 ps   1887   5.892        0.643      0.412
+tt       100 ps  1576   5.898        0.768      0.352
+tt       200 ps  1576   5.899        0.768      0.383
+tt       400 ps  1524   5.898        0.768      0.411
+ss_cold  20 ps   3517   about 5.07   -          -
+ss_cold  50 ps   1807   about 5.07   -          -
+ss_cold  100 ps  1521   about 5.07   -          -
+ss_cold  200 ps  1500   about 5.07   -          -
+ss_cold  400 ps  1518   about 5.07   -          -
+=======  ======  =====  ===========  =========  =========
+
+The 20 ps run at ss_cold read 130 start-up cycles against the row's limit;
+the runs at 50 ps and above started within the limit.
+
+No run at a larger step settled into the same bit pattern as its 20 ps
+reference: with a quarter-reference input the loop has several repeating
+patterns, and the step picks among them. The like-with-like comparison
+that the study aimed at (figures within 0.5 % of the 20 ps run in the same
+pattern) could therefore not be made, and the held peaks differ by pattern
+(INT2 by up to 7 % in the DC deck, INT3 by up to 18 % in the wcdma deck).
+What the pattern does not move agrees closely: the DC deck's power at
+50 ps is within 0.03 % of the 20 ps run at both corners, and the wcdma
+deck's WCDMA power within 0.2 % at every step. The swing budgets hold for
+the worst pattern that any run landed in: INT1 at most 0.7746 V, INT2 at
+most 0.4198 V and INT3 at most 0.412 V, against 0.8 V each.
+
+The DC-input deck runs at 50 ps, where it costs about half of the 20 ps
+run and its power and INT1 peak stay within 0.03 % and 0.2 % at tt. The
+wcdma deck runs at 100 ps: it costs less than half of the 20 ps run and
+nothing is gained above it, since the 200 and 400 ps runs took the same
+CPU time.
