@@ -187,7 +187,8 @@ def simulate(folder, header, netlist, step):
 # READERS
 
 def read_timing(path):
-    fields = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", open(path).read()))
+    with open(path) as handle:
+        fields = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", handle.read()))
     try:
         timing = {key: float(fields[key]) for key in ("tstart", "period", "ncycles", "gsm", "settle", "vdd")}
     except KeyError as missing:
