@@ -12,10 +12,10 @@ xoffcmb VCMB en2b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 * TOP SOURCE REFERENCE
 * The mirrors from IBIAS are switched at their drains, so the first stage's diode sees gates only
 * and the mirror ratio does not depend on a switch resistance.
-xsinkp sinkpd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; five 10 uA units, VBP settles on its 2.6 pF within 80 ns
-xenp VBP EN2 sinkpd VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcasp VBP VBPC topd VDD sky130_fd_pr__pfet_01v8 l=0.2 w=46.5 nf=1 ad=13.485 as=13.485 pd=93.58 ps=93.58
-xtop topd VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=57.05 nf=1 ad=16.5445 as=16.5445 pd=114.68 ps=114.68  ; five units at the OTA1 top source density, L as in ota3
+xsinkp sinkpd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; two 10 uA units, VBP settles on its 2.6 pF within 150 ns
+xenp VBP EN2 sinkpd VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasp VBP VBPC topd VDD sky130_fd_pr__pfet_01v8 l=0.2 w=18.6 nf=1 ad=5.394 as=5.394 pd=37.78 ps=37.78
+xtop topd VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=22.82 nf=1 ad=6.6178 as=6.6178 pd=46.22 ps=46.22  ; two units at the OTA1 top source density, L as in ota3
 
 * TAIL GATE
 xsrcbn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=11.4 nf=1 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; one unit
@@ -36,7 +36,7 @@ xncsink ncx VBNC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=5.33 nf=1 ad=1.5457 as=1.
 
 * CMFB REFERENCE REPLICA
 * The replica of bias scaled to about 33 uA, with the top source and sink at the lengths of ota3.
-* It charges the 2.6 pF of VCMB in about 100 ns.
+* It charges the 2.6 pF of VCMB, which settles within 170 ns of EN2 rising, just after VBP.
 xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=34.4 nf=1 ad=9.976 as=9.976 pd=69.38 ps=69.38
 xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=30.2 nf=1 ad=8.758 as=8.758 pd=60.98 ps=60.98
 xrepin VCMB VCMB reptail reptail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58

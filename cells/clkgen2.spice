@@ -102,12 +102,12 @@ xmn124 s2p1_true s2p1_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0
 xmp136 s2p1_true s2p1_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
 xmn125 s2p1_true1 s2p1_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P1_2 predriver
 xmp137 s2p1_true1 s2p1_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P1_2 predriver
-xmn126 P1_2 s2p1_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P1_2 driver, INT3, INT4, the second summing array and both CMFBs
-xmp138 P1_2 s2p1_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1_2 driver, INT3, INT4, the second summing array and both CMFBs
-xmn127 s2p1_bar1 s2p1_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P1B_2 predriver
-xmp139 s2p1_bar1 s2p1_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P1B_2 predriver
-xmn128 P1B_2 s2p1_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ P1B_2 driver, INT3, INT4, the second summing array and both CMFBs
-xmp140 P1B_2 s2p1_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ P1B_2 driver, INT3, INT4, the second summing array and both CMFBs
+xmn126 P1_2 s2p1_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ P1_2 driver, INT3, INT4, the second summing array and both CMFBs
+xmp138 P1_2 s2p1_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ P1_2 driver, INT3, INT4, the second summing array and both CMFBs
+xmn127 s2p1_bar1 s2p1_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P1B_2 predriver
+xmp139 s2p1_bar1 s2p1_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ P1B_2 predriver
+xmn128 P1B_2 s2p1_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ P1B_2 driver, INT3, INT4, the second summing array and both CMFBs
+xmp140 P1B_2 s2p1_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=28 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ P1B_2 driver, INT3, INT4, the second summing array and both CMFBs
 
 * P1D_2 DRIVERS
 xmn129 s2p1d_bar s2p1d_on VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ split, wide pull-up to match the pass gate
@@ -118,14 +118,14 @@ xmn131 s2p1d_bar s2p1d_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad
 xmp143 s2p1d_bar s2p1d_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
 xmn132 s2p1d_true s2p1d_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper
 xmp144 s2p1d_true s2p1d_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
-xmn133 s2p1d_true1 s2p1d_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P1D_2 predriver
-xmp145 s2p1d_true1 s2p1d_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P1D_2 predriver
-xmn134 P1D_2 s2p1d_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P1D_2 driver, INT3 and INT4 sampling
-xmp146 P1D_2 s2p1d_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1D_2 driver, INT3 and INT4 sampling
-xmn135 s2p1d_bar1 s2p1d_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P1DB_2 predriver
-xmp147 s2p1d_bar1 s2p1d_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P1DB_2 predriver
-xmn136 P1DB_2 s2p1d_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ P1DB_2 driver, INT3 and INT4 sampling
-xmp148 P1DB_2 s2p1d_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ P1DB_2 driver, INT3 and INT4 sampling
+xmn133 s2p1d_true1 s2p1d_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ P1D_2 predriver
+xmp145 s2p1d_true1 s2p1d_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P1D_2 predriver
+xmn134 P1D_2 s2p1d_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ P1D_2 driver, INT3 and INT4 sampling
+xmp146 P1D_2 s2p1d_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P1D_2 driver, INT3 and INT4 sampling
+xmn135 s2p1d_bar1 s2p1d_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P1DB_2 predriver
+xmp147 s2p1d_bar1 s2p1d_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P1DB_2 predriver
+xmn136 P1DB_2 s2p1d_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1DB_2 driver, INT3 and INT4 sampling
+xmp148 P1DB_2 s2p1d_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ P1DB_2 driver, INT3 and INT4 sampling
 
 * P2_2 DRIVERS
 xmn137 s2p2_bar s2p2_on VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ split, wide pull-up to match the pass gate
@@ -136,14 +136,14 @@ xmn139 s2p2_bar s2p2_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0
 xmp151 s2p2_bar s2p2_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
 xmn140 s2p2_true s2p2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper
 xmp152 s2p2_true s2p2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
-xmn141 s2p2_true1 s2p2_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P2_2 predriver
-xmp153 s2p2_true1 s2p2_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P2_2 predriver
-xmn142 P2_2 s2p2_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2_2 driver, INT3, INT4 and both CMFBs
-xmp154 P2_2 s2p2_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P2_2 driver, INT3, INT4 and both CMFBs
-xmn143 s2p2_bar1 s2p2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P2B_2 predriver
-xmp155 s2p2_bar1 s2p2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P2B_2 predriver
-xmn144 P2B_2 s2p2_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ P2B_2 driver, INT3, INT4 and both CMFBs
-xmp156 P2B_2 s2p2_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ P2B_2 driver, INT3, INT4 and both CMFBs
+xmn141 s2p2_true1 s2p2_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ P2_2 predriver
+xmp153 s2p2_true1 s2p2_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P2_2 predriver
+xmn142 P2_2 s2p2_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ P2_2 driver, INT3, INT4 and both CMFBs
+xmp154 P2_2 s2p2_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2_2 driver, INT3, INT4 and both CMFBs
+xmn143 s2p2_bar1 s2p2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P2B_2 predriver
+xmp155 s2p2_bar1 s2p2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P2B_2 predriver
+xmn144 P2B_2 s2p2_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P2B_2 driver, INT3, INT4 and both CMFBs
+xmp156 P2B_2 s2p2_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ P2B_2 driver, INT3, INT4 and both CMFBs
 
 * P2D_2 DRIVERS
 xmn145 s2p2d_bar s2p2d_on VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ split, wide pull-up to match the pass gate
@@ -154,14 +154,14 @@ xmn147 s2p2d_bar s2p2d_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad
 xmp159 s2p2d_bar s2p2d_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
 xmn148 s2p2d_true s2p2d_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper
 xmp160 s2p2d_true s2p2d_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ keeper
-xmn149 s2p2d_true1 s2p2d_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P2D_2 predriver
-xmp161 s2p2d_true1 s2p2d_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P2D_2 predriver
-xmn150 P2D_2 s2p2d_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2D_2 driver, INT4 bottom plates and the second DAC gating
-xmp162 P2D_2 s2p2d_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P2D_2 driver, INT4 bottom plates and the second DAC gating
-xmn151 s2p2d_bar1 s2p2d_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P2DB_2 predriver
-xmp163 s2p2d_bar1 s2p2d_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P2DB_2 predriver
-xmn152 P2DB_2 s2p2d_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ P2DB_2 driver, INT4 bottom plates and the second DAC gating
-xmp164 P2DB_2 s2p2d_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ P2DB_2 driver, INT4 bottom plates and the second DAC gating
+xmn149 s2p2d_true1 s2p2d_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ P2D_2 predriver
+xmp161 s2p2d_true1 s2p2d_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ P2D_2 predriver
+xmn150 P2D_2 s2p2d_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ P2D_2 driver, INT4 bottom plates and the second DAC gating
+xmp162 P2D_2 s2p2d_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2D_2 driver, INT4 bottom plates and the second DAC gating
+xmn151 s2p2d_bar1 s2p2d_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ P2DB_2 predriver
+xmp163 s2p2d_bar1 s2p2d_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P2DB_2 predriver
+xmn152 P2DB_2 s2p2d_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ P2DB_2 driver, INT4 bottom plates and the second DAC gating
+xmp164 P2DB_2 s2p2d_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P2DB_2 driver, INT4 bottom plates and the second DAC gating
 
 * P2L_2 AND LATCH2
 * LATCH2 is held low by p1_tap as well as by P1_2, because the P2 enable latch opens on
