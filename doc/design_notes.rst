@@ -1433,3 +1433,69 @@ run and its power and INT1 peak stay within 0.03 % and 0.2 % at tt. The
 wcdma deck runs at 100 ps: it costs less than half of the 20 ps run and
 nothing is gained above it, since the 200 and 400 ps runs took the same
 CPU time.
+
+WCDMA-mode power
+----------------
+
+The whole circuit drew 5.89 to 5.90 mW at tt in WCDMA mode, within the
+6 mW row but short of the 0.3 mW margin that the plan asks of it. Three
+trims were made, each checked with ``signoff sim signoff/wcdma.toml BENCH
+--corner CORNER`` (figures below at tt unless named):
+
+1. sw_int3 was sized as half of sw_int2, for a load it does not have. It
+   is now 4 um NMOS and 2 x 8 um PMOS (2.05 kohm at mid-rail at ss_cold, a
+   pole at 0.78 GHz with Cs3). clkgen2's second-stage phase drivers and
+   predrivers shrank to 0.5 to 0.7 of their width, and bias2's VBP column
+   from five units to two (VBP settles within 150 ns of EN2). int3_loop
+   read pm_deg 78.16 and cm_pm_deg 77.40, int4_loop 78.83 and 68.72, the
+   clockgen bench a second-stage gap of 0.6235 ns and lag of 0.1346 ns,
+   and the wcdma bench 5.7283 mW, 0.27 mW under the row, with every row
+   met at tt and ss_cold.
+2. bias2's CMFB reference replica ran at 33 uA. Halving every width of it
+   gave 5.6993 mW, but VCMB rose by 3.8 mV at tt and 5.1 mV at ss_cold
+   (an operating point of bias2 alone), because the narrower cascode sits
+   in another width bin. The held common modes of INT3 and INT4 moved from
+   about -5 to -12 mV, and the wcdma_model bench stopped on its own 20 mV
+   guard in its second mismatch sample (23.9 mV from VCM).
+3. The replica's sink is trimmed back to 11 um, which puts VCMB within
+   1.1 mV of the 33 uA replica's at tt and ss_cold. int3_loop and
+   int4_loop read linear_swing_v 1.0615 as before the replica change. The
+   wcdma bench read 5.6987 mW in WCDMA mode, 0.301 mW under the row, and
+   4.6833 mW in GSM mode, and met every row at tt and ss_cold. wcdma_model
+   met both rows at all four corners.
+
+Where the WCDMA-mode power goes at tt in that last run (mW): OTA1 1.870,
+OTA2 0.936, bias 0.847, bias2 0.127, INT3 0.274, INT4 0.274, DAC gating
+and summing logic of both stages 0.269, clock generators, comparators and
+SR latches 1.056, references 0.035.
+
+Second stage's state at power-up
+--------------------------------
+
+In the wcdma run at tt after the first trim, INT3 took -0.25 V in cycle 3
+of the GSM preamble and held it to cycle 18: the MODE synchroniser can
+power up with EN2 high (see the open points of the WCDMA first cut), the
+second stage then runs for a cycle, and when it stops its integrators hold
+what they had. When MODE rose, the second stage started from that state,
+and the held peaks of INT3 and INT4 read 0.624 and 0.589 V in the start-up
+against 0.37 to 0.43 and 0.17 to 0.28 V in the runs that started from
+zero. The rows int3_swing and int4_swing count from the first running
+cycle, so they take the start-up, and they held. The second stage has no
+reset of its integrators when it starts; a start from the largest state
+that it can hold has not been simulated.
+
+The SNDR row at ff_cold
+-----------------------
+
+The wcdma_model bench with the cells before the power trims read
+wcdma_model_sndr 56.82 dB at ff_cold, below the 57 dB row, and 57.17 dB
+with the trimmed cells (``signoff sim signoff/wcdma.toml wcdma_model
+--corner ff_cold`` on both trees). Across the five mismatch samples the
+figure spans 56.8 to 58.2 dB at ff_cold against 59.5 to 60.2 dB at tt, and
+it moves by about 0.4 dB between cells that differ only in bias2 and the
+drivers. At ff_cold the in-band noise is quantization-limited (-64.9 dBFS
+against -66.1 dBFS at tt, with the noise sources off), and INT3's and
+INT4's per-cycle gains read 0.2461 and 0.4926 against 0.2491 and 0.4961 at
+tt, with Cs3/Ci3 at 0.2466 from the corner's MIM values. We have not found
+where the rest of the 1.2 dB comes from, so the row holds at ff_cold by
+less than the figure's spread.
