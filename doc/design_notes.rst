@@ -1438,8 +1438,8 @@ WCDMA-mode power
 ----------------
 
 The whole circuit drew 5.89 to 5.90 mW at tt in WCDMA mode, within the
-6 mW row but short of the 0.3 mW margin that the plan asks of it. Three
-trims were made, each checked with ``signoff sim signoff/wcdma.toml BENCH
+6 mW row but with under 0.11 mW to spare, against the plan's budget of
+about 5.5 mW. We aimed at 0.3 mW of margin. Three trims were made, each checked with ``signoff sim signoff/wcdma.toml BENCH
 --corner CORNER`` (figures below at tt unless named):
 
 1. sw_int3 was sized as half of sw_int2, for a load it does not have. It
