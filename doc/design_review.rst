@@ -416,7 +416,11 @@ project's own CI.
      - WCDMA mode read 5.89 mW at tt against the project's 6 mW row. The
        second stage's gated clock drivers, comparator2 and DAC2 were
        budgeted nowhere, and sw_int3 looked oversized for its load.
-     - The power table carries every block of both modes. bias2 now turns
-       off only after the last enabled cycle's sample has ended.
+     - The power table carries every block of both modes. sw_int3 is sized
+       to Cs3, the second stage's phase drivers are 0.5 to 0.7 of their
+       first width, and bias2's VBP column and CMFB reference replica run
+       at less current: 5.699 mW at tt in the wcdma bench, 0.301 mW under
+       the row (the design notes' WCDMA-mode power). bias2 now turns off
+       only after the last enabled cycle's sample has ended.
      - row power_wcdma_mode; the wcdma bench's breakdown; the clockgen
        bench's mode-change measures
