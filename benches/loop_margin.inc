@@ -124,28 +124,21 @@ let gain = deriv(vod)/deriv(v(dgp) - v(dgn))
 let gdb = db(abs(gain) + 1e-9)
 meas tran g0 find gdb when vod=0 cross=1 from=1.2u
 let g6 = g0 - 6.02
-* An OTA that keeps its gain over the whole ramp on one side has no 6 dB point there, so that side
-* reads the ramp's own end, a lower bound, instead of a failed measure.
+* The swing is the smallest output magnitude at which the gain has fallen 6 dB. At ff_cold the gain
+* of ota3 stays near the 6 dB line up to the clip and crosses it back and forth, where a crossing
+* count can miss. The ramp's ends bound the figure where the gain never falls.
 let k = 0
 while time[k] lt 1.2u
   let k = k + 1
 end
 let kend = length(gdb) - 1
-if gdb[k] lt g6
-  meas tran vlow find vod when gdb=$&g6 rise=1 from=1.2u
-else
-  let vlow = vod[k]
-end
-if gdb[kend] lt g6
-  meas tran vhigh find vod when gdb=$&g6 fall=last from=1.2u
-else
-  let vhigh = vod[kend]
-end
+let below = gdb lt g6
+let outside = abs(vod) + 10*(1 - below)
+let swing = min(vecmin(outside[k,kend]), min(abs(vod[k]), abs(vod[kend])))
 meas tran g09p find gdb when vod=0.9 cross=1 from=1.2u
 meas tran g09n find gdb when vod=-0.9 cross=1 from=1.2u
 let g09 = min(g09p, g09n)
 set gain_0v9_db = $&g09
-let swing = min(abs(vhigh), abs(vlow))
 set dc_gain_db = $&g0
 set linear_swing_v = $&swing
 
