@@ -1499,3 +1499,19 @@ INT4's per-cycle gains read 0.2461 and 0.4926 against 0.2491 and 0.4961 at
 tt, with Cs3/Ci3 at 0.2466 from the corner's MIM values. We have not found
 where the rest of the 1.2 dB comes from, so the row holds at ff_cold by
 less than the figure's spread.
+
+Linear swing at ff_cold
+-----------------------
+
+The clean-clone CI run at commit 8ef63d4 stopped int3_loop at ff_cold:
+``meas ... when gdb=g6 rise=1`` failed, and no linear swing was printed.
+With the trimmed bias2, ota3's gain at ff_cold stays within about 0.3 dB of
+the 6 dB line from 1.2 to 1.6 us of the ramp, with the output at 1.30 to
+1.32 V near its clip, and it crosses the line several times there. The
+loop benches (``benches/loop_margin.inc``) now take the linear swing as the
+smallest output magnitude at which the gain is below the 6 dB line, bounded
+by the ramp's two ends. This reads up to one ramp step (about 2.5 mV) above
+an interpolated crossing. At ss_hot int1_loop and int2_loop read 0.8321 and
+0.8351 V against 0.8314 and 0.8339 V from the crossing, and int3_loop and
+int4_loop at ff_cold read 1.316 and 1.318 V (``signoff sim`` of each bench at
+that corner).
