@@ -408,7 +408,10 @@ project's own CI.
        DC-input run happens once a corner, in the model bench. The
        transients take the step limit of a recorded study against a 20 ps
        reference. The wcdma run's lead-in and GSM preamble are shorter.
-       Each bench's time limit is three times its measured time.
+       Each bench's time limit is at least three times its measured time.
+       The clean-clone CI run at 3ddbb91 took 2675 s and 252 CPU-minutes
+       on 8 cores, still over the 30-minute and 200 CPU-minute aims, which
+       the README writes down with their reason.
      - the CI time table in the README; the step-limit study in the
        design notes
    * - W4
