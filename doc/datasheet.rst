@@ -5,7 +5,8 @@ Knisto is the GSM first stage of a dual-standard GSM/WCDMA modulator on
 SKY130: a second-order, 1-bit, low-distortion feedforward switched-capacitor
 delta-sigma modulator. It samples at 64 MHz with an oversampling ratio of 160
 over a 200 kHz channel, and runs from 1.8 V (1.62 to 1.98 V) over -40 to
-85 C.
+85 C. In WCDMA mode a second stage joins it as a 2-2 cascade over 2 MHz,
+and the README gives that mode's figures from the same CI run.
 
 Design
 ------
@@ -103,77 +104,79 @@ Performance
 -----------
 
 Every row of the specification over the four corners, from ``bash
-.ci/run`` on a clean clone at commit cc8f503 (SIGNOFF PASS on both
+.ci/run`` on a clean clone at commit 3ddbb91 (SIGNOFF PASS on all three
 configurations). Rows with mismatch give the worst sample at each corner.
 The source says what was simulated: the model takes its block figures with
 the extracted comparator, SR latch and array, "transistors" is the whole
-modulator or a block on transistors with the drawn cells extracted where
+first stage or a block on transistors with the drawn cells extracted where
 the bench contains them, and "schematic" is a block bench without drawn
-cells.
+cells. The DC rows and the power come from the DC-input transient of the
+model bench, with the second stage's devices on the first stage's nets
+held off.
 
 =================================== ========= ======== ======== ======== ========= ==========================
 row                                 limit     min      typ (tt) max      worst at  source
 =================================== ========= ======== ======== ======== ========= ==========================
-peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     81.99    82.15    83.22    ss_hot    model, extracted quantizer
-dynamic range in 200 kHz (dB)       >= 80     87.34    88.63    90.15    ss_hot    model, extracted quantizer
-model against transistors, RMS of   <= 10     0.03     0.65     1.63     ss_hot    model and transistors
-I1 (%)
+peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     80.01    82.67    82.79    ss_cold   model, extracted quantizer
+dynamic range in 200 kHz (dB)       >= 80     87.80    88.81    90.21    ss_hot    model, extracted quantizer
+free-running model against          <= 10     0.18     1.79     4.52     ss_hot    model and transistors
+transistors, RMS of I1 (%)
 ripple tone, 50 mV at 100 kHz,      <= -70    -95.97   -95.69   -94.84   ss_cold   model, OTA coupling on
 20 samples (dBFS)                                                                  schematic
 DC-input bitstream mean error (%FS) <= 2      0        0        0        every     transistors, extracted
                                                                                    quantizer
-INT1 held peak, DC run (V)          <= 0.8    0.758    0.763    0.777    ss_cold   transistors, extracted
+INT1 held peak, DC-input run (V)    <= 0.8    0.752    0.756    0.775    ss_cold   transistors, extracted
                                                                                    quantizer
-INT2 held peak, DC run (V)          <= 0.8    0.384    0.384    0.416    ff_cold   transistors, extracted
+INT2 held peak, DC-input run (V)    <= 0.8    0.399    0.402    0.415    ss_hot    transistors, extracted
                                                                                    quantizer
-INT1 linear swing (V)               >= 0.8    0.831    1.062    1.311    ss_hot    schematic
-INT2 linear swing (V)               >= 0.8    0.834    1.064    1.313    ss_hot    schematic
-power at tt (mW)                    <= 5               4.59                        transistors, extracted
+INT1 linear swing (V)               >= 0.8    0.832    1.063    1.311    ss_hot    schematic
+INT2 linear swing (V)               >= 0.8    0.835    1.064    1.314    ss_hot    schematic
+power at tt (mW)                    <= 5               4.60                        transistors, extracted
                                                                                    quantizer
 OTA1 PSRR at 100 kHz, 20 samples    >= 55     69.24    69.68    69.91    ss_cold   schematic
 (dB)
-comparator resolves 2 mV (ns)       <= 3      0.57     0.81     2.23     ss_cold   extracted
+comparator resolves 2 mV (ns)       <= 3      0.57     0.81     2.21     ss_cold   extracted
 INT1 phase margin (deg)             >= 60     61.7     66.9     71.5     ss_cold   schematic
 INT1 CM phase margin (deg)          >= 45     74.5     75.8     83.5     ff_cold   schematic
 INT2 phase margin (deg)             >= 60     63.6     68.6     73.6     ss_cold   schematic
 INT2 CM phase margin (deg)          >= 45     67.9     68.1     69.7     ff_cold   schematic
-clock non-overlap gap (ns)          >= 0.2    0.244    0.353    0.536    ff_cold   transistors, extracted
+clock non-overlap gap (ns)          >= 0.2    0.249    0.359    0.544    ff_cold   transistors, extracted
                                                                                    quantizer
-delayed-phase lag (ns)              >= 0.1    0.140    0.169    0.277    ff_cold   transistors, extracted
+delayed-phase lag (ns)              >= 0.1    0.140    0.168    0.276    ff_cold   transistors, extracted
                                                                                    quantizer
 =================================== ========= ======== ======== ======== ========= ==========================
 
-The stretch rows are met too: peak SNDR of at least 77 dB (81.99 dB) and a
+The stretch rows are met too: peak SNDR of at least 77 dB (80.01 dB) and a
 ripple tone of at most -80 dBFS (-94.84 dBFS). Power is a row at tt only;
-it reads 3.98, 4.07 and 5.15 mW at ss_cold, ss_hot and ff_cold. For the
+it reads 3.99, 4.08 and 5.16 mW at ss_cold, ss_hot and ff_cold. For the
 ripple and PSRR rows, min and max are taken over the four corners' worst
 samples.
 
-Figures of the model bench in the same run:
+Figures of the model bench and the loop benches in the same run:
 
 ================================== ======== ======== ======== ========
 figure                             tt       ss_cold  ss_hot   ff_cold
 ================================== ======== ======== ======== ========
-in-band noise at -60 dBFS (dBFS)   -88.63   -90.15   -87.34   -89.03
-OTA1 .noise estimate, in band      -91.90   -93.16   -90.85   -93.13
+in-band noise at -60 dBFS (dBFS)   -88.81   -90.21   -87.80   -89.35
+OTA1 .noise estimate, in band      -92.48   -93.87   -92.01   -93.32
 (dBFS)
-OTA2 .noise estimate at INT2's     -90.36   -91.62   -89.40   -91.42
+OTA2 .noise estimate at INT2's     -93.51   -95.00   -92.97   -94.40
 input (dBFS)
-RMS of I1, transistors (V)         0.3375   0.3422   0.3242   0.3421
-RMS of I1, model driven by the     0.3397   0.3461   0.3295   0.3422
+RMS of I1, transistors (V)         0.3321   0.3474   0.3279   0.3311
+RMS of I1, model driven by the     0.3343   0.3514   0.3332   0.3312
 transistors' bits (V)
-RMS of I1, free-running model (V)  0.3415   0.3406   0.3460   0.3423
+RMS of I1, free-running model (V)  0.3380   0.3481   0.3427   0.3237
 OTA1 error of the largest P2 step  0.27     0.39     0.47     0.25
 at 6.5 ns (%)
 OTA1 DC gain (dB)                  58.6     57.7     57.1     59.1
 OTA1 gain at 0.9 V output (dB)     56.3     54.0     46.6     58.0
 ================================== ======== ======== ======== ========
 
-The free-running model differs from the transistors by up to 6.7 %
-(ss_hot). At exactly a quarter of the reference the loop ties on some
-cycles, and the way the ties fall moves the RMS of I1 by 17 % in the ideal
-loop (0.342 or 0.293 V). Driven by the transistors' own bits, the model
-agrees within 1.7 %, which is the row.
+The free-running model differs from the transistors by up to 4.5 %
+(ss_hot), and that is the row. At exactly a quarter of the reference the
+loop ties on some cycles, and the way the ties fall moves the RMS of I1 by
+17 % in the ideal loop (0.342 or 0.293 V). Driven by the transistors' own
+bits, the model agrees within 1.7 %.
 
 Output spectrum and SNDR
 ------------------------
@@ -255,8 +258,8 @@ cycles 41 to 240. The free-running model is printed beside it.
 Power
 -----
 
-Power of each block in the DC-input run of the same CI run, cycles 41 to
-240 (mW):
+Power of each block in the DC-input run of the model bench in the same CI
+run, cycles 41 to 240 (mW):
 
 ===================================== ======= ======= ======= =======
 block                                 tt      ss_cold ss_hot  ff_cold
@@ -264,11 +267,11 @@ block                                 tt      ss_cold ss_hot  ff_cold
 OTA1                                  1.870   1.687   1.698   2.049
 OTA2                                  0.936   0.845   0.850   1.026
 bias, with the 10 uA IBIAS feed       0.847   0.765   0.768   0.929
-clock generator and drivers,          0.772   0.559   0.615   0.948
+clock generator and drivers,          0.783   0.566   0.623   0.961
 comparator and SR latch
-DAC gating and summing-network logic  0.133   0.094   0.105   0.164
+DAC gating and summing-network logic  0.133   0.094   0.106   0.164
 references (REFP, REFN, VCM)          0.023   0.025   0.025   0.020
-total                                 4.593   3.983   4.071   5.148
+total                                 4.604   3.991   4.079   5.162
 ===================================== ======= ======= ======= =======
 
 The OTA and bias figures sum the drain currents of their devices on VDD.
