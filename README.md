@@ -169,7 +169,8 @@ and the first stage's power come from that run.
 Both planted faults of this configuration were caught in the same run: the
 logic switching back to the GSM word one cycle late after EN2 falls, on
 cancel_bench, and INT4's integrating capacitors drawn at twice their size,
-on wcdma_model_sndr at every corner. The drawn second summing array still
+on wcdma_model_sndr at every corner (53.0 to 54.2 dB in the patched copy,
+read in the clean-clone run at 3049ecc, which has the same cells). The drawn second summing array still
 stands in `signoff/pending`.
 
 The cascade model (wcdma_model bench) runs both stages' block simulations
@@ -293,7 +294,8 @@ The wall and CPU aims are missed after three recorded attempts, each in
    2^15 move the noise by up to 0.7 dB.
 
 CI came down from 3666 s and 433 CPU-minutes at commit dca52e5 to 2675 s
-and 252 CPU-minutes. What is left over the aims is mostly the four
+and 252 CPU-minutes. A second clean-clone run at 3049ecc, which changes
+only documents, gave the same figures in 2513 s and 235 CPU-minutes. What is left over the aims is mostly the four
 whole-circuit transients, 104 of the 252 CPU-minutes. Their time points are
 set by the clock edges of both stages over 256 cycles rather than by the
 step limit, and their 200 used cycles feed the interstage fit, the
