@@ -36,9 +36,10 @@ xncsink ncx VBNC VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=5.33 nf=1 ad=1.5457 as=1.
 
 * CMFB REFERENCE REPLICA
 * The replica of bias scaled to about 16 uA, with the top source and sink at the lengths of ota3:
-* half of the first cut's 33 uA, for WCDMA-mode power. VCMB sees gates only, so half the current
-* only slows its charge on 2.6 pF at EN2 rising. Halving every width raised VCMB by 3.8 mV at tt
-* (narrow-width threshold of the cascode), so the sink is trimmed back.
+* half of the first cut's 33 uA, for WCDMA-mode power. VCMB carries the folding-sink gates and the
+* refresh capacitors of cmfb3, and the start-up rows held at the lower current. Halving every
+* width raised VCMB by 3.8 mV at tt (narrow-width threshold of the cascode), so the sink is
+* trimmed back.
 xreptop reptop VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=17.2 nf=1 ad=4.988 as=4.988 pd=34.98 ps=34.98
 xrepcasp VCMB VBPC reptop VDD sky130_fd_pr__pfet_01v8 l=0.2 w=15.1 nf=1 ad=4.379 as=4.379 pd=30.78 ps=30.78
 xrepin VCMB VCMB reptail reptail sky130_fd_pr__nfet_01v8_lvt l=0.35 w=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58

@@ -158,10 +158,10 @@ Figures of the model bench and the loop benches in the same run:
 figure                             tt       ss_cold  ss_hot   ff_cold
 ================================== ======== ======== ======== ========
 in-band noise at -60 dBFS (dBFS)   -88.81   -90.21   -87.80   -89.35
-OTA1 .noise estimate, in band      -92.48   -93.87   -92.01   -93.32
-(dBFS)
-OTA2 .noise estimate at INT2's     -93.51   -95.00   -92.97   -94.40
-input (dBFS)
+OTA1 noise in band, sampled, at    -92.48   -93.87   -92.01   -93.32
+INT1's input (dBFS)
+OTA2 noise in band, sampled, at    -93.51   -95.00   -92.97   -94.40
+INT2's input (dBFS)
 RMS of I1, transistors (V)         0.3321   0.3474   0.3279   0.3311
 RMS of I1, model driven by the     0.3343   0.3514   0.3332   0.3312
 transistors' bits (V)

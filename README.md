@@ -192,8 +192,9 @@ the total exactly.
 | second stage (dBFS) | -95.64 | -97.30 | -95.38 | -96.20 |
 | INT3 and INT4 charge transfer a cycle, clocked block runs | 0.2491, 0.4961 | 0.2494, 0.4939 | 0.2495, 0.4937 | 0.2461, 0.4926 |
 
-The ideal cascade gives 66.2 dB of dynamic range and 59.7 dB of SNDR at
--6 dBFS. The SNDR row holds at ff_cold by 0.17 dB, which is less than the
+The plan puts the ideal cascade at 66.2 dB of dynamic range and 59.7 dB
+of SNDR at -6 dBFS, and the model's unit tests hold its ideal cascade
+within 0.5 dB of both. The SNDR row holds at ff_cold by 0.17 dB, which is less than the
 spread of that figure between cells that differ only in their bias and
 drivers (0.4 dB), and `doc/design_notes.rst` says what is known of the
 1.2 dB of extra quantization noise there.
