@@ -79,6 +79,9 @@ cx2n px2n vss 2.75f
 csp2 sp2 vss 410f              ; the array's other 16 units and its routing
 csn2 sn2 vss 410f
 
+* KLU takes about two thirds of Sparse's CPU time here, with the same bits (design notes).
+.options klu
+
 .save v(dout) v(clk) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
 .save i(vdd) i(vrp) i(vrn) i(vcm) v(ibias) v(vdds) v(refps) v(refns) v(vcms) v(vddp)
 

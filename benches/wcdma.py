@@ -115,6 +115,9 @@ cdout dout 0 100f
 cdout2 dout2 0 100f
 cen2 en2 0 100f
 
+* KLU takes about two thirds of Sparse's CPU time here, with the same bits (design notes).
+.options klu
+
 .save {saves}
 .save i(vdd) i(vrp) i(vrn) i(vcm) v(ibias) v(vdds) v(refps) v(refns) v(vcms) v(vddp)
 

@@ -654,7 +654,7 @@ def clocked_deck(stage, header, netlist, root):
         lines += [f"xdut xp xn outp_i outn_i {common} p2d p2db vdd 0 int4",
                   "cwop outp_i 0 5f", "cwon outn_i 0 5f"]
 
-    lines += ["", ".control", f"tran 10p {stop * 1e-9:.6g} 0 {CLOCKED_STEP}",
+    lines += ["", ".options klu", "", ".control", f"tran 10p {stop * 1e-9:.6g} 0 {CLOCKED_STEP}",
               "let differential = v(outp_i) - v(outn_i)", "let common = v(outp_i) + v(outn_i)"]
     for cycle in range(count):
         time = (cycle * period + CLOCKED_HELD_NS) * 1e-9
