@@ -61,7 +61,10 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in wcdma) jobs=$(JOBS_wcdma);; knisto) jobs=$(JOBS_knisto);; *) jobs=$(JOBS_comparator);; esac; \
-	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  ( start=$$(date +%s); \
+	    signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status; \
+	    echo "wall $$(( $$(date +%s) - start )) s with $$jobs workers; CPU of this configuration (user, system):" > build/logs/times-$$name.txt; \
+	    times | tail -n 1 >> build/logs/times-$$name.txt ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -69,7 +72,12 @@ signoff:
 	  code=$$(cat build/logs/signoff-$$name.status 2>/dev/null || echo missing); \
 	  echo "== $$config exited with $$code"; \
 	  [ "$$code" = 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	echo "== run time by configuration"; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "$$name: $$(tr '\n' ' ' < build/logs/times-$$name.txt)"; done; \
+	echo "== run time by bench and fault"; \
+	$(PYTHON) .ci/times.py build/signoff || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -1515,3 +1515,31 @@ an interpolated crossing. At ss_hot int1_loop and int2_loop read 0.8321 and
 0.8351 V against 0.8314 and 0.8339 V from the crossing, and int3_loop and
 int4_loop at ff_cold read 1.316 and 1.318 V (``signoff sim`` of each bench at
 that corner).
+
+KLU in the transients
+---------------------
+
+ngspice 45 uses Sparse 1.3 unless a deck asks for KLU. We ran the GSM
+DC-input transient (model bench) and the whole-circuit wcdma transient at
+tt twice, on the cells of 40073e1, once with each solver, side by side on
+the same machine (``signoff sim`` of each bench, tt).
+
+- DC-input run. The same 212551 time points, the same 240 bits, I1 and I2
+  within 18 uV everywhere, and every figure of the model bench equal to
+  the last digit. The transient took 415 CPU-s against 555 with Sparse.
+- Whole-circuit run. DOUT2 is the same up to cycle 69 and DOUT up to
+  cycle 142, with the held states within 0.4 mV up to MODE rising (cycle
+  17) and within 2 mV (I2) and 56 mV (I4) by cycle 69. From there the runs
+  take different bit patterns. At a DC input the second stage has no
+  repeating pattern, so a difference in the last digits grows until a
+  near tie falls the other way. Both runs meet every row. Power agrees
+  within 0.2 uW (5.6985 and 5.6987 mW in WCDMA mode, 4.6833 mW in GSM
+  mode), and the block runs' figures are equal. The figures that read the
+  pattern differ: held I3 peak 0.384 and 0.431 V, I4 0.182 and 0.212 V,
+  stage2_mean_error_pct 0.146 and 0.210, the I3 agreement 4.81 and
+  0.02 %. The transient took 812 CPU-s against 1367 with Sparse.
+- Clocked block runs of INT3 and INT4. Equal figures, 31 and 17 CPU-s
+  both ways.
+
+The three transients now run with ``.options klu``. The .noise decks keep
+Sparse, because KLU breaks .noise.
