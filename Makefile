@@ -64,7 +64,7 @@ signoff:
 	  ( start=$$(date +%s); \
 	    signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status; \
 	    echo "wall $$(( $$(date +%s) - start )) s with $$jobs workers; CPU of this configuration (user, system):" > build/logs/times-$$name.txt; \
-	    times | tail -n 1 >> build/logs/times-$$name.txt ) & \
+	    times > build/logs/cpu-$$name.txt; tail -n 1 build/logs/cpu-$$name.txt >> build/logs/times-$$name.txt ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
