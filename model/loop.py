@@ -1,4 +1,6 @@
 """Knisto loop difference equations with the errors of each block."""
+import math
+from bisect import bisect_right
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -54,6 +56,18 @@ class Trace:
 
 # OTA GAIN AND SETTLING
 
+def interpolate(x, xp, fp):
+    """np.interp of one point on lists, with numpy's arithmetic. The loop calls it a few times a
+    sample, where numpy's call overhead was most of the model's time."""
+    if x <= xp[0]:
+        return fp[0]
+    if x >= xp[-1]:
+        return fp[-1]
+    j = bisect_right(xp, x) - 1
+    slope = (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j])
+    return slope * (x - xp[j]) + fp[j]
+
+
 def open_loop_gain(stage, output):
     if stage.gain_db is None:
         return np.inf
@@ -73,53 +87,97 @@ def dynamic_error_table(stage):
     return np.log(np.maximum(dynamic, 1e-7))
 
 
-def settling_error(stage, table, step, time_ns):
-    """Incomplete settling of a step, linear in size and exponential in time between the measured points.
+class Transfer:
+    """One stage's charge transfer with its gain curve and settling table held as lists."""
 
-    A step given no time at all, or less than the table reaches back to, loses at most all of itself.
-    """
-    if table is None:
-        return 0.0
-    sizes, times = stage.step_out_v, stage.step_times_ns
-    size = min(max(abs(step), sizes[0]), sizes[-1])
-    column = np.array([np.interp(size, sizes, table[:, j]) for j in range(len(times))])
-    slope = (column[-1] - column[0]) / (times[-1] - times[0])
-    if time_ns <= times[0]:
-        log_error = column[0] + slope * (time_ns - times[0])
-    elif time_ns >= times[-1]:
-        log_error = column[-1] + slope * (time_ns - times[-1])
-    else:
-        log_error = np.interp(time_ns, times, column)
-    return float(min(np.exp(log_error), 1.0))
+    def __init__(self, stage, table=None):
+        self.stage = stage
+        self.gain_out = None if stage.gain_db is None else [float(v) for v in stage.gain_out_v]
+        self.gain_db = None if stage.gain_db is None else [float(v) for v in stage.gain_db]
+        self.table = None
+        if table is not None:
+            self.sizes = [float(v) for v in stage.step_out_v]
+            self.times = [float(v) for v in stage.step_times_ns]
+            self.table = [[float(v) for v in column] for column in np.asarray(table, float).T]
+
+    def gain(self, output):
+        if self.gain_db is None:
+            return np.inf
+        return 10 ** (interpolate(abs(output), self.gain_out, self.gain_db) / 20)
+
+    def settling_error(self, step, time_ns):
+        """Incomplete settling of a step, linear in size and exponential in time between the measured points.
+
+        A step given no time at all, or less than the table reaches back to, loses at most all of itself.
+        """
+        if self.table is None:
+            return 0.0
+        sizes, times = self.sizes, self.times
+        size = min(max(abs(step), sizes[0]), sizes[-1])
+        if size >= sizes[-1]:
+            column = [errors[-1] for errors in self.table]
+        elif size <= sizes[0]:
+            column = [errors[0] for errors in self.table]
+        else:
+            j = bisect_right(sizes, size) - 1
+            span, offset = sizes[j + 1] - sizes[j], size - sizes[j]
+            column = [(errors[j + 1] - errors[j]) / span * offset + errors[j] for errors in self.table]
+        slope = (column[-1] - column[0]) / (times[-1] - times[0])
+        if time_ns <= times[0]:
+            log_error = column[0] + slope * (time_ns - times[0])
+        elif time_ns >= times[-1]:
+            log_error = column[-1] + slope * (time_ns - times[-1])
+        else:
+            log_error = interpolate(time_ns, times, column)
+        return min(math.exp(log_error), 1.0)
+
+    def integrate(self, state, stage_input, time_ns):
+        """One charge transfer: Vo' = Vo (1 - leak) (1 + 1/A)/(1 + 1/(beta A)) + k Vin (1 - e_settle)/(1 + 1/(beta A))."""
+        stage = self.stage
+        step = stage.ratio * stage_input
+        gain = self.gain(state + step)
+        loss = 1 + 1 / (stage.beta * gain)
+        step = step * (1 - self.settling_error(step, time_ns))
+        output = (state * (1 - stage.leak) * (1 + 1 / gain) + step) / loss
+        return max(-stage.limit_v, min(stage.limit_v, float(output)))
+
+
+def settling_error(stage, table, step, time_ns):
+    return Transfer(stage, table).settling_error(step, time_ns)
 
 
 def integrate(stage, table, state, stage_input, time_ns):
-    """One charge transfer: Vo' = Vo (1 - leak) (1 + 1/A)/(1 + 1/(beta A)) + k Vin (1 - e_settle)/(1 + 1/(beta A))."""
-    step = stage.ratio * stage_input
-    gain = open_loop_gain(stage, state + step)
-    loss = 1 + 1 / (stage.beta * gain)
-    step = step * (1 - settling_error(stage, table, step, time_ns))
-    output = (state * (1 - stage.leak) * (1 + 1 / gain) + step) / loss
-    return max(-stage.limit_v, min(stage.limit_v, float(output)))
+    return Transfer(stage, table).integrate(state, stage_input, time_ns)
 
 
 # COMPARATOR
 
-def decision_time_ns(loop, u):
+class Decision:
     """Decision time from the measured table, log-linear below its smallest input.
 
     A regenerative latch resolves in a time that grows with the log of 1/u, so the slope between
     the two smallest measured inputs carries on below them into the near ties.
     """
-    if loop.decision_ns is None:
-        return 0.0
-    magnitude = np.log(max(abs(u) * 1e3, 1e-9))
-    inputs = np.log(loop.decision_input_mv)
-    times = np.asarray(loop.decision_ns, float)
-    if magnitude >= inputs[0] or len(inputs) < 2:
-        return float(np.interp(magnitude, inputs, times))
-    slope = min((times[1] - times[0]) / (inputs[1] - inputs[0]), 0.0)
-    return float(times[0] + slope * (magnitude - inputs[0]))
+
+    def __init__(self, loop):
+        self.table = loop.decision_ns is not None
+        if self.table:
+            self.inputs = [float(v) for v in np.log(loop.decision_input_mv)]
+            self.times = [float(v) for v in np.asarray(loop.decision_ns, float)]
+
+    def __call__(self, u):
+        if not self.table:
+            return 0.0
+        inputs, times = self.inputs, self.times
+        magnitude = math.log(max(abs(u) * 1e3, 1e-9))
+        if magnitude >= inputs[0] or len(inputs) < 2:
+            return interpolate(magnitude, inputs, times)
+        slope = min((times[1] - times[0]) / (inputs[1] - inputs[0]), 0.0)
+        return times[0] + slope * (magnitude - inputs[0])
+
+
+def decision_time_ns(loop, u):
+    return Decision(loop)(u)
 
 
 def decide(loop, u, previous):
@@ -162,29 +220,31 @@ def run(loop, x, seed, bits=None, noise=True, start=(0.0, 0.0)):
     extra2 = noise2 + loop.int2.offset_v + loop.int2.ripple_v * ripple
     table1 = None if loop.int1.step_error is None else dynamic_error_table(loop.int1)
     table2 = None if loop.int2.step_error is None else dynamic_error_table(loop.int2)
+    transfer1, transfer2 = Transfer(loop.int1, table1), Transfer(loop.int2, table2)
+    decision_time = Decision(loop)
     weight_x, weight_1, weight_2 = loop.feedforward
     total_weight = sum(loop.feedforward)
+    reference1 = loop.int1.reference_scale
+    offset = loop.comparator_offset_v
 
-    y = np.empty(count)
-    i1 = np.empty(count)
-    i2 = np.empty(count)
-    u = np.empty(count)
-    settle = np.empty(count)
+    # Plain lists in the loop, since numpy's per-element access is slow.
+    x_list, input1_list, extra2_list = x.tolist(), input1.tolist(), extra2.tolist()
+    bit_list = None if bits is None else [float(bit) for bit in bits[:count]]
+    y, i1, i2, u, settle = ([0.0] * count for _ in range(5))
     state1, state2 = (float(value) for value in start)
     previous = 1.0
     for n in range(count):
         i1[n], i2[n] = state1, state2
 
         # P1: sample, sum and decide
-        u[n] = (weight_x * x[n] + weight_1 * state1 + weight_2 * state2) / total_weight
+        u[n] = (weight_x * x_list[n] + weight_1 * state1 + weight_2 * state2) / total_weight
         decision = decide(loop, u[n], previous)
-        y[n] = decision if bits is None else bits[n]
+        y[n] = decision if bit_list is None else bit_list[n]
         previous = y[n]
-        settle[n] = SETTLE_WINDOW_NS - decision_time_ns(loop, u[n] + loop.comparator_offset_v)
+        settle[n] = SETTLE_WINDOW_NS - decision_time(u[n] + offset)
 
         # P2: both integrators transfer, INT1 after the decision
-        state1_next = integrate(loop.int1, table1, state1, input1[n] - loop.int1.reference_scale * y[n],
-                                 settle[n])
-        state2 = integrate(loop.int2, table2, state2, state1 + extra2[n], SETTLE_WINDOW_NS)
+        state1_next = transfer1.integrate(state1, input1_list[n] - reference1 * y[n], settle[n])
+        state2 = transfer2.integrate(state2, state1 + extra2_list[n], SETTLE_WINDOW_NS)
         state1 = state1_next
-    return Trace(y=y, i1=i1, i2=i2, u=u, settle_ns=settle)
+    return Trace(y=np.array(y), i1=np.array(i1), i2=np.array(i2), u=np.array(u), settle_ns=np.array(settle))
