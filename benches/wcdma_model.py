@@ -14,9 +14,9 @@ sys.path.insert(0, ROOT)
 from model import cascade_blocks, cascade_model, spectrum   # noqa: E402
 
 # 2^16 samples: the ideal cascade's noise at -60 dBFS near 1 MHz reads within 0.2 dB of its
-# 2^17 value, against 0.6 dB at 2^14 (design notes, "Cascade model").
+# 2^17 value, against 0.6 dB at 2^14 (design notes, "Cascade model"). Each figure is the mean over
+# the model's three tones near 1 MHz (cascade_model.TONES), averaged in power.
 LENGTH = 2 ** 16
-SEED = 7
 AMPLITUDES_DBFS = (-12, -9, -6, -4, -3, -2)
 
 
@@ -49,12 +49,13 @@ def main():
     models, per_sample = [], []
     for sample in range(cascade_model.samples(figures)):
         models.append(cascade_model.cascade(figures, temperature, sample))
-        per_sample.append(cascade_model.sample_figures(models[-1], LENGTH, SEED, ()))
+        per_sample.append(cascade_model.sample_figures(models[-1], LENGTH, ()))
 
     # The amplitude sweep runs on the sample with the least SNDR at -6 dBFS alone, because the
     # five samples differ by well under a dB and the sweep is most of the model's time.
     weakest = min(range(len(per_sample)), key=lambda index: per_sample[index]["sndr_db"])
-    sweep = cascade_model.sndr_sweep(models[weakest], LENGTH, SEED, AMPLITUDES_DBFS)
+    sweep = cascade_model.sndr_sweep(models[weakest], LENGTH, set(AMPLITUDES_DBFS) - {-6})
+    sweep[-6] = per_sample[weakest]["sndr_db"]
     peak = cascade_model.peak_figures(sweep, AMPLITUDES_DBFS)
     for result in per_sample:
         result.update(peak)
@@ -89,6 +90,7 @@ def main():
     print(f"ff2_weight_i4 = {weights[2]:.4f}")
 
     print(f"record_length = {LENGTH}")
+    print(f"tones = {len(cascade_model.TONES)}")
     print(f"cpu_stage1_blocks_s = {times['stage1']:.1f}")
     print(f"cpu_stage2_blocks_s = {times['stage2']:.1f}")
     print(f"cpu_model_s = {model_cpu:.1f}")

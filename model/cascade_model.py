@@ -226,17 +226,75 @@ def split_dbfs(trace, frequency, sample_rate=SAMPLE_RATE, band=BAND):
 
 # FIGURES
 
+# Every figure is the mean over these tones, each on its own odd bin near its frequency and with
+# its own seed (the second stage takes the seed after it). One tone and one seed read the SNDR at
+# -6 dBFS to within about 1 dB, which is more than the row's margin at some corners.
+TONES = ((0.85e6, 7), (1.0e6, 9), (1.15e6, 11))
+
+
 def sine(dbfs, frequency, length, sample_rate=SAMPLE_RATE):
     return 10 ** (dbfs / 20) * np.sin(2 * np.pi * frequency * np.arange(length) / sample_rate)
 
 
-def sndr_sweep(model, length, seed, levels_dbfs, near_hz=1e6):
-    """SNDR of the cascade at each input level, for a sine near near_hz."""
-    frequency = spectrum.coherent_frequency(near_hz, SAMPLE_RATE, length)
+def tone_frequencies(tones, length):
+    """Coherent frequency and seed of each tone; two tones on one bin or one seed would not average."""
+    tones = list(tones)
+    if not tones:
+        raise ValueError("no tones to average over")
+    placed = [(spectrum.coherent_frequency(near, SAMPLE_RATE, length), int(seed)) for near, seed in tones]
+    frequencies = [frequency for frequency, _ in placed]
+    seeds = [seed for _, seed in placed]
+    if len(set(frequencies)) != len(placed) or len(set(seeds) | {seed + 1 for seed in seeds}) != 2 * len(placed):
+        raise ValueError(f"tones {tones} share a bin or a seed in {length} samples")
+    return placed
+
+
+def power_mean_db(values_db):
+    """Mean of figures in dB taken as powers, 10 log10(mean(10^(v/10)))."""
+    if isinstance(values_db, (str, bytes)) or not hasattr(values_db, "__iter__"):
+        raise ValueError(f"{values_db!r} is not a list of figures")
+    values = [spectrum.finite_number(value) for value in values_db]
+    if not values:
+        raise ValueError("no figures to average")
+    return 10 * np.log10(np.mean(10 ** (np.array(values) / 10)))
+
+
+def sndr_mean_db(values_db):
+    """SNDR averaged as its noise-to-signal ratio in power, so the mean of equal tones' noise."""
+    if isinstance(values_db, (str, bytes)) or not hasattr(values_db, "__iter__"):
+        raise ValueError(f"{values_db!r} is not a list of figures")
+    return -power_mean_db([-spectrum.finite_number(value) for value in values_db])
+
+
+def tone_mean(per_tone):
+    """The mean over tones of each figure: SNDR by sndr_mean_db, noise in dBFS by power_mean_db."""
+    if not per_tone:
+        raise ValueError("no tones to average over")
+    keys = set(per_tone[0])
+    if any(set(figures) != keys for figures in per_tone):
+        raise ValueError("the tones do not hold the same figures")
+    mean = {}
+    for key in sorted(keys):
+        values = [figures[key] for figures in per_tone]
+        if key.startswith("sndr") or key.endswith("sndr_db"):
+            mean[key] = sndr_mean_db(values)
+        elif key.endswith("_dbfs"):
+            mean[key] = power_mean_db(values)
+        else:
+            raise ValueError(f"no mean defined for {key}")
+    return mean
+
+
+def sndr_sweep(model, length, levels_dbfs, tones=TONES):
+    """SNDR of the cascade at each input level, the mean over the tones."""
+    placed = tone_frequencies(tones, length)
     sndr = {}
     for level in sorted(set(levels_dbfs)):
-        trace = run(model, sine(level, frequency, length), seed)
-        sndr[level] = spectrum.sndr_db(trace.y, SAMPLE_RATE, BAND, frequency)
+        values = []
+        for frequency, seed in placed:
+            trace = run(model, sine(level, frequency, length), seed)
+            values.append(spectrum.sndr_db(trace.y, SAMPLE_RATE, BAND, frequency))
+        sndr[level] = sndr_mean_db(values)
     return sndr
 
 
@@ -245,20 +303,27 @@ def peak_figures(sndr, amplitudes_dbfs):
     return {"peak_sndr_db": sndr[peak], "peak_dbfs": peak}
 
 
-def sample_figures(model, length, seed, amplitudes_dbfs, small_dbfs=-60.0, sndr_dbfs=-6.0, near_hz=1e6):
-    """Figures of one cascade: the noise of a small input, SNDR against amplitude and the noise by source.
-
-    With no amplitudes the sweep is left out, and so are the peak figures."""
-    frequency = spectrum.coherent_frequency(near_hz, SAMPLE_RATE, length)
+def tone_figures(model, length, frequency, seed, small_dbfs, sndr_dbfs):
+    """Noise of a small input, its split with the sources off, and the SNDR at sndr_dbfs, for one tone."""
     small = sine(small_dbfs, frequency, length)
     result = {"noise_dbfs": spectrum.inband_noise_dbfs(run(model, small, seed).y, SAMPLE_RATE, BAND, frequency)}
     result.update(split_dbfs(run(model, small, seed, noise=False), frequency))
-    result.update(source_noise_dbfs(model))
+    large = run(model, sine(sndr_dbfs, frequency, length), seed)
+    result["sndr_db"] = spectrum.sndr_db(large.y, SAMPLE_RATE, BAND, frequency)
+    return result
 
-    sndr = sndr_sweep(model, length, seed, set(amplitudes_dbfs) | {sndr_dbfs}, near_hz)
-    result["sndr_db"] = sndr[sndr_dbfs]
+
+def sample_figures(model, length, amplitudes_dbfs, tones=TONES, small_dbfs=-60.0, sndr_dbfs=-6.0):
+    """Figures of one cascade, each the mean over the tones: the noise of a small input, the SNDR
+    at sndr_dbfs and the noise by source, and with amplitudes the peak of the mean SNDR sweep."""
+    placed = tone_frequencies(tones, length)
+    result = tone_mean([tone_figures(model, length, frequency, seed, small_dbfs, sndr_dbfs)
+                        for frequency, seed in placed])
+    result.update(source_noise_dbfs(model))
     if amplitudes_dbfs:
-        result.update(peak_figures(sndr, amplitudes_dbfs))
+        sweep = sndr_sweep(model, length, set(amplitudes_dbfs) - {sndr_dbfs}, tones)
+        sweep[sndr_dbfs] = result["sndr_db"]
+        result.update(peak_figures(sweep, amplitudes_dbfs))
     return result
 
 

@@ -92,7 +92,7 @@ def inband_noise_dbfs(y, fs, band, f_signal=None):
 
 
 def dynamic_range_db(noise_dbfs):
-    return -_finite_number(noise_dbfs)
+    return -finite_number(noise_dbfs)
 
 
 def tone_dbfs(y, fs, f_tone):
@@ -119,7 +119,7 @@ def coherent_frequency(f_near, fs, n):
 
 # WORST OVER CORNERS AND SAMPLES
 
-def _finite_number(value):
+def finite_number(value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{value!r} is not a number")
     if not math.isfinite(value):
@@ -132,7 +132,7 @@ def worst(values, sense):
         raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
     if isinstance(values, (str, bytes)) or not hasattr(values, "__iter__"):
         raise ValueError(f"{values!r} is not a list of figures")
-    figures = [_finite_number(value) for value in values]
+    figures = [finite_number(value) for value in values]
     if not figures:
         raise ValueError("no figures")
     return max(figures) if sense == "max" else min(figures)

@@ -203,6 +203,101 @@ class BadBlockFigures(unittest.TestCase):
         self.check_fails(lambda figures: figures.update(int4_cycle_gain=0.5))
 
 
+# MEAN OVER TONES
+
+BENCH_LENGTH = 2 ** 16
+LONG_NOISE_DBFS = -66.80       # ideal cascade, one tone near 1 MHz, 2^17 points (design notes)
+LONG_SNDR_DB = 59.94
+
+
+def ideal_tone_mean(length):
+    placed = cascade_model.tone_frequencies(cascade_model.TONES, length)
+    return cascade_model.tone_mean([cascade_model.tone_figures(cascade_model.ideal(), length, frequency, seed,
+                                                               -60.0, -6.0) for frequency, seed in placed])
+
+
+class ToneMean(unittest.TestCase):
+    def test_noise_mean_is_taken_in_power(self):
+        # (1e-6 + 1e-7) / 2 against full scale, where a mean in dB would read -65
+        for order in ([-60.0, -70.0], [-70.0, -60.0]):
+            self.assertAlmostEqual(cascade_model.power_mean_db(order), 10 * math.log10(5.5e-7), places=9)
+
+    def test_sndr_mean_is_the_mean_noise(self):
+        for order in ([60.0, 70.0], [70.0, 60.0]):
+            self.assertAlmostEqual(cascade_model.sndr_mean_db(order), -10 * math.log10(5.5e-7), places=9)
+        self.assertAlmostEqual(cascade_model.sndr_mean_db([59.0, 59.0, 59.0]), 59.0, places=9)
+
+    def test_tone_mean_by_kind(self):
+        tones = [{"sndr_db": 60.0, "noise_dbfs": -60.0}, {"sndr_db": 70.0, "noise_dbfs": -70.0}]
+        mean = cascade_model.tone_mean(tones)
+        self.assertAlmostEqual(mean["sndr_db"], 62.596, delta=1e-3)
+        self.assertAlmostEqual(mean["noise_dbfs"], -62.596, delta=1e-3)
+
+    def test_garbled_figures_fail(self):
+        for values in ([60.0, float("nan")], [60.0, "59.8"], [], None, "60", [60.0, None]):
+            with self.assertRaises(ValueError):
+                cascade_model.sndr_mean_db(values)
+            with self.assertRaises(ValueError):
+                cascade_model.power_mean_db(values)
+
+    def test_tone_without_a_figure_fails(self):
+        with self.assertRaises(ValueError):
+            cascade_model.tone_mean([{"sndr_db": 60.0, "noise_dbfs": -60.0}, {"sndr_db": 60.0}])
+        with self.assertRaises(ValueError):
+            cascade_model.tone_mean([])
+        with self.assertRaises(ValueError):
+            cascade_model.tone_mean([{"peak_dbfs_level": 3.0}])
+
+    def test_tones_must_differ(self):
+        with self.assertRaises(ValueError):
+            cascade_model.tone_frequencies(((1.0e6, 7), (1.0e6 + 100, 9)), BENCH_LENGTH)
+        with self.assertRaises(ValueError):
+            cascade_model.tone_frequencies(((0.85e6, 7), (1.0e6, 8)), BENCH_LENGTH)
+        with self.assertRaises(ValueError):
+            cascade_model.tone_frequencies((), BENCH_LENGTH)
+
+    def test_tones_near_1_mhz_on_odd_bins(self):
+        placed = cascade_model.tone_frequencies(cascade_model.TONES, BENCH_LENGTH)
+        self.assertGreaterEqual(len(placed), 3)
+        for (near, _), (frequency, _) in zip(cascade_model.TONES, placed):
+            position = frequency * BENCH_LENGTH / FS
+            self.assertEqual(position % 2, 1)
+            self.assertLess(abs(frequency - near), 2 * FS / BENCH_LENGTH)
+            self.assertLess(abs(frequency - 1e6), 0.2e6)
+
+    def test_ideal_mean_against_the_plan(self):
+        mean = ideal_tone_mean(PLAN_LENGTH)
+        self.assertAlmostEqual(-mean["noise_dbfs"], PLAN_DR_DB, delta=0.5)
+        self.assertAlmostEqual(mean["sndr_db"], PLAN_SNDR_DB, delta=0.5)
+
+    def test_ideal_mean_against_a_long_record(self):
+        mean = ideal_tone_mean(BENCH_LENGTH)
+        self.assertAlmostEqual(mean["noise_dbfs"], LONG_NOISE_DBFS, delta=0.3)
+        self.assertAlmostEqual(mean["sndr_db"], LONG_SNDR_DB, delta=0.3)
+        self.assertAlmostEqual(mean["noise_quantization_dbfs"], mean["noise_dbfs"], delta=0.01)
+
+    def test_sample_figures_average_the_tones(self):
+        model = measured(block_figures(int1_thermal_v2=1e-9))
+        result = cascade_model.sample_figures(model, LENGTH, (-12, -6))
+        placed = cascade_model.tone_frequencies(cascade_model.TONES, LENGTH)
+        single = [sndr_at_tone(model, frequency, seed) for frequency, seed in placed]
+        self.assertAlmostEqual(result["sndr_db"], cascade_model.sndr_mean_db(single), places=9)
+        self.assertLessEqual(min(single), result["sndr_db"])
+        self.assertLessEqual(result["sndr_db"], max(single))
+        self.assertEqual(result["peak_dbfs"], -6)
+        self.assertEqual(result["peak_sndr_db"], result["sndr_db"])
+
+    def test_sweep_at_one_level_equals_the_sample(self):
+        model = measured(block_figures(int1_thermal_v2=1e-9))
+        sweep = cascade_model.sndr_sweep(model, LENGTH, (-6,))
+        self.assertAlmostEqual(sweep[-6], cascade_model.sample_figures(model, LENGTH, ())["sndr_db"], places=9)
+
+
+def sndr_at_tone(model, frequency, seed, dbfs=-6, length=LENGTH):
+    trace = cascade_model.run(model, cascade_model.sine(dbfs, frequency, length), seed)
+    return spectrum.sndr_db(trace.y, FS, BAND, frequency)
+
+
 # WORST OVER SAMPLES
 
 class Worst(unittest.TestCase):
