@@ -122,7 +122,9 @@ class Transfer:
             j = bisect_right(sizes, size) - 1
             span, offset = sizes[j + 1] - sizes[j], size - sizes[j]
             column = [(errors[j + 1] - errors[j]) / span * offset + errors[j] for errors in self.table]
-        slope = (column[-1] - column[0]) / (times[-1] - times[0])
+        # Outside the read-outs the error only falls with time. A ringing step whose error rises
+        # between the read-outs would otherwise grow without bound past the last one.
+        slope = min((column[-1] - column[0]) / (times[-1] - times[0]), 0.0)
         if time_ns <= times[0]:
             log_error = column[0] + slope * (time_ns - times[0])
         elif time_ns >= times[-1]:

@@ -144,6 +144,16 @@ class NearTies(unittest.TestCase):
         self.assertEqual(settling_error(stage, table, 0.5, 1.0), 1.0)
         self.assertEqual(settling_error(stage, table, 0.5, -3.0), 1.0)
 
+    def test_ringing_error_holds_past_the_last_read_out(self):
+        # overshoot at 4.5 ns, then an error that rises toward its settled value, as INT3 at ff_cold
+        stage = Stage(gain_db=None, step_out_v=np.array([0.1, 0.2, 0.4]), step_times_ns=np.array([4.5, 5.5, 6.5]),
+                      step_error=np.full((3, 3), 0.0))
+        table = np.log(np.array([[1e-7, 3.3e-3, 7.6e-3]] * 3))
+        self.assertAlmostEqual(settling_error(stage, table, 0.4, 6.5), 7.6e-3, places=9)
+        self.assertAlmostEqual(settling_error(stage, table, 0.4, 7.1), 7.6e-3, places=9)
+        self.assertAlmostEqual(settling_error(stage, table, 0.4, 9.0), 7.6e-3, places=9)
+        self.assertAlmostEqual(settling_error(stage, table, 0.4, 4.0), 1e-7, places=12)
+
 
 if __name__ == "__main__":
     unittest.main()
