@@ -125,6 +125,12 @@ def second_stage_integrator(figures, name, sample, cycle):
     if cycle is None:
         return stage
 
+    # The clocked runs hold the whole transfer in the real settling window: the capacitor ratio,
+    # the OTA's gain and its settling, linear to their fit's residual. The step table is left out,
+    # because it would count the settling again, and at corners INT3's step fixture adds its own
+    # capacitor ratio error (about 0.8 % at ff_cold) to the table's settled values.
+    stage.step_error = None
+
     # The cycle figures are nominal, so each sample scales them by its own Cs/Ci.
     scale = stage.ratio / float(parameters.require(figures, f"{name}_ratio_nominal"))
     reference = cycle["int3_cycle_ref_gain"] * scale if name == "int3" else None

@@ -146,6 +146,32 @@ class FromBlockFigures(unittest.TestCase):
                                (1 - 0.003) * held + 0.2437 * step_in, delta=1e-6)
         self.assertAlmostEqual(second.int1.reference_scale, 0.2398 / 0.2437, places=9)
 
+    def test_cycle_figures_replace_the_step_table(self):
+        # A flat 1 % step error, as INT3's fixture reads at ff_cold from its own capacitor ratio,
+        # must not lower a gain that the clocked run already measured.
+        figures = block_figures()
+        figures.update({"int3_cycle_gain": 0.2461, "int3_cycle_ref_gain": 0.2462, "int3_cycle_leak": 0.0004,
+                        "int4_cycle_gain": 0.4926, "int4_cycle_leak": 0.0016})
+        plain = measured(figures)
+        figures["int3_step_error"] = [[0.01] * 3] * 3
+        figures["int4_step_error"] = [[0.01] * 3] * 3
+        flat = measured(figures)
+        self.assertIsNone(flat.second.int1.step_error)
+        self.assertIsNone(flat.second.int2.step_error)
+        f = frequency()
+        x = cascade_model.sine(-6, f, LENGTH)
+        np.testing.assert_array_equal(cascade_model.run(flat, x, SEED).y, cascade_model.run(plain, x, SEED).y)
+
+    def test_without_cycle_figures_the_step_table_counts(self):
+        figures = block_figures()
+        figures["int3_step_error"] = [[0.01] * 3] * 3
+        self.assertIsNotNone(measured(figures).second.int1.step_error)
+
+    def test_ringing_steps_keep_the_sndr(self):
+        figures = block_figures()
+        figures["int1_step_error"] = [[-0.028, 0.005, 0.0094]] * 3
+        self.assertAlmostEqual(sndr_at(measured(figures)), sndr_at(measured(block_figures())), delta=1.0)
+
     def test_source_noise_reaches_the_word(self):
         thermal_v2 = 2e-5                                # per sample, about -59 dBFS in 2 MHz
         figures = block_figures(int1_thermal_v2=thermal_v2)
