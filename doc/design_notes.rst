@@ -1515,3 +1515,102 @@ an interpolated crossing. At ss_hot int1_loop and int2_loop read 0.8321 and
 0.8351 V against 0.8314 and 0.8339 V from the crossing, and int3_loop and
 int4_loop at ff_cold read 1.316 and 1.318 V (``signoff sim`` of each bench at
 that corner).
+
+Extra quantization noise at ff_cold
+-----------------------------------
+
+The wcdma_model figures are now the mean over three tones near 1 MHz
+(0.85, 1.0 and 1.15 MHz, each on its own odd bin, with seeds 7, 9 and 11).
+Noise is averaged as power, and an SNDR as its noise-to-signal ratio, so
+the mean is the SNDR of the mean noise. The worst of the five mismatch
+samples is then taken of those means. With one tone the SNDR at -6 dBFS of
+the ideal cascade reads 59.6 to 60.7 dB from tone to tone, which is more
+than the row's margin was at ff_cold.
+
+To find the 1.2 dB, we ran the wcdma_model bench at tt and at ff_cold
+(commit 4db3568) and put one group of ff_cold's block figures at a time
+back to its tt value in the model (``python3 -m model.substitution`` on the
+two runs' block_figures.json, model at commit fdabdf8, ff_cold's
+temperature). Each figure is the worst of the five samples, of the mean
+over the three tones, at 2^16 samples.
+
+==================================  ==================  ======================
+figures of ff_cold, except          SNDR at -6 dBFS     quantization at
+                                    (dB)                -60 dBFS (dBFS)
+==================================  ==================  ======================
+none                                57.32               -65.27
+every figure from tt                59.61               -66.46
+step errors, first stage            57.44               -65.30
+step errors, second stage           59.55               -66.30
+decision time                       59.38               -66.32
+gain curves and clip, first stage   57.19               -65.25
+gain curves and clip, second stage  57.40               -65.25
+array weights                       57.29               -65.38
+capacitor ratios                    57.72               -65.44
+per-cycle coefficients              57.16               -65.25
+offsets and hysteresis              57.15               -65.32
+OTA noise                           57.34               -65.27
+==================================  ==================  ======================
+
+Only the second stage's step errors and the decision time moved the figure
+back. Both act through INT3's settling in the model.
+
+- INT3's step table at ff_cold reads a flat error of about 0.97 % from 4.5
+  to 6.5 ns, of which 0.18 % is finite gain. The rest is the step
+  fixture's own capacitor ratio. The fixture draws Ci3 as two 9.85 um
+  squares and Cs3 as one 6.92 um square, so its ratio is exact at tt only,
+  while the step error is taken against the nominal 0.25.
+- The largest step (0.4 V) overshoots by 2.8 % at 4.5 ns and settles
+  toward +0.94 % at 6.5 ns, so its log error rises with time. The model
+  carried the slope from the first to the last read-out on past the last
+  one. With the 0.52 ns decision of ff_cold, INT3 has 7.08 ns, and a 0.3 V
+  step lost 3.9 % and a 0.4 V step 19 %. With tt's 0.72 ns decision the
+  window is 0.2 ns shorter and the runaway smaller, which is why the
+  decision time moved the figure too. At tt the same row overshoots at
+  every read-out and is held at its floor, so it stayed small.
+
+Both are errors of the model, and both are repaired. Past its last
+read-out (and before its first) a step's error now only falls with time
+(``model/loop.py``). A second-stage integrator with clocked per-cycle
+figures no longer takes its step table, because the clocked run already
+holds its settling in the real window, and its fit is linear to a residual
+of 2 to 31 uV at tt and ff_cold. The per-cycle coefficients, the prime
+suspect, moved nothing at ff_cold. The same study with the repaired model
+(commit 1c542ec) put every group within 0.23 dB of the ff_cold figure of
+59.79 dB, with tt's own figures at 59.75 dB at ff_cold's temperature.
+
+The wcdma_model bench before (commit 4db3568, one tone) and after (commit
+1c542ec, mean over the three tones) read as follows, worst of the five
+samples.
+
+===================================  =======  =======  =======  =======
+figure                               tt       tt       ff_cold  ff_cold
+                                     before   after    before   after
+===================================  =======  =======  =======  =======
+dynamic range (dB)                   65.84    66.01    64.66    66.28
+SNDR at -6 dBFS near 1 MHz (dB)      59.53    59.69    57.17    59.79
+peak SNDR, -12 to -2 dBFS (dB)       60.88    60.84    58.81    61.64
+quantization (dBFS)                  -66.26   -66.24   -64.92   -66.27
+leakage of the first stage (dBFS)    -83.79   -84.02   -81.54   -81.56
+CPU of the model (s)                 76.3     60.8     79.3     52.3
+===================================  =======  =======  =======  =======
+
+The samples' SNDR read 59.69 to 59.87 dB at tt and 59.79 to 60.02 dB at
+ff_cold after the repair, against 59.53 to 60.13 and 57.17 to 58.22 dB
+before. The loop's inner step now runs on plain floats with numpy's
+interpolation arithmetic (the same bits on both corners' figures), so the
+three tones cost less than the one tone did.
+
+The repair of the step extrapolation also reaches the GSM model. At tt
+INT2's smallest-step row rises from its floor, and its error past 6.5 ns
+had grown to about 4e-4. The GSM bitstreams of the five samples now part
+from the old ones, and their SNDR at -60 and -6 dBFS near 50 kHz moved by
+-0.5 to +0.6 dB, within the one-tone spread. At ff_cold they are unchanged.
+The free-running DC-input run of the model bench gave the same bits over
+200 cycles at tt and 1000 at ff_cold, and the same INT1 RMS to 1e-9 V.
+
+Capacitor ratios drift with the corner, because no ratio in the four
+integrators is drawn from one unit capacitor. At ff_cold Cs/Ci reads
+0.4981, 0.4975, 0.2466 and 0.4945 (INT1 to INT4) against 0.4999, 0.5001,
+0.2500 and 0.5002 at tt. This group moved the ff_cold figure by 0.4 dB
+before the repair and by less than 0.2 dB after it.
