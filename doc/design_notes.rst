@@ -1558,8 +1558,9 @@ back. Both act through INT3's settling in the model.
 - INT3's step table at ff_cold reads a flat error of about 0.97 % from 4.5
   to 6.5 ns, of which 0.18 % is finite gain. The rest is the step
   fixture's own capacitor ratio. The fixture draws Ci3 as two 9.85 um
-  squares and Cs3 as one 6.92 um square, so its ratio is exact at tt only,
-  while the step error is taken against the nominal 0.25.
+  squares and Cs3 as one 6.92 um square, so its ratio is exact at tt only
+  (0.2480 at ff_cold, from an operating point of the three MIMs on the
+  corner's header), while the step error is taken against the nominal 0.25.
 - The largest step (0.4 V) overshoots by 2.8 % at 4.5 ns and settles
   toward +0.94 % at 6.5 ns, so its log error rises with time. The model
   carried the slope from the first to the last read-out on past the last
@@ -1602,8 +1603,9 @@ interpolation arithmetic (the same bits on both corners' figures), so the
 three tones cost less than the one tone did.
 
 The repair of the step extrapolation also reaches the GSM model. At tt
-INT2's smallest-step row rises from its floor, and its error past 6.5 ns
-had grown to about 4e-4. The GSM bitstreams of the five samples now part
+INT2's two smaller-step rows rise from their floor, and in INT2's 7.6 ns
+window the error had grown to 6e-4 to 7e-3 by step size, against 3e-5 to
+1.5e-4 now. The GSM bitstreams of the five samples now part
 from the old ones, and their SNDR at -60 and -6 dBFS near 50 kHz moved by
 -0.5 to +0.6 dB, within the one-tone spread. At ff_cold they are unchanged.
 The free-running DC-input run of the model bench gave the same bits over
