@@ -233,8 +233,8 @@ def split_dbfs(trace, frequency, sample_rate=SAMPLE_RATE, band=BAND):
 # FIGURES
 
 # Every figure is the mean over these tones, each on its own odd bin near its frequency and with
-# its own seed (the second stage takes the seed after it). One tone and one seed read the SNDR at
-# -6 dBFS to within about 1 dB, which is more than the row's margin at some corners.
+# its own seed (the second stage takes the seed after it). With one tone the ideal cascade's SNDR
+# at -6 dBFS reads anywhere from 59.6 to 60.7 dB, a spread wider than the row's margin once was.
 TONES = ((0.85e6, 7), (1.0e6, 9), (1.15e6, 11))
 
 
@@ -266,7 +266,7 @@ def power_mean_db(values_db):
 
 
 def sndr_mean_db(values_db):
-    """SNDR averaged as its noise-to-signal ratio in power, so the mean of equal tones' noise."""
+    """SNDR averaged as its noise-to-signal ratio in power: for tones of one level, the SNDR of the mean noise."""
     if isinstance(values_db, (str, bytes)) or not hasattr(values_db, "__iter__"):
         raise ValueError(f"{values_db!r} is not a list of figures")
     return -power_mean_db([-spectrum.finite_number(value) for value in values_db])
