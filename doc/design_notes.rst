@@ -1498,7 +1498,8 @@ against -66.1 dBFS at tt, with the noise sources off), and INT3's and
 INT4's per-cycle gains read 0.2461 and 0.4926 against 0.2491 and 0.4961 at
 tt, with Cs3/Ci3 at 0.2466 from the corner's MIM values. We have not found
 where the rest of the 1.2 dB comes from, so the row holds at ff_cold by
-less than the figure's spread.
+less than the figure's spread. The cause was later found in the model's
+settling of INT3 (see "Extra quantization noise at ff_cold").
 
 Linear swing at ff_cold
 -----------------------
@@ -1596,7 +1597,9 @@ leakage of the first stage (dBFS)    -83.79   -84.02   -81.54   -81.56
 CPU of the model (s)                 76.3     60.8     79.3     52.3
 ===================================  =======  =======  =======  =======
 
-The samples' SNDR read 59.69 to 59.87 dB at tt and 59.79 to 60.02 dB at
+With the same model, ss_hot and ss_cold read an SNDR of 59.21 and
+59.15 dB and a dynamic range of 65.97 and 66.11 dB, with the model's CPU
+at 64.8 and 63.6 s. The samples' SNDR read 59.69 to 59.87 dB at tt and 59.79 to 60.02 dB at
 ff_cold after the repair, against 59.53 to 60.13 and 57.17 to 58.22 dB
 before. The loop's inner step now runs on plain floats with numpy's
 interpolation arithmetic (the same bits on both corners' figures), so the
