@@ -35,7 +35,7 @@ cffn ffn 0 3f
 
 * CAPACITORS AND STEP SIZE
 .param ci_side=15.58           ; each Ci1 is two of these, 1.0 pF
-.param ci_wire=30f
+.param ci_wire=32f           ; 3% bottom plate and the strap between the units
 .param cs_side=15.58           ; Cs1, 0.5 pF
 .param cs_wire=15f
 .param vstep=0.5               ; bottom-plate swing of the largest P2 step, a 1.0 V output step

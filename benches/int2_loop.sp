@@ -27,7 +27,7 @@ cffn ffn 0 3f
 
 * CAPACITORS AND STEP SIZE
 .param ci_side=11.02           ; each Ci2 is two of these, 0.5 pF
-.param ci_wire=15f
+.param ci_wire=17f           ; 3% bottom plate and the strap between the units
 .param cs_side=11.02           ; Cs2, 0.25 pF
 .param cs_wire=7.51f
 .param vstep=0.25              ; bottom-plate swing of the largest P2 step, a 0.5 V output step

@@ -57,8 +57,8 @@ cffn ffn 0 6f
 .ends nextstage
 
 * CAPACITORS AND STEP SIZE
-.param ci_side=9.8485          ; each Ci3 is two of these, 0.4 pF, exactly four times Cs3
-.param ci_wire=12f
+.param ci_side=9.8485          ; two of these make the 0.4 pF of the four Cs3 units of int3
+.param ci_wire=15f           ; 3% bottom plate and the straps of the four units in int3
 .param cs_side=6.92            ; Cs3, 0.1 pF
 .param cs_wire=3f
 .param vstep=0.4               ; bottom-plate swing of the largest P2 step, a 0.4 V output step

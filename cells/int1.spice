@@ -7,9 +7,11 @@ cbcsp CBP VSS 15f                                         ; 3% bottom plate
 cbcsn CBN VSS 15f
 
 * INTEGRATING CAPACITORS
-xcip inn I1P sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21   ; Ci1 = 1.0 pF, gain 0.5
-xcin inp I1N sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-cbcip I1P VSS 30f
+xcip1 inn I1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  ; Ci1 = two Cs1 units, 1.0 pF, gain 0.5
+xcip2 inn I1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin1 inp I1N sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin2 inp I1N sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+cbcip I1P VSS 30f                                         ; 3% bottom plate
 cbcin I1N VSS 30f
 
 * SWITCHES
@@ -27,7 +29,9 @@ xcmfb I1P I1N cmc VCM VBN P1 P1B P2 P2B VDD VSS cmfb1           ; the CMFB tail 
 * WIRE LOADS
 cwtp tpp VSS 2f
 cwtn tpn VSS 2f
-cwip inp VSS 5f                            ; OTA input routing
-cwin inn VSS 5f
+cwip inp VSS 7f                            ; OTA input routing and the strap between the Ci1 units
+cwin inn VSS 7f
+cwop I1P VSS 2f                            ; strap between the Ci1 bottom plates
+cwon I1N VSS 2f
 cwcm cmc VSS 2f
 .ends int1

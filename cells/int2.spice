@@ -7,8 +7,10 @@ cbcsp bpp VSS 7.5f                                        ; 3% bottom plate
 cbcsn bpn VSS 7.5f
 
 * INTEGRATING CAPACITORS
-xcip inn I2P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   ; Ci2 = 0.5 pF, gain 0.5
-xcin inp I2N sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip1 inn I2P sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  ; Ci2 = two Cs2 units, 0.5 pF, gain 0.5
+xcip2 inn I2P sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin1 inp I2N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin2 inp I2N sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 cbcip I2P VSS 15f
 cbcin I2N VSS 15f
 
@@ -31,7 +33,9 @@ cwtp tpp VSS 2f
 cwtn tpn VSS 2f
 cwbp bpp VSS 2f
 cwbn bpn VSS 2f
-cwip inp VSS 5f
-cwin inn VSS 5f
+cwip inp VSS 7f                            ; OTA input routing and the strap between the Ci2 units
+cwin inn VSS 7f
+cwop I2P VSS 2f                            ; strap between the Ci2 bottom plates
+cwon I2N VSS 2f
 cwcm cmc VSS 2f
 .ends int2

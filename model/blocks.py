@@ -45,6 +45,8 @@ GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
 STEPPING_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$")
 PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 CAPACITOR_NAMES = ("xcsp", "xcsn", "xcip", "xcin")
+CAPACITOR_UNIT = re.compile(r"^(xcsp|xcsn|xcip|xcin)(\d*)$")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 CLOCK_START = 4e-9              # first CLK fall of the comparator deck
 CLOCK_PERIOD = 15.625e-9
@@ -267,25 +269,33 @@ def check_operating_point(stage, figures):
 # MISMATCH SAMPLES
 
 def parent_capacitors(stage, root):
-    """Cs and Ci instance lines of a parent, as (name, parameters)."""
+    """Cs and Ci of a parent, each as the parameters of its unit instances (xcip1, xcip2, ... are units of xcip)."""
     path = root / (STAGES.get(stage) or SECOND_STAGES[stage])["parent"]
     found = {}
     for line in path.read_text().splitlines():
         words = line.split(";")[0].split()
-        if len(words) > 3 and words[0].lower() in CAPACITOR_NAMES and words[3] == "sky130_fd_pr__cap_mim_m3_1":
-            found[words[0].lower()] = " ".join(words[4:])
+        match = CAPACITOR_UNIT.match(words[0].lower()) if words else None
+        if match and len(words) > 3 and words[3] == MIM:
+            found.setdefault(match.group(1), []).append(" ".join(words[4:]))
     if sorted(found) != sorted(CAPACITOR_NAMES):
         raise SimulationError(f"{path}: expected the capacitors {', '.join(CAPACITOR_NAMES)}")
     return found
 
 
+def capacitor_units(instance, units):
+    """Lines of a capacitor's units with both plates grounded, and the ngspice expression of their sum."""
+    names = [f"{instance}_{index}" for index in range(1, len(units) + 1)]
+    lines = [f"{name} 0 0 {MIM} {parameters}" for name, parameters in zip(names, units)]
+    return lines, " + ".join(f"@c.{name}.c1[capacitance]" for name in names)
+
+
 def sample_values(header, netlist, root):
     instances, readout = [], []
     for stage in STAGES:
-        for name, parameters in parent_capacitors(stage, root).items():
-            instance = f"x{stage}_{name}"
-            instances.append(f"{instance} 0 0 sky130_fd_pr__cap_mim_m3_1 {parameters}")
-            readout.append(f"let capacitance = @c.{instance}.c1[capacitance]")
+        for name, units in parent_capacitors(stage, root).items():
+            lines, total = capacitor_units(f"x{stage}_{name}", units)
+            instances += lines
+            readout.append(f"let capacitance = {total}")
             readout.append(f'echo "{stage}_{name}_f = $&capacitance"')
     return {
         "HEADER": header,
@@ -525,12 +535,13 @@ def measure_comparator(folder, header, netlist, root, times):
 # SECOND STAGE
 
 def measure_capacitors(folder, stage, header, netlist, root, times):
-    """Nominal Cs and Ci of a parent from the kit's MIM model, the mean of both sides."""
+    """Nominal Cs and Ci of a parent from the kit's MIM model, each the sum of its units and the mean of both sides."""
     lines = [f"Knisto {stage} capacitors", f".include {header}", f".include {netlist}"]
     readout = []
-    for name, parameters in parent_capacitors(stage, root).items():
-        lines.append(f"x{name} 0 0 sky130_fd_pr__cap_mim_m3_1 {parameters}")
-        readout += [f"let capacitance = @c.x{name}.c1[capacitance]", f'echo "{name}_f = $&capacitance"']
+    for name, units in parent_capacitors(stage, root).items():
+        unit_lines, total = capacitor_units(f"x{name}", units)
+        lines += unit_lines
+        readout += [f"let capacitance = {total}", f'echo "{name}_f = $&capacitance"']
     lines += [".control", "op"] + readout + [".endc", ".end"]
     names = [f"{name}_f" for name in CAPACITOR_NAMES]
     figures, times[f"{stage}_capacitors"] = simulate(folder, f"{stage}_capacitors", "\n".join(lines) + "\n", names)

@@ -21,10 +21,10 @@ def children_cpu():
 def sample_values(header, netlist, root):
     instances, readout = [], []
     for stage in SECOND_STAGES:
-        for name, parameters in blocks.parent_capacitors(stage, root).items():
-            instance = f"x{stage}_{name}"
-            instances.append(f"{instance} 0 0 sky130_fd_pr__cap_mim_m3_1 {parameters}")
-            readout.append(f"let capacitance = @c.{instance}.c1[capacitance]")
+        for name, units in blocks.parent_capacitors(stage, root).items():
+            lines, total = blocks.capacitor_units(f"x{stage}_{name}", units)
+            instances += lines
+            readout.append(f"let capacitance = {total}")
             readout.append(f'echo "{stage}_{name}_f = $&capacitance"')
 
     # INT3 and INT4 share one OTA cell, so INT3's loop bench gives the amplifier of both.

@@ -63,7 +63,32 @@ class Decks(unittest.TestCase):
         for stage in blocks.STAGES:
             found = blocks.parent_capacitors(stage, ROOT)
             self.assertEqual(sorted(found), sorted(blocks.CAPACITOR_NAMES))
-            self.assertTrue(all("w=" in text and "l=" in text for text in found.values()))
+            self.assertTrue(all("w=" in text and "l=" in text for units in found.values() for text in units))
+
+    def test_integrating_capacitors_are_sampling_units(self):
+        expected = {"int1": 2, "int2": 2, "int3": 4, "int4": 2}
+        for stage, count in expected.items():
+            found = blocks.parent_capacitors(stage, ROOT)
+            for side in "pn":
+                self.assertEqual(len(found[f"xcs{side}"]), 1)
+                self.assertEqual(found[f"xci{side}"], found[f"xcs{side}"] * count, stage)
+
+    def test_parent_without_ci_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells"
+            path.mkdir()
+            text = (ROOT / "cells/int3.spice").read_text()
+            (path / "int3.spice").write_text("\n".join(line for line in text.splitlines()
+                                                      if not line.startswith("xcin")))
+            with self.assertRaises(blocks.SimulationError):
+                blocks.parent_capacitors("int3", Path(folder))
+
+    def test_units_are_summed(self):
+        lines, total = blocks.capacitor_units("xint3_xcip", ["w=6.92 l=6.92"] * 4)
+        self.assertEqual(len(lines), 4)
+        self.assertEqual(lines[2], "xint3_xcip_3 0 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92")
+        self.assertEqual(total.count("+"), 3)
+        self.assertIn("@c.xint3_xcip_4.c1[capacitance]", total)
 
 
 class Figures(unittest.TestCase):
