@@ -28,7 +28,7 @@ rmode mode_source mode 1k
 
 * DEVICE UNDER TEST
 xdut clk rst p1 p1b p1d p1db p2 p2b p2d p2db p2l latch p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap vdd 0 clkgen
-xdut2 clk mode rst2 p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap en2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 bias2_on vdd 0 clkgen2
+xdut2 clk mode rst2 p1_tap p1_tap_bar p1d_tap_bar p2_tap p2_tap_bar p2d_tap_bar p2l_tap en2 p1_2 p1b_2 p1d_2 p1db_2 p2_2 p2b_2 p2d_2 p2db_2 p2l_2 latch2 bias2_on clr2 clrb2 vdd 0 clkgen2
 cen2 en2 0 100f
 
 * BIAS2 ENABLE LOAD
@@ -41,6 +41,28 @@ xbp1 vdd bias2_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.5
 xbp2 vdd bias2_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp3 vdd bias2_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwbias2on bias2_on 0 5f
+
+* INTEGRATOR RESET LOAD
+* The reset gates of INT3 and INT4 with their channels on the rails, and the routes of knisto and stage2.
+xrn1 0 clr2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 0 clr2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn3 0 clr2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn4 0 clr2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp1 vdd clrb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp2 vdd clrb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp3 vdd clrb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp4 vdd clrb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwclr2 clr2 0 19f
+cwclrb2 clrb2 0 19f
+
+* POWER-ON COPY
+* A second clkgen2 on its own supply, ramped from 0 in 100 ns with CLK held high and MODE low,
+* as the wcdma bench powers up. Its taps stand at their levels with CLK high and RST2 low, so
+* any enable left high after the ramp would show on EN2, BIAS2_ON or P1_2.
+vramp vdd_ramp 0 pwl(0 0 100n {vdd})
+xpower clk_ramp 0 0 vdd_ramp 0 0 0 vdd_ramp vdd_ramp 0 en2_ramp p1_2_ramp p1b_2_ramp p1d_2_ramp p1db_2_ramp p2_2_ramp p2b_2_ramp p2d_2_ramp p2db_2_ramp p2l_2_ramp latch2_ramp bias2_on_ramp clr2_ramp clrb2_ramp vdd_ramp 0 clkgen2
+rclock_ramp vdd_ramp clk_ramp 50
+cen2_ramp en2_ramp 0 100f
 
 * GATING THAT FEEDS RST BACK
 * The real comparator, DAC gating and summing network, because RST, ENP and ENN fall
@@ -165,6 +187,7 @@ cb4b b4b 0 50f
 
 .save v(vdd_source) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(p2l) v(latch) v(rst) v(enp) v(enn)
 .save v(mode) v(en2) v(bias2_on) v(p1_2) v(p1b_2) v(p1d_2) v(p1db_2) v(p2_2) v(p2b_2) v(p2d_2) v(p2db_2) v(p2l_2) v(latch2) v(rst2) v(enp2) v(enn2)
+.save v(en2_ramp) v(bias2_on_ramp) v(p1_2_ramp) v(clr2_ramp) v(clrb2_ramp)
 
 .control
 tran 5p 175n 0 20p
@@ -406,6 +429,16 @@ echo "mode_to_bias2_rise_ns = $&mode_to_bias2_rise_ns"
 echo "bias2_off_after_p1d_ns = $&bias2_off_after_p1d_ns"
 echo "bias2_off_after_p2d_ns = $&bias2_off_after_p2d_ns"
 echo "en2_fall_after_p1d_ns = $&en2_fall_after_p1d_ns"
+
+* POWER-ON STATE
+meas tran en2_power_on_v max v(en2_ramp) from=100n to=175n
+meas tran bias2_on_power_on_v max v(bias2_on_ramp) from=100n to=175n
+meas tran p1_2_power_on_v max v(p1_2_ramp) from=100n to=175n
+meas tran clr2_power_on_v min v(clr2_ramp) from=100n to=175n
+echo "en2_power_on_v = $&en2_power_on_v"
+echo "bias2_on_power_on_v = $&bias2_on_power_on_v"
+echo "p1_2_power_on_v = $&p1_2_power_on_v"
+echo "clr2_power_on_v = $&clr2_power_on_v"
 .endc
 
 .end

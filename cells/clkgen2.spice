@@ -1,4 +1,4 @@
-.subckt clkgen2 CLK MODE RST2 P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 BIAS2_ON VDD VSS
+.subckt clkgen2 CLK MODE RST2 P1_TAP P1_TAP_BAR P1D_TAP_BAR P2_TAP P2_TAP_BAR P2D_TAP_BAR P2L_TAP EN2 P1_2 P1B_2 P1D_2 P1DB_2 P2_2 P2B_2 P2D_2 P2DB_2 P2L_2 LATCH2 BIAS2_ON CLR2 CLRB2 VDD VSS
 
 * MODE SYNCHRONISER
 * Two flip-flops on CLK falling, with their own clock buffer so that the first
@@ -47,6 +47,26 @@ xmn96 en2_bar sync2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 a
 xmp108 en2_bar sync2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN2 buffer
 xmn97 EN2 en2_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN2 buffer, the pin and the logic's input register
 xmp109 EN2 en2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ EN2 buffer, the pin and the logic's input register
+
+* POWER-ON CLEAR
+* A weak pfet charges 0.2 pF from VDD, and until it passes the inverter's threshold
+* power_on_clear holds both flip-flops and both cycle-enable latches at EN2 low. The clear
+* agrees with MODE low at every node it touches, so releasing it changes nothing. It
+* releases 170 to 400 ns after a 100 ns ramp starts (ff_cold to ss_cold) and holds until the
+* supply is past 90 % for ramps up to 1 us. Every cleared node is driven through a pass gate or
+* a keeper, so one device of each polarity overpowers it.
+xcpor power_on_charge VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; 0.2 pF
+xmp178 power_on_charge VSS VDD VDD sky130_fd_pr__pfet_01v8 l=10 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ below 1 uA of charging current, so the clear outlasts the ramp
+xmn166 power_on_clear power_on_charge VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clear buffer
+xmp179 power_on_clear power_on_charge VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clear buffer
+xmn167 power_on_clear_bar power_on_clear VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clear buffer
+xmp180 power_on_clear_bar power_on_clear VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clear buffer
+xmn168 sync1_master power_on_clear VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears flip-flop 1 master
+xmp181 sync1_slave power_on_clear_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears flip-flop 1 slave
+xmn169 sync2_master power_on_clear VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears flip-flop 2 master
+xmp182 sync2_slave power_on_clear_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears flip-flop 2 slave
+xmn170 run1 power_on_clear VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears the P1 enable latch
+xmn171 run2 power_on_clear VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears the P2 enable latch
 
 * SECOND-STAGE CYCLE ENABLE
 * The first latch takes EN2 while P2 is high and holds it through P1, so the P1 gating
@@ -200,6 +220,13 @@ xmp176 bias2_off bias2_hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0
 xmn165 BIAS2_ON bias2_off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias enable buffer, 20 um of bias2 gates
 xmp177 BIAS2_ON bias2_off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias enable buffer, 20 um of bias2 gates
 
+* INTEGRATOR RESET
+* CLR2 is high and CLRB2 low while bias2 is off, which closes the reset switches of Ci3 and Ci4.
+xmn172 CLR2 bias2_hold VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset buffer, 8 um of nfet gates in INT3 and INT4
+xmp183 CLR2 bias2_hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset buffer, 8 um of nfet gates in INT3 and INT4
+xmn173 CLRB2 bias2_off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset buffer, 16 um of pfet gates in INT3 and INT4
+xmp184 CLRB2 bias2_off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset buffer, 16 um of pfet gates in INT3 and INT4
+
 * WIRING
 cw_sync_clock_bar sync_clock_bar VSS 2f
 cw_sync_clock sync_clock VSS 2f
@@ -259,4 +286,7 @@ cw_latch2_buffer latch2_buffer VSS 2f
 cw_bias2_hold_stack1 bias2_hold_stack1 VSS 2f
 cw_bias2_hold bias2_hold VSS 2f
 cw_bias2_off bias2_off VSS 2f
+cw_power_on_charge power_on_charge VSS 2f
+cw_power_on_clear power_on_clear VSS 5f
+cw_power_on_clear_bar power_on_clear_bar VSS 3f
 .ends

@@ -1,4 +1,4 @@
-.subckt int4 I3P I3N I4P I4N VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
+.subckt int4 I3P I3N I4P I4N VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB CLR CLRB VDD VSS
 
 * SAMPLING CAPACITORS
 xcsp tpp bpp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85     ; Cs4 = 0.05 pF
@@ -7,8 +7,10 @@ cbcsp bpp VSS 1.5f                                        ; 3% bottom plate
 cbcsn bpn VSS 1.5f
 
 * INTEGRATING CAPACITORS
-xcip inn I4P sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92     ; Ci4 = 0.1 pF, gain 0.5
-xcin inp I4N sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcip1 inn I4P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85    ; Ci4 = two Cs4 units, 0.1 pF, gain 0.5
+xcip2 inn I4P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcin1 inp I4N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcin2 inp I4N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 cbcip I4P VSS 3f
 cbcin I4N VSS 3f
 
@@ -22,6 +24,16 @@ xs3n tpn inp P2 P2B VDD VSS sw_int3
 xs4p bpp VCM P2D P2DB VDD VSS sw_int3      ; bottom plates to VCM
 xs4n bpn VCM P2D P2DB VDD VSS sw_int3
 
+* RESET
+* Closed while the second stage is off, so Ci4 starts every session empty. Standard-Vt keeps
+* the open switch's leakage onto the virtual ground to tens of fA at ss_hot, nanovolts a cycle.
+* At ss_cold a plate pair near mid-rail leaves both devices barely on, so they are sized to
+* clear 0.8 V there within 0.1 us, well inside the GSM time.
+xmrnp inn CLR I4P VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrpp inn CLRB I4P VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrnn inp CLR I4N VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrpn inp CLRB I4N VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * AMPLIFIER
 xota inp inn I4P I4N cmc VBP VBPC VBNC VBN VCMB VDD VSS ota3
 xcmfb I4P I4N cmc VCM VBN P1 P1B P2 P2B VDD VSS cmfb3
@@ -31,7 +43,11 @@ cwtp tpp VSS 2f
 cwtn tpn VSS 2f
 cwbp bpp VSS 2f
 cwbn bpn VSS 2f
-cwip inp VSS 3f
-cwin inn VSS 3f
+cwip inp VSS 4f                            ; OTA input routing and the strap between the Ci4 units
+cwin inn VSS 4f
+cwop I4P VSS 1f                            ; strap between the Ci4 bottom plates
+cwon I4N VSS 1f
+cwclr CLR VSS 2f
+cwclrb CLRB VSS 2f
 cwcm cmc VSS 2f
 .ends int4

@@ -1,8 +1,8 @@
-.subckt stage2 VDD VSS I2P I2N REFP REFN VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH RST DOUT2
+.subckt stage2 VDD VSS I2P I2N REFP REFN VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB P2L LATCH RST DOUT2 CLR CLRB
 
 * INTEGRATORS
-xint3 I2P I2N cbp cbn i3p i3n VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B VDD VSS int3
-xint4 i3p i3n i4p i4n VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS int4
+xint3 I2P I2N cbp cbn i3p i3n VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B CLR CLRB VDD VSS int3
+xint4 i3p i3n i4p i4n VCM VBP VBPC VBNC VBN VCMB P1 P1B P1D P1DB P2 P2B P2D P2DB CLR CLRB VDD VSS int4
 
 * FEEDFORWARD SUM
 * The four-unit plate switches of ffsum also serve the 8-unit plates. At ss_cold they reach 2.6 kohm,
@@ -39,4 +39,6 @@ cwp2d P2D VSS 10f
 cwp2db P2DB VSS 10f
 cwp2l P2L VSS 2f
 cwlat LATCH VSS 2f
+cwclr CLR VSS 5f            ; integrator reset to both integrators
+cwclrb CLRB VSS 5f
 .ends stage2
