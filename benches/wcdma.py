@@ -115,6 +115,13 @@ cdout dout 0 100f
 cdout2 dout2 0 100f
 cen2 en2 0 100f
 
+* STATE LEFT BY A PREVIOUS SESSION
+* Ci3 and Ci4 start charged to 0.8 V of opposite signs, the worst state a previous session can
+* leave, and the reset must clear it before MODE rises. The plates stand within 0.4 V of 0 V,
+* because the supply starts at 0 V and farther out the junctions would conduct.
+.ic v(xdut.xstage2.i3p)=0.4 v(xdut.xstage2.i3n)=-0.4 v(xdut.xstage2.xint3.inn)=0 v(xdut.xstage2.xint3.inp)=0
+.ic v(xdut.xstage2.i4p)=-0.4 v(xdut.xstage2.i4n)=0.4 v(xdut.xstage2.xint4.inn)=0 v(xdut.xstage2.xint4.inp)=0
+
 * KLU takes about two thirds of Sparse's CPU time here, with the same bits (design notes).
 .options klu
 
@@ -153,6 +160,14 @@ let p_ib = 10e-6*(v(vdds) - v(ibias))
         lines += f"let {mode}_clock = 1e3*({mode}_dd - {blocks})\n"
         lines += f'echo "{mode}_clock_mw = $&{mode}_clock"\n'
     lines += f"""
+* SECOND STAGE HELD AT THE END OF THE GSM CYCLES
+let i3_held = v(xdut.xstage2.i3p) - v(xdut.xstage2.i3n)
+let i4_held = v(xdut.xstage2.i4p) - v(xdut.xstage2.i4n)
+meas tran i3_preamble find i3_held at={windows["gsm"][1]}
+meas tran i4_preamble find i4_held at={windows["gsm"][1]}
+echo "i3_preamble_v = $&i3_preamble"
+echo "i4_preamble_v = $&i4_preamble"
+
 * WAVEFORMS
 wrdata wcdma_wave.txt {saves}
 echo "timing tstart={START} period={PERIOD} ncycles={CYCLES} gsm={GSM_CYCLES} settle={SETTLE_CYCLES} vdd=$&vsupply" > wcdma_timing.txt
@@ -471,6 +486,7 @@ def main():
     write_cycles(os.path.join(folder, "wcdma_cycles.txt"), samples)
     result = figures(samples, waves, timing)
     power = read_figures(log, [f"{mode}_{name}" for mode in ("gsm", "wcdma") for name in POWER_NAMES])
+    held = read_figures(log, ["i3_preamble_v", "i4_preamble_v"])
 
     # MODEL AGREEMENT
     # The second stage's block simulations at this corner, then the model from the held states of
@@ -498,6 +514,8 @@ def main():
     for mode in ("gsm", "wcdma"):
         for name in POWER_NAMES[1:]:
             print(f"power_{mode}_{name} = {power[f'{mode}_{name}']:.4f}")
+    for name, value in held.items():
+        print(f"{name} = {value:.4f}")
     print(f"step_limit_ps = {float(step[:-1]):g}")
     print(f"cpu_s = {cpu_seconds(os.path.join(folder, 'wcdma_cpu.txt')):.1f}")
     if "startup_cycles" not in result:
