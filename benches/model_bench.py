@@ -178,6 +178,8 @@ def main():
         print(f"sndr_sample{index + 1}_db = {value:.2f}")
     print(f"int1_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int1'):.2f}")
     print(f"int2_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int2'):.2f}")
+    for name in ("int1", "int2"):
+        print(f"{name}_ratio_nominal = {figures[f'{name}_cs_f'] / figures[f'{name}_ci_f']:.5f}")
     print(f"mean_error_pct = {transistor['mean_error_pct']:.4g}")
     print(f"int1_peak_v = {transistor['int1_peak_v']:.4f}")
     print(f"int2_peak_v = {transistor['int2_peak_v']:.4f}")
