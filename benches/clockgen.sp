@@ -431,14 +431,14 @@ echo "bias2_off_after_p2d_ns = $&bias2_off_after_p2d_ns"
 echo "en2_fall_after_p1d_ns = $&en2_fall_after_p1d_ns"
 
 * POWER-ON STATE
-meas tran en2_power_on_v max v(en2_ramp) from=100n to=175n
-meas tran bias2_on_power_on_v max v(bias2_on_ramp) from=100n to=175n
-meas tran p1_2_power_on_v max v(p1_2_ramp) from=100n to=175n
-meas tran clr2_power_on_v min v(clr2_ramp) from=100n to=175n
-echo "en2_power_on_v = $&en2_power_on_v"
-echo "bias2_on_power_on_v = $&bias2_on_power_on_v"
-echo "p1_2_power_on_v = $&p1_2_power_on_v"
-echo "clr2_power_on_v = $&clr2_power_on_v"
+meas tran en2_power_on max v(en2_ramp) from=100n to=175n
+meas tran bias2_on_power_on max v(bias2_on_ramp) from=100n to=175n
+meas tran p1_2_power_on max v(p1_2_ramp) from=100n to=175n
+meas tran clr2_power_on min v(clr2_ramp) from=100n to=175n
+echo "en2_power_on_v = $&en2_power_on"
+echo "bias2_on_power_on_v = $&bias2_on_power_on"
+echo "p1_2_power_on_v = $&p1_2_power_on"
+echo "clr2_power_on_v = $&clr2_power_on"
 .endc
 
 .end
