@@ -222,8 +222,8 @@ xmp177 BIAS2_ON bias2_off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.1
 
 * INTEGRATOR RESET
 * CLR2 is high and CLRB2 low while bias2 is off, which closes the reset switches of Ci3 and Ci4.
-xmn172 CLR2 bias2_hold VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset buffer, 8 um of nfet gates in INT3 and INT4
-xmp183 CLR2 bias2_hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset buffer, 8 um of nfet gates in INT3 and INT4
+xmn172 CLR2 bias2_hold VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset buffer, 12 um of nfet gates in INT3 and INT4
+xmp183 CLR2 bias2_hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset buffer, 12 um of nfet gates in INT3 and INT4
 xmn173 CLRB2 bias2_off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset buffer, 16 um of pfet gates in INT3 and INT4
 xmp184 CLRB2 bias2_off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset buffer, 16 um of pfet gates in INT3 and INT4
 

@@ -26,13 +26,15 @@ xs4n bpn VCM P2D P2DB VDD VSS sw_int3
 
 * RESET
 * Closed while the second stage is off, so Ci4 starts every session empty. Standard-Vt keeps
-* the open switch's leakage onto the virtual ground to tens of fA at ss_hot, nanovolts a cycle.
-* At ss_cold a plate pair near mid-rail leaves both devices barely on, so they are sized to
-* clear 0.8 V there within 0.1 us, well inside the GSM time.
+* the open pass gates' leakage onto the virtual grounds to tens of fA at ss_hot, nanovolts a
+* cycle. With bias2 off the plates float, and near mid-rail at ss_cold both devices of a pass
+* gate are barely on, so the outputs are also held at VSS, where the nfets conduct fully.
 xmrnp inn CLR I4P VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrpp inn CLRB I4P VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrnn inp CLR I4N VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrpn inp CLRB I4N VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrop I4P CLR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmron I4N CLR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AMPLIFIER
 xota inp inn I4P I4N cmc VBP VBPC VBNC VBN VCMB VDD VSS ota3
