@@ -1515,3 +1515,162 @@ an interpolated crossing. At ss_hot int1_loop and int2_loop read 0.8321 and
 0.8351 V against 0.8314 and 0.8339 V from the crossing, and int3_loop and
 int4_loop at ff_cold read 1.316 and 1.318 V (``signoff sim`` of each bench at
 that corner).
+
+Second-stage reset and power-on clear
+-------------------------------------
+
+INT3 and INT4 now start every WCDMA session empty. Each side of Ci3 and Ci4
+has a pass gate across it (nfet 2 um, pfet 4 um, both standard-Vt at
+0.15 um), and each integrator output has an nfet of 1 um to VSS. All of
+them are closed while bias2 is off and open while the second stage runs.
+clkgen2 forms the control from BIAS2_ON, which rises with EN2 and falls
+only after every phase of the last enabled cycle has ended, so the reset
+never cuts the last cycle's decision or integration.
+
+==========  ============================  ===========================================
+cell        new ports                     meaning
+==========  ============================  ===========================================
+clkgen2     CLR2 CLRB2, before VDD VSS    reset control, CLR2 high while bias2 is off
+stage2      CLR CLRB, last                routed to int3 and int4
+int3, int4  CLR CLRB, before VDD VSS      CLR high closes the reset
+==========  ============================  ===========================================
+
+The open reset leaks onto the virtual grounds only through the pass gates.
+Operating points at ss_hot with 0.4 V across one pass gate put its leakage
+below 0.1 pA for every size tried (0.42/0.5 um, and 1 to 4 um at 0.15 um),
+which moves Ci4 by less than 20 nV a cycle. The nfets to VSS load only the
+OTA outputs.
+
+The MODE synchroniser has a power-on clear in clkgen2. A pfet of
+0.42/10 um charges a 0.2 pF MIM from VDD, and until that node passes the
+threshold of its inverter both flip-flops and both cycle-enable latches are
+held at the state they have with MODE low, so EN2, BIAS2_ON and every
+second-stage phase stay low. The clear agrees with MODE low at every node
+it touches, so its release changes nothing, and it loads neither CLK nor
+the first stage's taps (benches/clkgen2_load.inc is unchanged). With a
+100 ns ramp it releases 170 ns (ff_cold), 250 ns (tt) and 400 ns (ss_cold)
+after the ramp starts. For ramps up to 1 us it holds until the supply is
+past 90 % of its final value at every corner. A slower ramp releases it
+early, and then the synchroniser clocks in MODE low within two CLK falls,
+as before. These times come from a deck of the charging branch alone.
+
+The clockgen bench has a second clkgen2 on its own supply, ramped from 0 V
+in 100 ns with CLK held high and MODE low as in the wcdma bench, and prints
+the largest EN2, BIAS2_ON and P1_2 and the lowest CLR2 after the ramp
+(``signoff sim signoff/knisto.toml clockgen --corner CORNER``, commit
+dd41681):
+
+=========================  ========  ========  ========
+figure                     tt        ss_cold   ff_cold
+=========================  ========  ========  ========
+en2_power_on_v             2.2e-5    2.0e-5    1.5e-5
+bias2_on_power_on_v        2.2e-5    2.0e-5    1.5e-5
+p1_2_power_on_v            2.4e-5    2.2e-5    1.8e-5
+clr2_power_on_v            1.800     1.620     1.980
+mode_to_en2_rise_ns        20.21     20.47     20.08
+stage2_gap_ns              0.624     1.165     0.484
+gap_ns (row clock_gap)     0.359     0.447     0.249
+lag_ns (row clock_lag)     0.168     0.276     0.140
+=========================  ========  ========  ========
+
+The first stage's figures agree within 1 ps with the table in "Second-stage
+clock generator and bias2 beside stage1".
+
+The wcdma bench now starts with Ci3 and Ci4 charged to 0.8 V of opposite
+signs (``.ic`` on both plates, within 0.4 V of 0 V because the supply
+starts at 0 V)
+and prints I3 and I4 at the end of the GSM cycles (i3_preamble_v,
+i4_preamble_v).
+
+Pass gates alone
+~~~~~~~~~~~~~~~~
+
+The first reset had only the pass gates across the capacitors. With bias2
+off the OTA outputs and virtual grounds float, and the pass gates equalise
+each side but leave the two sides apart. A shortened copy of the wcdma deck
+(its 16 GSM cycles and 4 more, headers built like signoff's for each corner)
+read Ci3 at 2.7e-6 V (ff_cold) and 5.5e-6 V (ss_hot) at the end of the GSM
+cycles, but 21.7 mV at ss_cold, where the plates sat near mid-rail and both
+devices of each gate were barely on. I3 and I4 still read 0.70 to 0.78 V
+and -0.67 to -0.78 V on the floating nodes. In the wcdma run at tt (commit
+a86e249) they read 0.659 and -0.685 V, the start-up peaks read int3_peak_v
+0.646 and int4_peak_v 0.689, and every row held.
+
+The nfets from the outputs to VSS fix both. The outputs and, through the
+pass gates, the virtual grounds are pulled to 0 V, where the nfets conduct
+fully. The same shortened deck at ss_cold read Ci3 at -3.7e-9 V and I3 at
+4.2e-6 V at the end of the GSM cycles.
+
+Results at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+The shortened deck (commit dd41681) gave these figures at the end of the
+GSM cycles, and EN2's largest value from the end of the ramp to MODE's rise:
+
+=================================  ========  ========  ========
+figure (V, ns)                     ss_cold   ss_hot    ff_cold
+=================================  ========  ========  ========
+Ci3 at the start                   0.800     0.795     0.796
+Ci3 at the end of the GSM cycles   -3.7e-9   3.6e-8    -3.6e-9
+Ci4 at the end of the GSM cycles   5.9e-9    -1.7e-8   1.3e-8
+I3 at the end of the GSM cycles    4.2e-6    9.9e-6    3.0e-6
+EN2 before MODE rises              5.4e-5    4.8e-5    8.5e-5
+power-on clear released            397       411       175
+=================================  ========  ========  ========
+
+The wcdma bench at tt (``signoff sim signoff/wcdma.toml wcdma --corner
+tt``, commit dd41681, with the clocked block decks tying CLR low and CLRB
+high) read i3_preamble_v 5.9e-6 and i4_preamble_v -5.9e-6, int3_peak_v
+0.533, int4_peak_v 0.443, startup_cycles 13, stage2_mean_error_pct 0.574,
+interstage_gain 0.9626 (error 3.74 %), 5.700 mW in WCDMA mode and
+4.570 mW in GSM mode. Every row it feeds held except wcdma_model_agreement,
+which read 10.69 % against the 10 % row.
+
+Model agreement and the start cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run with the outputs held at VSS landed in another quarter-reference
+pattern than the run with pass gates alone (int3_rms_transistor_v 0.1591
+against 0.1630, 53.5 % of the bits equal against 71 %). Its fits of the
+held states match the earlier run's within 0.5 % (run_int3_cycle_gain
+0.2482 against 0.2484, run_int4_cycle_gain 0.4753 against 0.4758), so the
+integrators behave the same and only the pattern moved.
+
+We recomputed the figure from both runs' cycle records with the same block
+figures, starting the model at each cycle from the 37th to the 47th after
+the mode change instead of the 41st. It spans 0.4 to 8.7 % for the run with
+pass gates alone and 1.8 to 11.4 % for the final run. The row's figure
+therefore depends on which cycle of a repeating pattern the model starts
+from as much as on the cells, and at tt it now misses. The row is not
+changed here.
+
+Integrating capacitors from sampling units
+------------------------------------------
+
+Every Ci is now built from copies of its own Cs: Ci1 and Ci2 are two units
+of Cs1 and Cs2, Ci3 four units of Cs3 and Ci4 two units of Cs4. The kit's
+perimeter term and edge shift then scale both capacitors alike, so the
+nominal Cs/Ci is exactly 0.5 or 0.25 at every corner, where the single
+devices moved Cs3/Ci3 from 0.2504 (tt) to 0.2529 (ss) and 0.2466 (ff_cold).
+Only mismatch moves it now. Each
+cell keeps the 3 % bottom plate and adds wire loads for the straps between
+the units (2 to 3 fF on the OTA inputs and 1 to 3 fF on the outputs).
+
+The block decks find a parent's capacitors by name, and they now sum the
+units (xcip1, xcip2 and so on) of each. The nominal ratios at tt read
+int1_ratio_nominal and int2_ratio_nominal 0.50000 (``signoff sim
+signoff/knisto.toml model --corner tt``, commit dd41681), and
+int3_ratio_nominal 0.25000 and int4_ratio_nominal 0.50000 (``signoff sim
+signoff/wcdma.toml wcdma_model --corner tt``, commit dd41681, with the
+clocked block decks tying CLR low and CLRB high). The mismatch samples of
+INT1 read 0.49965 to 0.49999 and those of INT2 0.49983 to 0.50011. Both
+model benches met all their rows at tt (peak_sndr 82.33 dB, dynamic_range
+89.05 dB, model_agreement 1.787 %, wcdma_model_sndr 59.23 dB,
+wcdma_model_dynamic_range 65.87 dB). The other corners were not run.
+
+The loop benches carry the new bottom-plate straps in ci_wire. Their
+fixture builds Ci from two units, so int3_loop keeps two 9.85 um units for
+the 0.4 pF of int3's four. At tt the four loop benches read pm_deg 66.9,
+68.7, 78.0 and 78.6, cm_pm_deg 75.8, 68.2, 77.6 and 68.4 and linear_swing_v
+1.062 to 1.065 (``signoff sim`` of each at tt, commit dd41681 for the
+fixtures).
