@@ -1574,7 +1574,10 @@ lag_ns (row clock_lag)     0.168     0.276     0.140
 =========================  ========  ========  ========
 
 The first stage's figures agree within 1 ps with the table in "Second-stage
-clock generator and bias2 beside stage1".
+clock generator and bias2 beside stage1". The same deck at tt with the six
+clear devices taken out of clkgen2 read en2_power_on_v and
+bias2_on_power_on_v 1.8 and clr2_power_on_v 3.5e-7: without the clear this
+ramp powers the synchroniser up with EN2 high and the reset open.
 
 The wcdma bench now starts with Ci3 and Ci4 charged to 0.8 V of opposite
 signs (``.ic`` on both plates, within 0.4 V of 0 V because the supply
