@@ -54,7 +54,7 @@ xmp109 EN2 en2_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.
 * agrees with MODE low at every node it touches, so releasing it changes nothing. It
 * releases 170 to 400 ns after a 100 ns ramp starts (ff_cold to ss_cold) and holds until the
 * supply is past 90 % for ramps up to 1 us. Every cleared node is driven through a pass gate or
-* a keeper, so one device of each polarity overpowers it.
+* a keeper, so a single clear device overpowers it.
 xcpor power_on_charge VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10     ; 0.2 pF
 xmp178 power_on_charge VSS VDD VDD sky130_fd_pr__pfet_01v8 l=10 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ below 1 uA of charging current, so the clear outlasts the ramp
 xmn166 power_on_clear power_on_charge VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clear buffer
