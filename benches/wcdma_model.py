@@ -84,6 +84,8 @@ def main():
     for key in cascade_model.CYCLE_KEYS:
         if cycle is not None:
             print(f"{key} = {cycle[key]:.5f}")
+    for key in blocks.PHASE_KEYS:
+        print(f"{key} = {figures[key]:.3f}")
     weights = figures["ff2_weights_nominal"]
     print(f"ff2_weight_i3 = {weights[1]:.4f}")
     print(f"ff2_weight_i4 = {weights[2]:.4f}")

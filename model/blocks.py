@@ -538,19 +538,155 @@ def measure_capacitors(folder, stage, header, netlist, root, times):
             f"{stage}_ci_f": (figures["xcip_f"] + figures["xcin_f"]) / 2}
 
 
-# Phase edges of the second stage (ns from CLK rising, 50 % points), as the whole circuit runs them
-# at tt: P1_2 waits for RST2 and starts late, and P2_2 runs on past the next CLK rise.
-CLOCKED_PHASES = {"p1": (2.28, 8.69), "p1d": (2.40, 8.80), "p2": (9.48, 16.37), "p2d": (9.64, 16.56)}
-CLOCKED_EDGE_NS = 0.13
+# Phase edges of the second stage at the corner, read from the clock generator bench's circuit:
+# clkgen and clkgen2 with their switch loads and the gating that feeds RST and RST2 back.
+EDGE_BENCH = "benches/clockgen.sp"
+EDGE_CYCLES = (5, 6, 7)         # enabled cycles of that bench whose P1_2 waits for RST2
+EDGE_CLOCK_START = 1e-9         # first CLK rise of that bench
+EDGE_SPREAD_NS = 0.1
+EDGE_PHASES = ("p1", "p1d", "p2", "p2d", "p2l")
+EDGE_NETS = ("p1_2", "p1b_2", "p1d_2", "p1db_2", "p2_2", "p2b_2", "p2d_2", "p2db_2")
 CLOCKED_WARMUP = 8              # cycles before the fit, for the CMFB's refresh
 CLOCKED_FITTED = 32
-CLOCKED_INPUT_CHANGE_NS = 11.0  # in P2, while the input plates are off the source
-CLOCKED_DECISION_NS = (9.10, 17.00)  # comparator outputs part after LATCH2 rises and rest again after P2D
-CLOCKED_HELD_NS = 8.59          # held state, 0.1 ns before P1 falls, as the next stage samples it
+CLOCKED_INPUT_DELAY_NS = 2.2    # after P1D falls, while the input plates are off the source
+CLOCKED_LATCH_DELAY_NS = 0.41   # comparator outputs part this long after P1 falls
+CLOCKED_RELEASE_DELAY_NS = 0.44  # and rest again this long after P2D falls
 CLOCKED_SOURCE_OHM = 1000       # about the closed-loop output resistance of the driving OTA in its hold phase
 CLOCKED_STEP = "20p"
 CLOCKED_SEED = 3
 
+# INT3 and INT4 instances of the clocked runs, in one place for their port lists
+PHASE_PORTS = "vcm vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b"
+INTEGRATOR_LINES = {
+    "int3": "{name} {inp} {inn} cbp cbn {outp} {outn} " + PHASE_PORTS + " vdd 0 int3",
+    "int4": "{name} {inp} {inn} {outp} {outn} " + PHASE_PORTS + " p2d p2db vdd 0 int4",
+}
+
+
+def integrator_line(stage, name, inputs, outputs):
+    return INTEGRATOR_LINES[stage].format(name=name, inp=inputs[0], inn=inputs[1], outp=outputs[0], outn=outputs[1])
+
+
+# PHASE EDGES
+
+def edge_deck(header, netlist, root):
+    """The clock generator bench's circuit with its waveforms written out instead of its measures."""
+    lines = Path(root / EDGE_BENCH).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.split()[:1] and line.split()[0].lower() in (".save", ".control", ".end"):
+            break
+        body.append(line)
+    text = "\n".join(body)
+    if not re.search(r"^xdut2 .* clkgen2$", text, re.M) or not re.search(r"^xdut .* clkgen$", text, re.M):
+        raise SimulationError(f"{EDGE_BENCH}: expected the instances xdut of clkgen and xdut2 of clkgen2")
+    nets = ("vdd_source", "clk") + EDGE_NETS + ("p2l_2",)
+    saves = " ".join(f"v({net})" for net in nets)
+    stop = EDGE_CLOCK_START + (EDGE_CYCLES[-1] + 2) * CLOCK_PERIOD
+    deck = ["Knisto second-stage phase edges", f".include {header}", f".include {netlist}", text, "",
+            f".save {saves}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            f"tran 5p {stop:.6g} 0 {CLOCKED_STEP}", f"wrdata edges.txt {saves}",
+            "let points = length(time)", 'echo "points = $&points"', ".endc", ".end"]
+    return "\n".join(deck) + "\n", ["time"] + [f"v({net})" for net in nets]
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def phase_edges(waves, cycles=EDGE_CYCLES):
+    """50 % rise and fall of each second-stage phase in ns from the CLK rise of its cycle, averaged
+    over cycles, and the slowest 10-90 % edge of the phases and their complements."""
+    time = waves["time"]
+    supply = float(np.median(waves["v(vdd_source)"]))
+    if not supply > 1.0:
+        raise SimulationError(f"phase edges: supply reads {supply} V")
+    clock_rises = crossings(time, waves["v(clk)"], supply / 2, True)
+    per_cycle = {name: [] for name in EDGE_PHASES}
+    for cycle in cycles:
+        nominal = EDGE_CLOCK_START + cycle * CLOCK_PERIOD
+        near = clock_rises[np.abs(clock_rises - nominal) < 1e-9]
+        if near.size != 1:
+            raise SimulationError(f"phase edges: {near.size} CLK rises near {nominal * 1e9:.3f} ns")
+        start = near[0]
+        for name in EDGE_PHASES:
+            values = waves[f"v({name}_2)"]
+            rises = crossings(time, values, supply / 2, True)
+            rises = rises[(rises > start) & (rises < start + CLOCK_PERIOD)]
+            if rises.size != 1:
+                raise SimulationError(f"phase edges: {name}_2 rises {rises.size} times in cycle {cycle}")
+            falls = crossings(time, values, supply / 2, False)
+            falls = falls[falls > rises[0]]
+            if falls.size == 0 or falls[0] > rises[0] + CLOCK_PERIOD:
+                raise SimulationError(f"phase edges: {name}_2 does not fall after its rise in cycle {cycle}")
+            per_cycle[name].append(((rises[0] - start) * 1e9, (falls[0] - start) * 1e9))
+    result = {}
+    for name, pairs in per_cycle.items():
+        pairs = np.array(pairs)
+        spread = float(np.max(np.ptp(pairs, axis=0)))
+        if spread > EDGE_SPREAD_NS:
+            raise SimulationError(f"phase edges: {name}_2 moves by {spread * 1e3:.0f} ps from cycle to cycle")
+        result[name] = tuple(float(value) for value in pairs.mean(axis=0))
+
+    # slowest edge over the same cycles
+    begin = EDGE_CLOCK_START + cycles[0] * CLOCK_PERIOD
+    end = EDGE_CLOCK_START + (cycles[-1] + 1) * CLOCK_PERIOD
+    slowest = 0.0
+    for net in EDGE_NETS:
+        values = waves[f"v({net})"]
+        for rising in (True, False):
+            low = crossings(time, values, 0.1 * supply, rising)
+            high = crossings(time, values, 0.9 * supply, rising)
+            first, last = (low, high) if rising else (high, low)
+            for middle in crossings(time, values, supply / 2, rising):
+                if begin <= middle < end:
+                    before, after = first[first <= middle], last[last >= middle]
+                    if before.size == 0 or after.size == 0:
+                        raise SimulationError(f"phase edges: {net} has a partial edge at {middle * 1e9:.3f} ns")
+                    slowest = max(slowest, after[0] - before[-1])
+    if not 0 < slowest < 1e-9:
+        raise SimulationError(f"phase edges: slowest 10-90 % edge reads {slowest * 1e9:.3f} ns")
+    result["edge_10_90"] = slowest * 1e9
+    return result
+
+
+def check_phases(phases):
+    """The order that the clocked decks rely on; times in ns from CLK rising."""
+    period = CLOCK_PERIOD * 1e9
+    p1, p1d, p2, p2d = (phases[name] for name in ("p1", "p1d", "p2", "p2d"))
+    order = [p1[0] <= p1d[0], p1[1] <= p1d[1], p1d[1] < p2[0], p2[0] <= p2d[0], p2[1] <= p2d[1],
+             p2d[1] < p1[0] + period, p1[1] + CLOCKED_LATCH_DELAY_NS < p2d[0],
+             p1d[1] + CLOCKED_INPUT_DELAY_NS < p1d[0] + period]
+    if not all(order):
+        raise SimulationError(f"phase edges out of order: {phases}")
+
+
+def measure_phases(folder, header, netlist, root, times):
+    text, columns = edge_deck(header, netlist, root)
+    _, times["phase_edges"] = simulate(folder, "phase_edges", text, ["points"])
+    try:
+        waves = records.read_waves(Path(folder) / "phase_edges" / "edges.txt", columns, min_rows=100)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    phases = phase_edges(waves)
+    check_phases(phases)
+    return phases
+
+
+PHASE_KEYS = tuple(f"{name}_2_{edge}_ns" for name in EDGE_PHASES for edge in ("rise", "fall")) + ("phase_edge_10_90_ns",)
+
+
+def phase_figures(phases):
+    result = {}
+    for name in EDGE_PHASES:
+        result[f"{name}_2_rise_ns"], result[f"{name}_2_fall_ns"] = phases[name]
+    result["phase_edge_10_90_ns"] = phases["edge_10_90"]
+    return result
+
+
+# CLOCKED RUNS
 
 def clocked_sequence(stage):
     """Input level X and reference sign Y of each cycle, chosen so the ideal state stays within 0.45 V.
@@ -580,15 +716,15 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time * 1e-9:.6g} {level}" for time, level in points) + ")"
 
 
-def clocked_phase(name, count, high="{vdd}", low=0):
-    """A phase with real edges; every phase starts high so that the operating point ties the
-    OTA inputs to VCM, and P2 and P2D leave that start 0.2 ns in."""
-    half = CLOCKED_EDGE_NS / 2
+def clocked_phase(name, count, phases, high="{vdd}", low=0):
+    """A phase with the corner's edges; every phase starts high so that the operating point ties
+    the OTA inputs to VCM, and P2, P2D and P2L leave that start 0.2 ns in."""
+    half = phases["edge_10_90"] / 0.8 / 2
     period = CLOCK_PERIOD * 1e9
-    rise, fall = CLOCKED_PHASES[name]
+    rise, fall = phases[name]
     points = [(0, high)]
     first = 0
-    if name in ("p2", "p2d"):
+    if name in ("p2", "p2d", "p2l"):
         points += [(0.2 - half, high), (0.2 + half, low)]
     else:
         points += [(fall - half, high), (fall + half, low)]
@@ -610,54 +746,72 @@ def clocked_levels(values, change_ns, edge_ns=0.2):
     return points
 
 
-def clocked_deck(stage, header, netlist, root):
+def clocked_deck(stage, header, netlist, root, phases):
+    """INT3 or INT4 with its switches, clocked with the corner's phase edges and loaded as in stage2.
+
+    INT3 drives INT4's sampling switches and Cs4 and the summing array's I3 plates, INT4 the
+    array's I4 plates. In the INT4 run a source through CLOCKED_SOURCE_OHM stands in for INT3."""
     inputs, signs = clocked_sequence(stage)
+    if stage == "int4":
+        # signs that only toggle the DAC enables, so the array's reset runs as in the circuit
+        signs = [1.0 if cycle % 2 else -1.0 for cycle in range(len(inputs))]
     count = len(inputs)
     period = CLOCK_PERIOD * 1e9
     stop = count * period
-    lines = [f"Knisto {stage} clocked with its own switches", f".include {header}", f".include {netlist}",
-             f".include {root / SECOND_STAGES[stage]['parent']}", "", ".param vcm={vdd/2}", "",
+    lines = [f"Knisto {stage} clocked with its own switches and loads", f".include {header}", f".include {netlist}",
+             f".include {root / SECOND_STAGES['int3']['parent']}", f".include {root / SECOND_STAGES['int4']['parent']}",
+             "", ".param vcm={vdd/2}", "",
              "* SUPPLY, REFERENCES AND BIAS",
              "vdd vdd 0 {vdd}", "vcm vcms 0 {vcm}", "rcm vcms vcm 20",
              "vrp refps 0 {vcm+0.5}", "rrp refps refp 20", "vrn refns 0 {vcm-0.5}", "rrn refns refn 20",
              "ibias 0 ibias 10u", "rbias ibias 0 10meg",
              "xbias ibias nbp nbpc nbnc nbn ncmb vdd 0 bias                 ; IBIAS diode, as in the circuit",
              "xbias2 ibias vdd vbp vbpc vbnc vbn vcmb vdd 0 bias2", "", "* PHASES"]
-    phases = ("p1", "p1d", "p2", "p2d")
-    for name in phases:
-        lines.append(f"v{name} {name} 0 {clocked_phase(name, count)}")
-        lines.append(f"v{name}b {name}b 0 {clocked_phase(name, count, high=0, low='{vdd}')}")
+    for name in ("p1", "p1d", "p2", "p2d"):
+        lines.append(f"v{name} {name} 0 {clocked_phase(name, count, phases)}")
+        lines.append(f"v{name}b {name}b 0 {clocked_phase(name, count, phases, high=0, low='{vdd}')}")
+    lines.append(f"vp2l p2l 0 {clocked_phase('p2l', count, phases)}")
 
     # Input around VCM through the driving OTA's output resistance
-    points = clocked_levels(inputs, CLOCKED_INPUT_CHANGE_NS)
+    source = ("xp", "xn") if stage == "int3" else ("i3p", "i3n")
+    points = clocked_levels(inputs, phases["p1d"][1] + CLOCKED_INPUT_DELAY_NS)
     lines += ["", "* INPUT",
               "vxp xps 0 " + _pwl([(time, f"{{vcm+{level / 2:.6g}}}") for time, level in points]),
               "vxn xns 0 " + _pwl([(time, f"{{vcm-{level / 2:.6g}}}") for time, level in points]),
-              f"rxp xps xp {CLOCKED_SOURCE_OHM}", f"rxn xns xn {CLOCKED_SOURCE_OHM}",
-              "cxp xp 0 10f", "cxn xn 0 10f", ""]
+              f"rxp xps {source[0]} {CLOCKED_SOURCE_OHM}", f"rxn xns {source[1]} {CLOCKED_SOURCE_OHM}",
+              f"cxp {source[0]} 0 10f", f"cxn {source[1]} 0 10f", ""]
 
-    common = "vcm vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b"
+    # The comparator outputs rest high and one falls with the decision; OUTN low is a positive bit.
+    begin = phases["p1"][1] + CLOCKED_LATCH_DELAY_NS
+    end = phases["p2d"][1] + CLOCKED_RELEASE_DELAY_NS
+    rows = {"outp": [(0, "{vdd}")], "outn": [(0, "{vdd}")]}
+    for cycle, sign in enumerate(signs):
+        low = "outn" if sign > 0 else "outp"
+        start = cycle * period
+        rows[low] += [(start + begin, "{vdd}"), (start + begin + 0.1, 0),
+                      (start + end, 0), (start + end + 0.1, "{vdd}")]
+    lines += ["* REFERENCE SIGNS"] + [f"v{name} {name} 0 {_pwl(points)}" for name, points in rows.items()]
+    lines += ["xdac outp outn p2d refp refn cbp cbn enp enn vdd 0 dac", "cwcbp cbp 0 5f", "cwcbn cbn 0 5f", ""]
+
+    lines.append("* INTEGRATORS")
     if stage == "int3":
-        # The comparator outputs rest high and one falls with the decision; OUTN low is a positive bit.
-        begin, end = CLOCKED_DECISION_NS
-        rows = {"outp": [(0, "{vdd}")], "outn": [(0, "{vdd}")]}
-        for cycle, sign in enumerate(signs):
-            low = "outn" if sign > 0 else "outp"
-            start = cycle * period
-            rows[low] += [(start + begin, "{vdd}"), (start + begin + 0.1, 0),
-                          (start + end, 0), (start + end + 0.1, "{vdd}")]
-        lines += ["* REFERENCE SIGNS"] + [f"v{name} {name} 0 {_pwl(points)}" for name, points in rows.items()]
-        lines += ["xdac outp outn p2d refp refn cbp cbn enp enn vdd 0 dac",
-                  f"xdut xp xn cbp cbn outp_i outn_i {common} vdd 0 int3",
-                  "cwcbp cbp 0 5f", "cwcbn cbn 0 5f", "cwop outp_i 0 10f", "cwon outn_i 0 10f"]
+        lines.append(integrator_line("int3", "xdut", ("xp", "xn"), ("i3p", "i3n")))
+        lines.append(integrator_line("int4", "xload", ("i3p", "i3n"), ("i4p", "i4n")))
+        plates = "xp xn"
     else:
-        lines += [f"xdut xp xn outp_i outn_i {common} p2d p2db vdd 0 int4",
-                  "cwop outp_i 0 5f", "cwon outn_i 0 5f"]
+        lines.append(integrator_line("int4", "xdut", ("i3p", "i3n"), ("i4p", "i4n")))
+        plates = "vcm vcm"
+    lines += ["cwi3p i3p 0 10f", "cwi3n i3n 0 10f", "cwi4p i4p 0 5f", "cwi4n i4n 0 5f", "",
+              "* SUMMING ARRAY",
+              f"xsum enp enn p2l p1 p1b vcm {plates} i3p i3n i4p i4n pxp pxn pap pan pbp pbn sp sn rst vdd 0 ffsum",
+              "xcap sp sn pxp pxn pap pan pbp pbn 0 ffcap2"]
 
+    output = "i3" if stage == "int3" else "i4"
+    held = phases["p1d"][1]
     lines += ["", ".options klu", "", ".control", f"tran 10p {stop * 1e-9:.6g} 0 {CLOCKED_STEP}",
-              "let differential = v(outp_i) - v(outn_i)", "let common = v(outp_i) + v(outn_i)"]
+              f"let differential = v({output}p) - v({output}n)", f"let common = v({output}p) + v({output}n)"]
     for cycle in range(count):
-        time = (cycle * period + CLOCKED_HELD_NS) * 1e-9
+        time = (cycle * period + held) * 1e-9
         lines.append(f"meas tran held{cycle} find differential at={time:.6g}")
         lines.append(f"meas tran cm{cycle} find common at={time:.6g}")
     lines += ["meas tran vcm_held avg v(vcm) from=0 to=1n", ".endc", ".end"]
@@ -707,9 +861,10 @@ def fit_cycles(states, inputs, signs=None, carry=False):
             "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
-def measure_clocked(folder, stage, header, netlist, root, times):
-    """Per-cycle gains and leak of INT3 or INT4 with its switches, phases and CMFB, clocked."""
-    text, names, inputs, signs = clocked_deck(stage, header, netlist, root)
+def measure_clocked(folder, stage, header, netlist, root, times, phases):
+    """Per-cycle gains and leak of INT3 or INT4 with its switches, phases, CMFB and loads, clocked,
+    read when P1D falls."""
+    text, names, inputs, signs = clocked_deck(stage, header, netlist, root, phases)
     figures, times[f"{stage}_clocked"] = simulate(folder, f"{stage}_clocked", text, names)
     count = len(inputs)
     held = np.array([figures[f"held{cycle}"] for cycle in range(count)])
@@ -734,12 +889,14 @@ def measure_second_stage(folder, header, netlist, root):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     times, result = {}, {}
+    phases = measure_phases(folder, header, netlist, root, times)
+    result.update(phase_figures(phases))
     for stage in SECOND_STAGES:
         values, vstep = stage_decks(stage, header, netlist, root)
         result.update(measure_loop(folder, stage, values, vstep, root, times))
         result.update(measure_gain(folder, stage, values, root, times))
         result.update(measure_capacitors(folder, stage, header, netlist, root, times))
-        result.update(measure_clocked(folder, stage, header, netlist, root, times))
+        result.update(measure_clocked(folder, stage, header, netlist, root, times, phases))
     return result, times
 
 

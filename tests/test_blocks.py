@@ -139,6 +139,82 @@ class Search(unittest.TestCase):
         self.assertEqual(select[1::2], [0.0, 0.0, 1.0, 1.0, 0.0])
 
 
+# phase edges in ns from CLK rising, near those of the clock generator bench at tt
+PHASES = {"p1": (2.25, 8.65), "p1d": (2.32, 8.79), "p2": (9.47, 16.38), "p2d": (9.58, 16.52), "p2l": (13.24, 16.16),
+          "edge_10_90": 0.18}
+
+
+def phase_waves(phases, cycles=9, supply=1.8, shift_ns=None):
+    """Waveforms of the edge deck with the given 50 % edges and 10-90 % edge time, CLK rising at
+    1 ns plus whole periods. shift_ns moves P1D_2's fall in one cycle."""
+    period = blocks.CLOCK_PERIOD * 1e9
+    time = np.arange(0, (cycles + 2) * period, 0.005)
+    ramp = phases["edge_10_90"] / 0.8
+
+    def pulse(rise, fall, delays=None):
+        level = np.zeros_like(time)
+        for cycle in range(cycles + 1):
+            start = 1.0 + cycle * period
+            late = (delays or {}).get(cycle, 0.0)
+            up = np.clip((time - (start + rise) + ramp / 2) / ramp, 0, 1)
+            down = np.clip((time - (start + fall + late) + ramp / 2) / ramp, 0, 1)
+            level = np.maximum(level, np.minimum(up, 1 - down))
+        return supply * level
+
+    waves = {"time": time * 1e-9, "v(vdd_source)": np.full(time.size, supply), "v(clk)": pulse(0.0, period / 2)}
+    for name in blocks.EDGE_PHASES:
+        delays = {6: shift_ns} if (shift_ns and name == "p1d") else None
+        waves[f"v({name}_2)"] = pulse(*phases[name], delays)
+    for name in ("p1", "p1d", "p2", "p2d"):
+        waves[f"v({name}b_2)"] = supply - waves[f"v({name}_2)"]
+    return waves
+
+
+class PhaseEdges(unittest.TestCase):
+    def test_known_edges_read_back(self):
+        phases = blocks.phase_edges(phase_waves(PHASES))
+        for name in blocks.EDGE_PHASES:
+            for found, expected in zip(phases[name], PHASES[name]):
+                self.assertAlmostEqual(found, expected, delta=0.005, msg=name)
+        self.assertAlmostEqual(phases["edge_10_90"], 0.18, delta=0.01)
+        blocks.check_phases(phases)
+
+    def test_edge_that_moves_between_cycles_fails(self):
+        with self.assertRaises(blocks.SimulationError):
+            blocks.phase_edges(phase_waves(PHASES, shift_ns=0.3))
+
+    def test_missing_pulse_fails(self):
+        waves = phase_waves(PHASES)
+        waves["v(p2d_2)"] = np.zeros_like(waves["time"])
+        with self.assertRaises(blocks.SimulationError):
+            blocks.phase_edges(waves)
+
+    def test_swapped_phases_fail_the_order(self):
+        for first, second in (("p1", "p1d"), ("p2", "p2d")):
+            swapped = dict(PHASES, **{first: PHASES[second], second: PHASES[first]})
+            with self.assertRaises(blocks.SimulationError, msg=first):
+                blocks.check_phases(swapped)
+
+    def test_overlapping_phases_fail_the_order(self):
+        with self.assertRaises(blocks.SimulationError):
+            blocks.check_phases(dict(PHASES, p2=(8.7, 16.38)))
+
+    def test_held_state_is_read_as_p1d_falls(self):
+        text = blocks.clocked_deck("int4", "header", "netlist", Path("."), PHASES)[0]
+        times = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran held")]
+        period = blocks.CLOCK_PERIOD
+        np.testing.assert_allclose(times, [cycle * period + 8.79e-9 for cycle in range(len(times))], rtol=1e-6)
+
+    def test_clocked_decks_carry_the_real_loads(self):
+        for stage in ("int3", "int4"):
+            lines = blocks.clocked_deck(stage, "header", "netlist", Path("."), PHASES)[0].splitlines()
+            cells = [line.split()[-1] for line in lines if line.startswith("x")]
+            self.assertIn("ffsum", cells)
+            self.assertIn("ffcap2", cells)
+            self.assertIn("int4", cells)
+            self.assertEqual(cells.count("int3"), 1 if stage == "int3" else 0)
+
+
 class ClockedFit(unittest.TestCase):
     @staticmethod
     def integrate(stage, gain, ref_gain=0.0, leak=0.0, offset=0.0):
@@ -193,7 +269,7 @@ class ClockedFit(unittest.TestCase):
         times = np.linspace(0.5e-9, count * blocks.CLOCK_PERIOD, 20000)
         levels = {}
         for name in ("p1", "p1d", "p2", "p2d"):
-            text = blocks.clocked_phase(name, count, high=1.0, low=0.0)
+            text = blocks.clocked_phase(name, count, PHASES, high=1.0, low=0.0)
             values = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
             self.assertTrue(np.all(np.diff(values[:, 0]) > 0), name)
             levels[name] = np.interp(times, values[:, 0], values[:, 1]) > 0.5
