@@ -25,6 +25,8 @@ CYCLES = GSM_CYCLES + SETTLE_CYCLES + USED_CYCLES
 MODE_DELAY = PERIOD / 4      # MODE rises in the P1 half of cycle 17, away from both CLK edges
 INPUT_RATIO = 0.25
 HOLD_MARGIN = 50e-12
+SAMPLING_NET = "xdut.p1d_2"  # INT3 and INT4 sample when it falls
+TRANSFER_CONDITION_LIMIT = 100
 STARTUP_BAND = 15e-3
 STARTUP_MEAN_CYCLES = 100
 SPICEINIT = """set num_threads=1
@@ -50,7 +52,7 @@ REST = ["xstage1.xclk", "xclk2", "xstage1.xcmp", "xstage1.xlat", "xstage1.xcap",
         "xstage2.xcmp", "xstage2.xlat", "xstage2.xcap"]
 
 STAGE_NETS = {"i1": "xdut.xstage1.i1", "i2": "xdut.i2", "i3": "xdut.xstage2.i3", "i4": "xdut.xstage2.i4"}
-LEVEL_NETS = ["dout", "dout2", "en2", "refp", "refn", "vcm"]
+LEVEL_NETS = ["dout", "dout2", "en2", "refp", "refn", "vcm", SAMPLING_NET]
 POWER_NAMES = ["power_mw", "supply_mw", "references_mw"] + [f"{group}_mw" for group in GROUPS] + ["clock_mw"]
 
 
@@ -243,8 +245,29 @@ def bits_at(times, time, level, vdd):
     return np.where(values > vdd / 2, 1.0, -1.0)
 
 
+def sampling_instants(time, level, start, period, count, vdd):
+    """Time at which the sampling phase falls through mid-supply in each cycle, NaN in a cycle
+    where it does not fall."""
+    above = level > vdd / 2
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    falls = time[index] + (vdd / 2 - level[index]) * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
+    owner = np.floor((falls - start) / period).astype(int)
+    instants = np.full(count, np.nan)
+    for number in range(count):
+        mine = falls[owner == number]
+        if mine.size > 1:
+            raise ValueError(f"the sampling phase falls {mine.size} times in cycle {number + 1}")
+        if mine.size == 1:
+            instants[number] = mine[0]
+    return instants
+
+
 def cycles(waves, timing):
-    """Per-cycle samples, cycle n from 1: bits read as CLK rises at its end, states held at its phase ends."""
+    """Per-cycle samples, cycle n from 1: bits read as CLK rises at its end, states held at its phase
+    ends, and X2, I3 and I4 as INT3 and INT4 sample them, when P1D_2 falls.
+
+    In a cycle without a P1D_2 fall (second stage idle) the sampled readings are those at the end
+    of P1, and sampled is False."""
     start, period, vdd = timing["tstart"], timing["period"], timing["vdd"]
     count = int(round(timing["ncycles"]))
     time = waves["time"]
@@ -253,6 +276,9 @@ def cycles(waves, timing):
     index = np.arange(1, count + 1)
     end_p1 = start + (index - 1) * period + period / 2 - HOLD_MARGIN
     end_p2 = start + index * period - HOLD_MARGIN
+    instants = sampling_instants(time, waves[f"v({SAMPLING_NET})"], start, period, count, vdd)
+    sampled = np.isfinite(instants)
+    at_sample = np.where(sampled, instants, end_p1)
     result = {"cycle": index,
               "y1": bits_at(start + index * period, time, waves["v(dout)"], vdd),
               "y2": bits_at(start + index * period, time, waves["v(dout2)"], vdd),
@@ -264,7 +290,13 @@ def cycles(waves, timing):
         for phase, instants in (("p1", end_p1), ("p2", end_p2)):
             result[f"{stage}_{phase}"] = np.interp(instants, time, positive - negative)
             result[f"{stage}_cm_{phase}"] = np.interp(instants, time, (positive + negative) / 2)
-    result["x2"] = result["i2_p1"] / result["reference"]
+    for stage in ("i2", "i3", "i4"):
+        net = STAGE_NETS[stage]
+        result[f"{stage}_s"] = np.interp(at_sample, time, waves[f"v({net}p)"] - waves[f"v({net}n)"])
+    result["sampled"] = sampled
+    result["x2"] = result["i2_s"] / np.interp(at_sample, time, waves["v(refp)"] - waves["v(refn)"])
+    if np.any(result["running"] & ~sampled):
+        raise ValueError(f"no P1D_2 fall in running cycles {list(index[result['running'] & ~sampled][:5])}")
     return result
 
 
@@ -361,8 +393,67 @@ def interstage_fit(x2, y1, x):
     return float(gain), float(constant), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def transfer_fit(i3, x2, y2):
+    """INT3's step I3[n+1] - I3[n] fitted on X2[n-1], X2[n], X2[n+1], Y2[n-1] and Y2[n] with a constant.
+
+    b3 is the X2[n] coefficient and a3 minus the Y2[n] coefficient, so that the ideal second stage
+    reads 0.25 for both and 0 for the neighbours. The fit fails when the cycles don't separate the
+    five regressors: rank below six, or a condition number above TRANSFER_CONDITION_LIMIT with
+    every column scaled to unit length."""
+    i3, x2, y2 = (np.asarray(values, dtype=float) for values in (i3, x2, y2))
+    if i3.ndim != 1 or x2.shape != i3.shape or y2.shape != i3.shape or i3.size < 12:
+        raise ValueError("I3, X2 and Y2 differ in length or are too short")
+    if not (np.all(np.isfinite(i3)) and np.all(np.isfinite(x2))):
+        raise ValueError("I3 or X2 holds a value that is not a number")
+    if not np.all(np.abs(y2) == 1):
+        raise ValueError("Y2 holds values other than +1 and -1")
+    rows = np.arange(1, i3.size - 1)
+    design = np.column_stack([x2[rows - 1], x2[rows], x2[rows + 1], y2[rows - 1], y2[rows], np.ones(rows.size)])
+    target = i3[rows + 1] - i3[rows]
+    rank = int(np.linalg.matrix_rank(design))
+    lengths = np.linalg.norm(design, axis=0)
+    condition = float(np.linalg.cond(design / lengths)) if np.all(lengths > 0) else np.inf
+    if rank < design.shape[1] or not condition <= TRANSFER_CONDITION_LIMIT:
+        raise ValueError(f"the cycles don't separate X2[n-1], X2[n], X2[n+1], Y2[n-1] and Y2[n]: "
+                         f"rank {rank} of 6, condition number {condition:.3g}")
+    coefficients, *_ = np.linalg.lstsq(design, target, rcond=None)
+    x2_before, b3, x2_after, y2_before, y2_now, constant = (float(value) for value in coefficients)
+    residual = target - design @ coefficients
+    return {"b3": b3, "a3": -y2_now, "x2_before": x2_before, "x2_after": x2_after, "y2_before": -y2_before,
+            "constant": constant, "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
+            "rank": rank, "condition": condition}
+
+
+def interstage_figures(x2, y1, y2, i3, x):
+    """Interstage transfer error 100 |1 - G1 b3 / a3| and its parts.
+
+    G1 is the interstage fit of X2 against the first stage's error, b3 / a3 the second stage's
+    in-band signal transfer from the transfer fit of INT3. Both read X2 when P1D_2 falls. X2 and Y1
+    run from two cycles before I3 and Y2, for the G1 fit's differences. The neighbours are the
+    X2[n-1] and X2[n+1] coefficients against b3 and the Y2[n-1] coefficient against a3, in %."""
+    gain, _, residual = interstage_fit(x2, y1, x)
+    transfer = transfer_fit(i3, np.asarray(x2)[2:], y2)
+    b3, a3 = transfer["b3"], transfer["a3"]
+    if b3 == 0 or a3 == 0:
+        raise ValueError(f"the transfer fit reads b3 = {b3:.3g} and a3 = {a3:.3g}, so the ratio has no value")
+    result = {"interstage_gain": gain, "interstage_residual_rms": residual,
+              "stage2_b3": b3, "stage2_a3": a3, "stage2_b3_over_a3": b3 / a3,
+              "stage2_x2_before_pct": 100 * abs(transfer["x2_before"] / b3),
+              "stage2_x2_after_pct": 100 * abs(transfer["x2_after"] / b3),
+              "stage2_y2_before_pct": 100 * abs(transfer["y2_before"] / a3),
+              "stage2_transfer_residual_v": transfer["residual_rms"],
+              "stage2_transfer_rank": transfer["rank"], "stage2_transfer_condition": transfer["condition"],
+              "interstage_transfer_error_pct": 100 * abs(1 - gain * b3 / a3)}
+    result["interstage_neighbour_max_pct"] = max(result[f"stage2_{name}_pct"]
+                                                 for name in ("x2_before", "x2_after", "y2_before"))
+    return result
+
+
+CYCLE_COLUMNS = ["cycle", "x2", "i3_s", "i4_s", "y1", "y2"]
+
+
 def write_cycles(path, samples):
-    names = ["cycle", "x2", "i3_p1", "i4_p1", "y1", "y2"]
+    names = CYCLE_COLUMNS
     table = np.column_stack([samples[name] for name in names])
     np.savetxt(path, table, fmt=["%d", "%.7e", "%.7e", "%.7e", "%d", "%d"], header=" ".join(names))
 
@@ -371,7 +462,7 @@ def read_cycles(path):
     with open(path) as handle:
         names = handle.readline().lstrip("#").split()
         table = np.loadtxt(handle, ndmin=2)
-    if names != ["cycle", "x2", "i3_p1", "i4_p1", "y1", "y2"] or table.shape[1] != len(names):
+    if names != CYCLE_COLUMNS or table.shape[1] != len(names):
         raise ValueError(f"{path}: unexpected columns {names}")
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite values")
@@ -410,11 +501,12 @@ def figures(samples, waves, timing):
                                                               INPUT_RATIO)
     result["stage1_dc_error_pct"] = windowed_dc_error_pct(samples["y1"][lead][:-2], INPUT_RATIO)
 
-    # INTERSTAGE GAIN
-    gain, _, residual = interstage_fit(samples["x2"][lead], samples["y1"][lead], INPUT_RATIO)
-    result["interstage_gain"] = gain
-    result["interstage_residual_rms"] = residual
-    result["interstage_error_pct"] = 100 * abs(1 - gain)
+    # INTERSTAGE TRANSFER
+    # G1 b3 / a3 is the first stage's scaled error as it reaches Y2's in-band signal, so it is 1
+    # when INT3 samples I2 with the delay that the cancellation logic assumes, with the right
+    # sign and gain, and its DAC takes the same cycle's Y2. All are read when P1D_2 falls.
+    result.update(interstage_figures(samples["x2"][lead], samples["y1"][lead], samples["y2"][used],
+                                     samples["i3_s"][used], INPUT_RATIO))
 
     for part, mask in (("gsm", gsm_part), ("wcdma", used)):
         result[f"stage1_mean_error_pct_{part}"] = mean_error_pct(samples["y1"][mask], np.full(np.count_nonzero(mask), INPUT_RATIO))
@@ -428,10 +520,12 @@ BLOCK_CYCLE_KEYS = ("int3_cycle_gain", "int3_cycle_ref_gain", "int3_cycle_leak",
 
 
 def stage2_fit(samples, used):
-    """Per-cycle coefficients of INT3 and INT4 fitted over the used cycles, named as the block keys
-    with run_ in front."""
+    """Per-cycle coefficients of INT3 and INT4 fitted over the used cycles, read when P1D_2 falls as
+    the clocked block runs are, named as the block keys with run_ in front."""
+    if not np.all(samples["sampled"][used]):
+        raise ValueError("a used cycle has no P1D_2 fall")
     x2, y2 = samples["x2"][used], samples["y2"][used]
-    i3, i4 = samples["i3_p1"][used], samples["i4_p1"][used]
+    i3, i4 = samples["i3_s"][used], samples["i4_s"][used]
     third = blocks.fit_cycles(i3, x2, y2, carry=True)
     fourth = blocks.fit_cycles(i4, i3, carry=True)
     return {"run_int3_cycle_gain": third["gain"], "run_int3_cycle_ref_gain": third["ref_gain"],
@@ -439,6 +533,18 @@ def stage2_fit(samples, used):
             "run_int3_cycle_residual_v": third["residual_rms"],
             "run_int4_cycle_gain": fourth["gain"], "run_int4_cycle_leak": fourth["leak"],
             "run_int4_cycle_carry": fourth["carry"], "run_int4_cycle_residual_v": fourth["residual_rms"]}
+
+
+def block_error_pct(block, run):
+    """Larger of 100 |block / run - 1| over INT3's and INT4's gains."""
+    errors = {}
+    for stage in ("int3", "int4"):
+        measured, fitted = block[f"{stage}_cycle_gain"], run[f"run_{stage}_cycle_gain"]
+        if not (np.isfinite(measured) and np.isfinite(fitted)) or fitted == 0:
+            raise ValueError(f"{stage}: block gain {measured} against run gain {fitted}")
+        errors[f"stage2_block_{stage}_error_pct"] = 100 * abs(measured / fitted - 1)
+    errors["stage2_block_error_pct"] = max(errors.values())
+    return errors
 
 
 def cpu_seconds(path):
@@ -477,13 +583,19 @@ def main():
     # the 41st cycle after the mode change.
     block_figures, block_times = blocks.measure_second_stage(os.path.join(run_folder, "blocks"), header, netlist, ROOT)
     after_mode = samples["cycle"] > int(timing["gsm"])
-    record = {"x2": samples["x2"][after_mode], "i3": samples["i3_p1"][after_mode],
-              "i4": samples["i4_p1"][after_mode], "y2": samples["y2"][after_mode]}
+    record = {"x2": samples["x2"][after_mode], "i3": samples["i3_s"][after_mode],
+              "i4": samples["i4_s"][after_mode], "y2": samples["y2"][after_mode]}
     result.update(second_stage.figures(record, block_figures))
 
-    result.update(stage2_fit(samples, samples["cycle"] > int(timing["gsm"]) + int(timing["settle"])))
+    # BLOCK RUNS AGAINST THE WHOLE RUN
+    run_fit = stage2_fit(samples, samples["cycle"] > int(timing["gsm"]) + int(timing["settle"]))
     for key in BLOCK_CYCLE_KEYS:
         result[f"block_{key}"] = block_figures[key]
+        result[f"run_{key}"] = run_fit[f"run_{key}"]
+    result.update(run_fit)
+    result.update(block_error_pct(block_figures, run_fit))
+    for key in blocks.PHASE_KEYS:
+        result[key] = block_figures[key]
 
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -29,9 +29,12 @@ def square_waves(bits1, bits2):
     waves["v(refp)"] = np.full(time.size, 1.4)
     waves["v(refn)"] = np.full(time.size, 0.4)
     waves["v(vcm)"] = np.full(time.size, 0.9)
+    # P1D_2 high from 0.1 to 0.35 of each cycle
+    waves[f"v({wcdma.SAMPLING_NET})"] = np.where((time % 1 > 0.1) & (time % 1 < 0.35), VDD, 0.0)
     for net in wcdma.STAGE_NETS.values():
-        # Differential output 0.2 V in P1 and -0.4 V in P2, common mode 0.9 V
-        differential = np.where(np.floor(2 * time) % 2 == 0, 0.2, -0.4)
+        # Differential output 0.2 V as P1D_2 falls, 0.3 V at the end of P1 and -0.4 V in P2, common mode 0.9 V
+        phase = time % 1
+        differential = np.where(phase < 0.4, 0.2, np.where(phase < 0.5, 0.3, -0.4))
         waves[f"v({net}p)"] = 0.9 + differential / 2
         waves[f"v({net}n)"] = 0.9 - differential / 2
     return waves
@@ -47,10 +50,43 @@ class Bits(unittest.TestCase):
 
     def test_held_states_are_read_at_each_phase_end(self):
         samples = wcdma.cycles(square_waves([1] * 6, [1] * 6), TIMING)
-        np.testing.assert_allclose(samples["i3_p1"], 0.2)
+        np.testing.assert_allclose(samples["i3_p1"], 0.3)
         np.testing.assert_allclose(samples["i3_p2"], -0.4)
-        np.testing.assert_allclose(samples["x2"], 0.2)
         np.testing.assert_allclose(samples["i4_cm_p2"], 0.9)
+
+    def test_sampled_states_are_read_as_p1d_2_falls(self):
+        samples = wcdma.cycles(square_waves([1] * 6, [1] * 6), TIMING)
+        np.testing.assert_allclose(samples["i3_s"], 0.2)
+        np.testing.assert_allclose(samples["i4_s"], 0.2)
+        np.testing.assert_allclose(samples["x2"], 0.2)
+        self.assertTrue(np.all(samples["sampled"]))
+
+    def test_idle_cycles_fall_back_to_the_phase_end(self):
+        waves = square_waves([1] * 6, [1] * 6)
+        idle = waves["time"] < 2
+        waves["v(en2)"][idle] = 0.0
+        waves[f"v({wcdma.SAMPLING_NET})"][idle] = 0.0
+        samples = wcdma.cycles(waves, TIMING)
+        np.testing.assert_array_equal(samples["sampled"], [False, False, True, True, True, True])
+        np.testing.assert_allclose(samples["i3_s"], [0.3, 0.3, 0.2, 0.2, 0.2, 0.2])
+
+    def test_running_cycle_without_a_sample_fails(self):
+        waves = square_waves([1] * 6, [1] * 6)
+        waves[f"v({wcdma.SAMPLING_NET})"][(waves["time"] > 3) & (waves["time"] < 4)] = 0.0
+        with self.assertRaises(ValueError):
+            wcdma.cycles(waves, TIMING)
+
+    def test_sampling_instants(self):
+        time = np.linspace(0, 3, 3001)
+        level = np.where((time > 0.2) & (time < 0.7), VDD, 0.0)
+        level = np.where((time > 2.3) & (time < 2.85), VDD, level)
+        instants = wcdma.sampling_instants(time, level, 0.0, 1.0, 3, VDD)
+        self.assertAlmostEqual(instants[0], 0.7, delta=1e-3)
+        self.assertTrue(np.isnan(instants[1]))
+        self.assertAlmostEqual(instants[2], 2.85, delta=1e-3)
+        twice = np.where((time % 1 > 0.2) & (time % 1 < 0.4) | (time % 1 > 0.6) & (time % 1 < 0.8), VDD, 0.0)
+        with self.assertRaises(ValueError):
+            wcdma.sampling_instants(time, twice, 0.0, 1.0, 3, VDD)
 
     def test_undecided_output_fails(self):
         waves = square_waves([1] * 6, [1] * 6)
@@ -186,6 +222,136 @@ class Interstage(unittest.TestCase):
                 wcdma.interstage_fit(x2, bits, 0.25)
 
 
+def second_stage(x2, late_sample=False, late_dac=False, sign=1.0):
+    """The ideal second stage of model/cascade.py with a fault in INT3: I2 taken a cycle late, its
+    DAC on the previous cycle's Y2, or the input taken with a sign."""
+    y2, i3 = np.empty_like(x2), np.empty_like(x2)
+    state3 = state4 = 0.0
+    last_sample, last_bit = 0.0, -1.0
+    for n, sample in enumerate(x2):
+        i3[n] = state3
+        y2[n] = cascade.decide(sample + 8 * state3 + 8 * state4)
+        taken = last_sample if late_sample else sample
+        fed = last_bit if late_dac else y2[n]
+        state3, state4 = state3 + 0.25 * (sign * taken - fed), state4 + 0.5 * state3
+        last_sample, last_bit = sample, y2[n]
+    return y2, i3
+
+
+class InterstageTransfer(unittest.TestCase):
+    LIMIT_PCT = 5
+    NEIGHBOUR_LIMIT_PCT = 10
+    INPUTS = Interstage.INPUTS
+
+    @staticmethod
+    def figures(x, **fault):
+        """Both stages on x, the fit over all but the first two cycles."""
+        y1, _, i2 = cascade.first_stage(x)
+        if fault:
+            y2, i3 = second_stage(i2, **fault)
+        else:
+            y2, i3, _ = cascade.second_stage(i2, np.ones(x.size, dtype=int))
+        return wcdma.interstage_figures(i2, y1, y2[2:], i3[2:], x)
+
+    def test_fault_free_stage_matches_the_model(self):
+        _, _, i2 = cascade.first_stage(self.INPUTS["sine"])
+        expected, expected_i3, _ = cascade.second_stage(i2, np.ones(i2.size, dtype=int))
+        y2, i3 = second_stage(i2)
+        np.testing.assert_array_equal(y2, expected)
+        np.testing.assert_allclose(i3, expected_i3)
+
+    def test_ideal_cascade_reads_exact_figures(self):
+        for name, x in self.INPUTS.items():
+            with self.subTest(input=name):
+                result = self.figures(x)
+                self.assertAlmostEqual(result["interstage_gain"], 1.0, places=9)
+                self.assertAlmostEqual(result["stage2_b3"], 0.25, places=9)
+                self.assertAlmostEqual(result["stage2_a3"], 0.25, places=9)
+                for key in ("stage2_x2_before_pct", "stage2_x2_after_pct", "stage2_y2_before_pct",
+                            "interstage_neighbour_max_pct", "interstage_transfer_error_pct"):
+                    self.assertLess(result[key], 1e-6, key)
+                self.assertLess(result["stage2_transfer_residual_v"], 1e-9)
+                self.assertEqual(result["stage2_transfer_rank"], 6)
+
+    def test_quarter_input_separates_the_regressors(self):
+        # The first stage repeats a short pattern at a quarter of the reference; the second
+        # stage's bits still separate the five regressors.
+        result = self.figures(self.INPUTS["quarter"])
+        self.assertLess(result["stage2_transfer_condition"], wcdma.TRANSFER_CONDITION_LIMIT)
+
+    def test_late_sample_fails(self):
+        for name, x in self.INPUTS.items():
+            with self.subTest(input=name):
+                result = self.figures(x, late_sample=True)
+                self.assertAlmostEqual(result["stage2_b3"], 0.0, places=9)
+                self.assertGreater(result["interstage_transfer_error_pct"], self.LIMIT_PCT)
+
+    def test_late_dac_fails(self):
+        for name, x in self.INPUTS.items():
+            with self.subTest(input=name):
+                result = self.figures(x, late_dac=True)
+                self.assertGreater(result["interstage_transfer_error_pct"], self.LIMIT_PCT)
+                self.assertGreater(result["interstage_neighbour_max_pct"], self.NEIGHBOUR_LIMIT_PCT)
+
+    def test_sign_error_fails(self):
+        for name, x in self.INPUTS.items():
+            with self.subTest(input=name):
+                result = self.figures(x, sign=-1.0)
+                self.assertAlmostEqual(result["stage2_b3"], -0.25, places=9)
+                self.assertAlmostEqual(result["interstage_transfer_error_pct"], 200.0, places=6)
+
+    def test_inverted_first_stage_error_fails(self):
+        # The second stage runs on the I2 it is given, so only G1 is wrong.
+        y1, _, i2 = cascade.first_stage(self.INPUTS["sine"])
+        y2, i3, _ = cascade.second_stage(-i2, np.ones(i2.size, dtype=int))
+        result = wcdma.interstage_figures(-i2, y1, y2[2:], i3[2:], self.INPUTS["sine"])
+        self.assertAlmostEqual(result["interstage_gain"], -1.0, places=9)
+        self.assertAlmostEqual(result["stage2_b3"], 0.25, places=9)
+        self.assertAlmostEqual(result["interstage_transfer_error_pct"], 200.0, places=6)
+
+    def test_repeating_x2_does_not_separate(self):
+        count = 100
+        x2 = np.where(np.arange(count) % 2 == 0, 0.1, -0.1)
+        y2 = np.where(np.arange(count) % 4 < 2, 1.0, -1.0)
+        i3 = np.cumsum(0.25 * (x2 - y2))
+        with self.assertRaises(ValueError):
+            wcdma.transfer_fit(i3, x2, y2)
+
+    def test_garbled_or_missing_records_fail(self):
+        y1, _, i2 = cascade.first_stage(self.INPUTS["sine"])
+        y2, i3, _ = cascade.second_stage(i2, np.ones(i2.size, dtype=int))
+        garbled = i3.copy()
+        garbled[30] = np.nan
+        half = y2.copy()
+        half[12] = 0.5
+        for case in ((garbled, i2, y2), (i3, i2, half), (i3[:-1], i2, y2), (i3[:6], i2[:6], y2[:6])):
+            with self.assertRaises(ValueError):
+                wcdma.transfer_fit(*case)
+
+
+class BlockAgainstRun(unittest.TestCase):
+    RUN = {"run_int3_cycle_gain": 0.25, "run_int4_cycle_gain": 0.5}
+
+    def test_known_errors(self):
+        result = wcdma.block_error_pct({"int3_cycle_gain": 0.2575, "int4_cycle_gain": 0.49}, self.RUN)
+        self.assertAlmostEqual(result["stage2_block_int3_error_pct"], 3.0)
+        self.assertAlmostEqual(result["stage2_block_int4_error_pct"], 2.0)
+        self.assertAlmostEqual(result["stage2_block_error_pct"], 3.0)
+
+    def test_worst_in_either_order(self):
+        result = wcdma.block_error_pct({"int3_cycle_gain": 0.245, "int4_cycle_gain": 0.53}, self.RUN)
+        self.assertAlmostEqual(result["stage2_block_error_pct"], 6.0)
+        result = wcdma.block_error_pct({"int3_cycle_gain": 0.265, "int4_cycle_gain": 0.51}, self.RUN)
+        self.assertAlmostEqual(result["stage2_block_error_pct"], 6.0)
+
+    def test_missing_or_garbled_gains_fail(self):
+        for block, run in (({"int3_cycle_gain": float("nan"), "int4_cycle_gain": 0.5}, self.RUN),
+                           ({"int3_cycle_gain": 0.25, "int4_cycle_gain": 0.5}, dict(self.RUN, run_int4_cycle_gain=0.0)),
+                           ({"int3_cycle_gain": 0.25}, self.RUN)):
+            with self.assertRaises((ValueError, KeyError)):
+                wcdma.block_error_pct(block, run)
+
+
 class Startup(unittest.TestCase):
     @staticmethod
     def settling(length, settled, start=0.2):
@@ -263,8 +429,8 @@ class Files(unittest.TestCase):
                 wcdma.read_figures(bad, ["gsm_power_mw", "wcdma_power_mw"])
 
     def test_cycle_arrays_round_trip(self):
-        samples = {"cycle": np.arange(1, 4), "x2": np.array([0.1, -0.2, 0.3]), "i3_p1": np.array([0.01, 0.02, 0.03]),
-                   "i4_p1": np.array([-0.1, 0.0, 0.1]), "y1": np.array([1.0, -1.0, 1.0]), "y2": np.array([-1.0, -1.0, 1.0])}
+        samples = {"cycle": np.arange(1, 4), "x2": np.array([0.1, -0.2, 0.3]), "i3_s": np.array([0.01, 0.02, 0.03]),
+                   "i4_s": np.array([-0.1, 0.0, 0.1]), "y1": np.array([1.0, -1.0, 1.0]), "y2": np.array([-1.0, -1.0, 1.0])}
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "cycles.txt")
             wcdma.write_cycles(path, samples)
