@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from model import cascade_blocks, cascade_model, spectrum   # noqa: E402
+from model import blocks, cascade_blocks, cascade_model, spectrum   # noqa: E402
 
 # 2^16 samples: the ideal cascade's noise at -60 dBFS near 1 MHz reads within 0.2 dB of its
 # 2^17 value, against 0.6 dB at 2^14 (design notes, "Cascade model").
