@@ -295,9 +295,14 @@ def cycles(waves, timing):
         result[f"{stage}_s"] = np.interp(at_sample, time, waves[f"v({net}p)"] - waves[f"v({net}n)"])
     result["sampled"] = sampled
     result["x2"] = result["i2_s"] / np.interp(at_sample, time, waves["v(refp)"] - waves["v(refn)"])
-    if np.any(result["running"] & ~sampled):
-        raise ValueError(f"no P1D_2 fall in running cycles {list(index[result['running'] & ~sampled][:5])}")
     return result
+
+
+def require_sampled(samples, mask):
+    """The second stage must run and P1D_2 fall in every cycle of mask."""
+    missing = samples["cycle"][mask & ~(samples["running"] & samples["sampled"])]
+    if missing.size:
+        raise ValueError(f"the second stage did not run or P1D_2 did not fall in cycles {list(missing[:5])}")
 
 
 def mean_error_pct(bits, inputs):
@@ -475,8 +480,7 @@ def figures(samples, waves, timing):
     used = cycle > gsm + settle
     running = samples["running"] & (cycle > gsm)
     gsm_part = cycle <= gsm
-    if not np.all(running[used]):
-        raise ValueError("the second stage did not run through the used cycles")
+    require_sampled(samples, used)
     result = {"stage2_mean_error_pct": mean_error_pct(samples["y2"][used], samples["x2"][used])}
 
     # The swings count from the first cycle that the second stage runs, CLK rising with EN2 high.
@@ -522,8 +526,7 @@ BLOCK_CYCLE_KEYS = ("int3_cycle_gain", "int3_cycle_ref_gain", "int3_cycle_leak",
 def stage2_fit(samples, used):
     """Per-cycle coefficients of INT3 and INT4 fitted over the used cycles, read when P1D_2 falls as
     the clocked block runs are, named as the block keys with run_ in front."""
-    if not np.all(samples["sampled"][used]):
-        raise ValueError("a used cycle has no P1D_2 fall")
+    require_sampled(samples, used)
     x2, y2 = samples["x2"][used], samples["y2"][used]
     i3, i4 = samples["i3_s"][used], samples["i4_s"][used]
     third = blocks.fit_cycles(i3, x2, y2, carry=True)
@@ -583,6 +586,7 @@ def main():
     # the 41st cycle after the mode change.
     block_figures, block_times = blocks.measure_second_stage(os.path.join(run_folder, "blocks"), header, netlist, ROOT)
     after_mode = samples["cycle"] > int(timing["gsm"])
+    require_sampled(samples, after_mode & samples["running"])
     record = {"x2": samples["x2"][after_mode], "i3": samples["i3_s"][after_mode],
               "i4": samples["i4_s"][after_mode], "y2": samples["y2"][after_mode]}
     result.update(second_stage.figures(record, block_figures))

@@ -73,8 +73,19 @@ class Bits(unittest.TestCase):
     def test_running_cycle_without_a_sample_fails(self):
         waves = square_waves([1] * 6, [1] * 6)
         waves[f"v({wcdma.SAMPLING_NET})"][(waves["time"] > 3) & (waves["time"] < 4)] = 0.0
+        samples = wcdma.cycles(waves, TIMING)
+        wcdma.require_sampled(samples, samples["cycle"] != 4)
         with self.assertRaises(ValueError):
-            wcdma.cycles(waves, TIMING)
+            wcdma.require_sampled(samples, samples["cycle"] > 2)
+
+    def test_idle_cycle_fails_where_a_sample_is_needed(self):
+        waves = square_waves([1] * 6, [1] * 6)
+        idle = waves["time"] < 2
+        waves["v(en2)"][idle] = 0.0
+        samples = wcdma.cycles(waves, TIMING)
+        wcdma.require_sampled(samples, samples["cycle"] > 2)
+        with self.assertRaises(ValueError):
+            wcdma.require_sampled(samples, samples["cycle"] > 1)
 
     def test_sampling_instants(self):
         time = np.linspace(0, 3, 3001)
