@@ -1515,3 +1515,62 @@ an interpolated crossing. At ss_hot int1_loop and int2_loop read 0.8321 and
 0.8351 V against 0.8314 and 0.8339 V from the crossing, and int3_loop and
 int4_loop at ff_cold read 1.316 and 1.318 V (``signoff sim`` of each bench at
 that corner).
+
+Interstage transfer and the second stage's sampling instant
+-----------------------------------------------------------
+
+The interstage row used to fit only the first stage: X2 read 50 ps before
+CLK falls against X - Y1[n-2]. That instant falls in OTA2's restore, and
+the fit never read I3, Y2 or DOUT2, so a second stage that took I2 or its
+own bit a cycle late still passed. The wcdma bench now saves P1D_2 and
+reads X2, I3 and I4 where it falls through mid-supply in each running
+cycle, and the row (interstage_transfer) judges 100 |1 - G1 b3 / a3|:
+
+- G1 is the old fit, 4 (X2[n] - 2 X2[n-1] + X2[n-2]) against X - Y1[n-2]
+  with a constant, with the new X2.
+- b3 and a3 come from INT3's step I3[n+1] - I3[n] fitted on X2[n-1], X2[n],
+  X2[n+1], Y2[n-1] and Y2[n] with a constant. b3 is the X2[n] coefficient,
+  a3 minus the Y2[n] coefficient.
+- The neighbour coefficients, against b3 or a3, form a second row
+  (interstage_neighbours, at most 10 %).
+
+The fit stops when its five regressors don't separate (rank below six, or a
+condition number above 100 with unit columns). The ideal equations read
+G1 = 1, b3 = a3 = 0.25 and neighbours of 0 at a quarter of the reference,
+where the first stage repeats a 16-cycle pattern and the condition number
+is 2.3, and on a sine. INT3 taking I2 a cycle late reads 100 %, its DAC
+taking the previous Y2 reads a3 = 0, and a sign error reads 200 %
+(``tests/test_wcdma.py``).
+
+G1 and b3 / a3 move in opposite directions with the reading instant, so
+their product holds. On the record of the wcdma bench at tt (commit
+62b8b0b, 100 ps step), read at offsets from the P1D_2 fall:
+
+=======  ======  ======  ======  ============
+offset   G1      b3      a3      figure (%)
+=======  ======  ======  ======  ============
+-0.3 ns  0.9852  0.2442  0.2466  2.45
+0        1.0178  0.2638  0.2769  3.03
++0.1 ns  1.0273  0.2681  0.2828  2.62
+=======  ======  ======  ======  ============
+
+The clocked block runs of INT3 and INT4 now take their phase edges from
+the clock generator bench's circuit at the corner (P1D_2 falls 8.79 ns
+after CLK rises at tt and 9.16 ns at ss_hot), drive INT4 and the second
+summing array as loads, and are read as P1D_2 falls. The INT4 run drives
+I3 from a source through 1 kohm with the array's I3 plates on it.
+
+Read there, the block runs and the whole run disagree. The top-plate
+switches open with P1_2, about 140 ps before P1D_2, and as they open I3
+jumps by about 12 % of its value and relaxes over about 1 ns. In the INT3
+block run at tt the gain read at the P1D_2 fall is 0.2542 without loads,
+0.2777 with INT4 as load and 0.2859 with INT4 and the array. At 8.4 ns,
+before P1_2 falls, the same runs read 0.2490, 0.2483 and 0.2463, and the
+INT4 block run reads 0.4867 at 8.4 ns against 0.5254 at the P1D_2 fall. The
+whole run reads INT3 at 0.2652 and INT4 at 0.4687 at the P1D_2 fall, and
+0.2448 and 0.4833 at 0.3 ns before it, so the blocks agree with the run
+within 1 % before P1_2 falls and not within 3 % on the jump. With
+bottom-plate sampling the charge on Cs3 and Cs4 is fixed when P1_2 opens
+the top-plate switches, so the jump that follows does not reach the next
+integrator, and the held state before P1_2 falls is the one that the
+second stage's coefficients should be read at.
