@@ -1574,3 +1574,27 @@ bottom-plate sampling the charge on Cs3 and Cs4 is fixed when P1_2 opens
 the top-plate switches, so the jump that follows does not reach the next
 integrator, and the held state before P1_2 falls is the one that the
 second stage's coefficients should be read at.
+
+The wcdma bench at commit 62b8b0b read, at the P1D_2 fall (block runs'
+edges from the clock generator bench, the whole run's from its own P1D_2):
+
+============================  ===============  ===============
+figure                        tt               ss_hot
+============================  ===============  ===============
+P1D_2 fall, block / run (ns)  8.790 / 8.846    9.157 / 9.230
+G1, b3, a3                    1.0178, 0.2638,  1.0114, 0.2584,
+                              0.2769           0.2697
+interstage_transfer (%)       3.03             3.08
+interstage_neighbours (%)     0.76             0.78
+INT3 gain, block / run        0.2859 / 0.2652  0.2735 / 0.2584
+INT4 gain, block / run        0.5254 / 0.4687  0.5015 / 0.4449
+stage2_block_gains (%)        12.10 (missed)   12.72 (missed)
+============================  ===============  ===============
+
+Both interstage rows are met at both corners, and stage2_block_gains is
+missed at both. At ss_hot the block decks of that run, rerun with their
+waveforms written out and read 0.25 ns before P1_2 falls, give INT3 0.2393
+and INT4 0.4588, against 0.2372 and 0.4546 in the whole run 0.3 ns before
+its P1D_2 fall. The corner's edges and loads thus account for the gap of
+the tt-edged, lightly loaded block runs (0.2495 and 0.4937 against 0.2349
+and 0.4430), once both are read before P1_2 falls.
