@@ -1598,3 +1598,15 @@ and INT4 0.4588, against 0.2372 and 0.4546 in the whole run 0.3 ns before
 its P1D_2 fall. The corner's edges and loads thus account for the gap of
 the tt-edged, lightly loaded block runs (0.2495 and 0.4937 against 0.2349
 and 0.4430), once both are read before P1_2 falls.
+
+P1D_2 in the GSM preamble
+-------------------------
+
+The first wcdma run at tt with the P1D_2 readings stopped after its
+transient: EN2 powers up high (see "Second stage's state at power-up"), so
+cycle 1 of the GSM preamble counts as running, but P1D_2 first falls in
+cycle 2. The bench now requires a P1D_2 fall only in the cycles that it
+reads through P1D_2: the 200 used cycles of the fits and the running
+cycles from MODE rising on, which the model record takes. A cycle without
+a fall keeps the readings of the end of P1, and the preamble's own figures
+use those.
