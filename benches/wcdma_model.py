@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from model import cascade_blocks, cascade_model, spectrum   # noqa: E402
+from model import blocks, cascade_blocks, cascade_model, spectrum   # noqa: E402
 
 # 2^16 samples: the ideal cascade's noise at -60 dBFS near 1 MHz reads within 0.2 dB of its
 # 2^17 value, against 0.6 dB at 2^14 (design notes, "Cascade model"). Each figure is the mean over
@@ -85,6 +85,8 @@ def main():
     for key in cascade_model.CYCLE_KEYS:
         if cycle is not None:
             print(f"{key} = {cycle[key]:.5f}")
+    for key in blocks.PHASE_KEYS:
+        print(f"{key} = {figures[key]:.3f}")
     weights = figures["ff2_weights_nominal"]
     print(f"ff2_weight_i3 = {weights[1]:.4f}")
     print(f"ff2_weight_i4 = {weights[2]:.4f}")
