@@ -25,7 +25,8 @@ CYCLES = GSM_CYCLES + SETTLE_CYCLES + USED_CYCLES
 MODE_DELAY = PERIOD / 4      # MODE rises in the P1 half of cycle 17, away from both CLK edges
 INPUT_RATIO = 0.25
 HOLD_MARGIN = 50e-12
-SAMPLING_NET = "xdut.p1d_2"  # INT3 and INT4 sample when it falls
+SAMPLING_NET = "xdut.p1_2"   # top plates of Cs3, Cs4 and the second array open as it falls
+SAMPLE_LEAD = 100e-12        # read this long before its 50 % fall, before I3 takes the switches' kick
 TRANSFER_CONDITION_LIMIT = 100
 STARTUP_BAND = 15e-3
 STARTUP_MEAN_CYCLES = 100
@@ -279,9 +280,9 @@ def sampling_instants(time, level, start, period, count, vdd):
 
 def cycles(waves, timing):
     """Per-cycle samples, cycle n from 1: bits read as CLK rises at its end, states held at its phase
-    ends, and X2, I3 and I4 as INT3 and INT4 sample them, when P1D_2 falls.
+    ends, and X2, I3 and I4 as INT3, INT4 and the second array sample them, just before P1_2 falls.
 
-    In a cycle without a P1D_2 fall (second stage idle) the sampled readings are those at the end
+    In a cycle without a P1_2 fall (second stage idle) the sampled readings are those at the end
     of P1, and sampled is False."""
     start, period, vdd = timing["tstart"], timing["period"], timing["vdd"]
     count = int(round(timing["ncycles"]))
@@ -293,7 +294,7 @@ def cycles(waves, timing):
     end_p2 = start + index * period - HOLD_MARGIN
     instants = sampling_instants(time, waves[f"v({SAMPLING_NET})"], start, period, count, vdd)
     sampled = np.isfinite(instants)
-    at_sample = np.where(sampled, instants, end_p1)
+    at_sample = np.where(sampled, instants - SAMPLE_LEAD, end_p1)
     result = {"cycle": index,
               "y1": bits_at(start + index * period, time, waves["v(dout)"], vdd),
               "y2": bits_at(start + index * period, time, waves["v(dout2)"], vdd),
@@ -314,10 +315,10 @@ def cycles(waves, timing):
 
 
 def require_sampled(samples, mask):
-    """The second stage must run and P1D_2 fall in every cycle of mask."""
+    """The second stage must run and P1_2 fall in every cycle of mask."""
     missing = samples["cycle"][mask & ~(samples["running"] & samples["sampled"])]
     if missing.size:
-        raise ValueError(f"the second stage did not run or P1D_2 did not fall in cycles {list(missing[:5])}")
+        raise ValueError(f"the second stage did not run or P1_2 did not fall in cycles {list(missing[:5])}")
 
 
 def mean_error_pct(bits, inputs):
@@ -448,7 +449,7 @@ def interstage_figures(x2, y1, y2, i3, x):
     """Interstage transfer error 100 |1 - G1 b3 / a3| and its parts.
 
     G1 is the interstage fit of X2 against the first stage's error, b3 / a3 the second stage's
-    in-band signal transfer from the transfer fit of INT3. Both read X2 when P1D_2 falls. X2 and Y1
+    in-band signal transfer from the transfer fit of INT3. Both read X2 just before P1_2 falls. X2 and Y1
     run from two cycles before I3 and Y2, for the G1 fit's differences. The neighbours are the
     X2[n-1] and X2[n+1] coefficients against b3 and the Y2[n-1] coefficient against a3, in %."""
     gain, _, residual = interstage_fit(x2, y1, x)
@@ -523,7 +524,7 @@ def figures(samples, waves, timing):
     # INTERSTAGE TRANSFER
     # G1 b3 / a3 is the first stage's scaled error as it reaches Y2's in-band signal, so it is 1
     # when INT3 samples I2 with the delay that the cancellation logic assumes, with the right
-    # sign and gain, and its DAC takes the same cycle's Y2. All are read when P1D_2 falls.
+    # sign and gain, and its DAC takes the same cycle's Y2. All are read just before P1_2 falls.
     result.update(interstage_figures(samples["x2"][lead], samples["y1"][lead], samples["y2"][used],
                                      samples["i3_s"][used], INPUT_RATIO))
 
@@ -539,7 +540,7 @@ BLOCK_CYCLE_KEYS = ("int3_cycle_gain", "int3_cycle_ref_gain", "int3_cycle_leak",
 
 
 def stage2_fit(samples, used):
-    """Per-cycle coefficients of INT3 and INT4 fitted over the used cycles, read when P1D_2 falls as
+    """Per-cycle coefficients of INT3 and INT4 fitted over the used cycles, read just before P1_2 falls as
     the clocked block runs are, named as the block keys with run_ in front."""
     require_sampled(samples, used)
     x2, y2 = samples["x2"][used], samples["y2"][used]

@@ -564,13 +564,14 @@ CLOCKED_LATCH_DELAY_NS = 0.41   # comparator outputs part this long after P1 fal
 CLOCKED_RELEASE_DELAY_NS = 0.44  # and rest again this long after P2D falls
 CLOCKED_SOURCE_OHM = 1000       # about the closed-loop output resistance of the driving OTA in its hold phase
 CLOCKED_STEP = "20p"
+SAMPLE_LEAD_NS = 0.1             # held state read this long before P1 falls, as in the whole run
 CLOCKED_SEED = 3
 
 # INT3 and INT4 instances of the clocked runs, in one place for their port lists
 PHASE_PORTS = "vcm vbp vbpc vbnc vbn vcmb p1 p1b p1d p1db p2 p2b"
 INTEGRATOR_LINES = {
-    "int3": "{name} {inp} {inn} cbp cbn {outp} {outn} " + PHASE_PORTS + " vdd 0 int3",
-    "int4": "{name} {inp} {inn} {outp} {outn} " + PHASE_PORTS + " p2d p2db vdd 0 int4",
+    "int3": "{name} {inp} {inn} cbp cbn {outp} {outn} " + PHASE_PORTS + " 0 vdd vdd 0 int3",
+    "int4": "{name} {inp} {inn} {outp} {outn} " + PHASE_PORTS + " p2d p2db 0 vdd vdd 0 int4",
 }
 
 
@@ -817,8 +818,10 @@ def clocked_deck(stage, header, netlist, root, phases):
               f"xsum enp enn p2l p1 p1b vcm {plates} i3p i3n i4p i4n pxp pxn pap pan pbp pbn sp sn rst vdd 0 ffsum",
               "xcap sp sn pxp pxn pap pan pbp pbn 0 ffcap2"]
 
+    # Read where the next stage samples, just before P1 opens the top plates. By P1D's fall the
+    # output carries the kick of the opening switches (about 12 % of a step on I3 at tt).
     output = "i3" if stage == "int3" else "i4"
-    held = phases["p1d"][1]
+    held = phases["p1"][1] - SAMPLE_LEAD_NS
     lines += ["", ".options klu", "", ".control", f"tran 10p {stop * 1e-9:.6g} 0 {CLOCKED_STEP}",
               f"let differential = v({output}p) - v({output}n)", f"let common = v({output}p) + v({output}n)"]
     for cycle in range(count):
@@ -874,7 +877,7 @@ def fit_cycles(states, inputs, signs=None, carry=False):
 
 def measure_clocked(folder, stage, header, netlist, root, times, phases):
     """Per-cycle gains and leak of INT3 or INT4 with its switches, phases, CMFB and loads, clocked,
-    read when P1D falls."""
+    read just before P1 falls."""
     text, names, inputs, signs = clocked_deck(stage, header, netlist, root, phases)
     figures, times[f"{stage}_clocked"] = simulate(folder, f"{stage}_clocked", text, names)
     count = len(inputs)

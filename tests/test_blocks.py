@@ -224,11 +224,12 @@ class PhaseEdges(unittest.TestCase):
         with self.assertRaises(blocks.SimulationError):
             blocks.check_phases(dict(PHASES, p2=(8.7, 16.38)))
 
-    def test_held_state_is_read_as_p1d_falls(self):
+    def test_held_state_is_read_just_before_p1_falls(self):
         text = blocks.clocked_deck("int4", "header", "netlist", Path("."), PHASES)[0]
         times = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran held")]
         period = blocks.CLOCK_PERIOD
-        np.testing.assert_allclose(times, [cycle * period + 8.79e-9 for cycle in range(len(times))], rtol=1e-6)
+        fall = PHASES["p1"][1] * 1e-9
+        np.testing.assert_allclose(times, [cycle * period + fall - 0.1e-9 for cycle in range(len(times))], rtol=1e-6)
 
     def test_clocked_decks_carry_the_real_loads(self):
         for stage in ("int3", "int4"):

@@ -29,10 +29,10 @@ def square_waves(bits1, bits2):
     waves["v(refp)"] = np.full(time.size, 1.4)
     waves["v(refn)"] = np.full(time.size, 0.4)
     waves["v(vcm)"] = np.full(time.size, 0.9)
-    # P1D_2 high from 0.1 to 0.35 of each cycle
+    # P1_2 high from 0.1 to 0.35 of each cycle
     waves[f"v({wcdma.SAMPLING_NET})"] = np.where((time % 1 > 0.1) & (time % 1 < 0.35), VDD, 0.0)
     for net in wcdma.STAGE_NETS.values():
-        # Differential output 0.2 V as P1D_2 falls, 0.3 V at the end of P1 and -0.4 V in P2, common mode 0.9 V
+        # Differential output 0.2 V as P1_2 falls, 0.3 V at the end of P1 and -0.4 V in P2, common mode 0.9 V
         phase = time % 1
         differential = np.where(phase < 0.4, 0.2, np.where(phase < 0.5, 0.3, -0.4))
         waves[f"v({net}p)"] = 0.9 + differential / 2
@@ -54,7 +54,7 @@ class Bits(unittest.TestCase):
         np.testing.assert_allclose(samples["i3_p2"], -0.4)
         np.testing.assert_allclose(samples["i4_cm_p2"], 0.9)
 
-    def test_sampled_states_are_read_as_p1d_2_falls(self):
+    def test_sampled_states_are_read_just_before_p1_2_falls(self):
         samples = wcdma.cycles(square_waves([1] * 6, [1] * 6), TIMING)
         np.testing.assert_allclose(samples["i3_s"], 0.2)
         np.testing.assert_allclose(samples["i4_s"], 0.2)
