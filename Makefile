@@ -7,11 +7,11 @@ CORNER        ?= tt
 PYTHON        ?= python3
 CORES         ?= $(shell nproc)
 
-# Longest first, since the configurations run side by side. The cores are split in the ratio of
-# the two long configurations' CPU time (about 2 : 1), so no whole-circuit transient waits behind
-# another configuration's time slices.
+# Longest first, since the configurations run side by side. The cores are split near the ratio of
+# the two long configurations' CPU time (about 2.4 : 1), and wcdma takes one worker more than its
+# share, because knisto ends first and leaves its cores to it.
 CONFIGS := signoff/wcdma.toml signoff/knisto.toml signoff/comparator.toml
-JOBS_wcdma      := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
+JOBS_wcdma      := $(shell echo $$(( ($(CORES) * 6 + 7) / 8 )))
 JOBS_knisto     := $(shell echo $$(( ($(CORES) * 3 + 7) / 8 )))
 JOBS_comparator := 1
 
