@@ -36,8 +36,12 @@ Kit MIM value
 
 The kit model gives C = 2 fF/um\ :sup:`2` x (w + 0.15 um)(l + 0.15 um) at
 the typical corner, 11.5 % more at the high corner and 11 % less at the low
-one. Square plates of 15.66, 22.21, 11.03 and 3.39 um give 0.5, 1.0, 0.25
-and 0.025 pF.
+one. Square plates of 15.66, 11.03 and 3.39 um give 0.5, 0.25 and
+0.025 pF. Each integrating capacitor is built from copies of its own
+sampling capacitor (Ci1 and Ci2 from two, Ci3 from four and Ci4 from two),
+because the perimeter term and the edge shift would otherwise move each
+ratio with the corner. A single 22.21 um plate for Ci1 reads 1.0 pF as
+well, but not in the same ratio to Cs1 at every corner.
 
 Settling of INT1
 ----------------

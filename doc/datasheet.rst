@@ -24,7 +24,8 @@ array in the ratio 1 : 4 : 4 the loop is
 
 which gives NTF = (1 - z^-1)^2. Both integrators are fully differential,
 bottom-plate sampled, with Cs1 = 0.5 pF and Ci1 = 1.0 pF per side in the
-first and Cs2 = 0.25 pF and Ci2 = 0.5 pF in the second. Their amplifiers are
+first and Cs2 = 0.25 pF and Ci2 = 0.5 pF in the second. Each Ci is two
+copies of its Cs, so the ratio holds at every corner. Their amplifiers are
 folded cascodes with an lvt NMOS input pair and switched-capacitor CMFB,
 biased from one block with wide-swing cascode references. A StrongARM latch
 decides on the summed charge and drives the DAC enables directly, and an SR

@@ -1642,11 +1642,12 @@ from the old ones, and their SNDR at -60 and -6 dBFS near 50 kHz moved by
 The free-running DC-input run of the model bench gave the same bits over
 200 cycles at tt and 1000 at ff_cold, and the same INT1 RMS to 1e-9 V.
 
-Capacitor ratios drift with the corner, because no ratio in the four
-integrators is drawn from one unit capacitor. At ff_cold Cs/Ci reads
-0.4981, 0.4975, 0.2466 and 0.4945 (INT1 to INT4) against 0.4999, 0.5001,
-0.2500 and 0.5002 at tt. This group moved the ff_cold figure by 0.4 dB
-before the repair and by less than 0.2 dB after it.
+With single devices for Cs and Ci the ratios drifted with the corner. At
+ff_cold Cs/Ci read 0.4981, 0.4975, 0.2466 and 0.4945 (INT1 to INT4)
+against 0.4999, 0.5001, 0.2500 and 0.5002 at tt. This group moved the
+ff_cold figure by 0.4 dB before the repair and by less than 0.2 dB after
+it. The integrating capacitors are now built from sampling units
+("Integrating capacitors from sampling units" below).
 
 Second-stage reset and power-on clear
 -------------------------------------
@@ -1897,10 +1898,48 @@ P1D_2 in the GSM preamble
 -------------------------
 
 The first wcdma run at tt with the P1D_2 readings stopped after its
-transient: EN2 powers up high (see "Second stage's state at power-up"), so
-cycle 1 of the GSM preamble counts as running, but P1D_2 first falls in
-cycle 2. The bench now requires a P1D_2 fall only in the cycles that it
+transient. On those cells EN2 powered up high (see "Second stage's state at
+power-up"), so cycle 1 of the GSM preamble counted as running, but P1D_2
+first fell in cycle 2. The power-on clear of "Second-stage reset and
+power-on clear" now keeps EN2 low through the preamble. The bench now requires a P1D_2 fall only in the cycles that it
 reads through P1D_2: the 200 used cycles of the fits and the running
 cycles from MODE rising on, which the model record takes. A cycle without
 a fall keeps the readings of the end of P1, and the preamble's own figures
 use those.
+
+Reading instant of the second stage
+-----------------------------------
+
+The whole run and the clocked block runs now read X2, I3 and I4 0.1 ns
+before P1_2 falls through mid-supply, and no longer as P1D_2 falls. With
+bottom-plate sampling the charge on Cs3, Cs4 and the second array's plates
+is fixed when P1_2 opens their top-plate switches, and the kick that I3
+takes from those switches in the 140 ps before P1D_2 falls reaches no
+later stage (see "Interstage transfer and the second stage's sampling
+instant"). Read there, the wcdma bench met every row it feeds at tt and
+ff_cold (``signoff sim signoff/wcdma.toml wcdma`` at each corner, commit
+8b1e918):
+
+=================================  ========  ========
+figure                             tt        ff_cold
+=================================  ========  ========
+G1                                 0.9864    1.0035
+interstage_transfer (%)            2.58      0.12
+interstage_neighbours (%)          0.30      0.16
+INT3 gain, block / run             0.2471 /  0.2489 /
+                                   0.2442    0.2481
+INT4 gain, block / run             0.4881 /  0.4980 /
+                                   0.4811    0.4959
+INT4 leak, block / run (%)         0.63 /    0.16 /
+                                   1.18      0.52
+stage2_block_gains (%)             1.45      0.43
+int3_rms_error_pct                 6.92      5.66
+int3_peak_v, int4_peak_v           0.533,    0.527,
+                                   0.443     0.433
+startup_cycles                     13        13
+CPU of the transient, blocks (s)   840, 250  1094, 259
+=================================  ========  ========
+
+The block runs with the corner's phase edges and real loads cost about
+250 CPU-s a corner against 75 to 85 before, of which the phase-edge deck
+takes about 75 s and the loaded clocked runs of INT3 and INT4 about 110 s.
