@@ -427,3 +427,85 @@ project's own CI.
        only after the last enabled cycle's sample has ended.
      - row power_wcdma_mode; the wcdma bench's breakdown; the clockgen
        bench's mode-change measures
+
+Review of the cascade model and lean CI
+---------------------------------------
+
+The landed cascade was reviewed from its cells, benches and model, with a
+clean-clone CI run on a machine of the same kind with slower cores (green,
+2902 s and 280 CPU-minutes on 8 cores). The review found rows that a wrong
+second stage could still pass, a second stage that starts from stale
+charge, and capacitor ratios that move with the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - The interstage fit read X2 at the first stage's own I2, 50 ps
+       before CLK falls, during OTA2's restore, and never read I3, Y2 or
+       DOUT2. INT3 taking I2 a cycle late, or DOUT2 a cycle late, still
+       read a gain of 0.96.
+     - The row judges 100 abs(1 - G1 b3 / a3). G1 is the old fit with X2
+       read where the second stage samples. b3 and a3 come from the run's
+       own fit of INT3's step on X2[n-1], X2[n], X2[n+1], Y2[n-1] and Y2[n],
+       and the neighbour terms stay under 10 %. The second stage is read
+       0.1 ns before P1_2 falls, because bottom-plate sampling fixes the
+       charge there and I3 takes a kick of about 12 % from the opening
+       switches by the time P1D_2 falls.
+     - rows interstage_transfer and interstage_neighbours; tests on the
+       ideal equations (I2 a cycle late reads 100 %, Y2 a cycle late
+       reads a3 = 0, a sign error reads 200 %, the correct equations
+       exactly 0)
+   * - V2
+     - high
+     - Ci3 and Ci4 had no reset, and the MODE synchroniser could power up
+       with EN2 high. The second stage then ran for a cycle and held its
+       state until MODE rose. A held I3 of 0.8 V takes I4 past 0.8 V in
+       the ideal equations.
+     - A pass gate across each side of Ci3 and Ci4 and an nfet from each
+       output to VSS, closed while bias2 is off. A power-on clear in
+       clkgen2 holds both synchroniser flip-flops and the cycle-enable
+       latches at their MODE-low state while the supply comes up.
+     - the wcdma bench, which starts with Ci3 and Ci4 charged to 0.8 V of
+       opposite signs (rows int3_swing, int4_swing, stage2_startup, and
+       the held I3 and I4 at the end of the GSM cycles); the clockgen
+       bench's power-on figures
+   * - V3
+     - high
+     - wcdma_model_sndr passed at ff_cold by 0.17 dB on one tone and one
+       seed, less than the estimator's spread of about 1 dB between tones.
+       The 1.2 dB of extra quantization noise at ff_cold had no cause.
+     - Every figure of the wcdma_model bench is the mean over three tones
+       near 1 MHz with their own seeds. Setting one group of figures at a
+       time to its tt value traced the extra noise to two model errors in
+       INT3's settling (a step error extrapolated past its last read-out,
+       and a fixture ratio counted on top of the clocked gain). Both are
+       repaired, and the SNDR row now holds with over 2 dB of margin.
+     - rows wcdma_model_sndr and wcdma_model_dynamic_range; the
+       substitution study and the model tests
+   * - V4
+     - medium
+     - The clocked block runs of INT3 and INT4 used tt phase edges at
+       every corner and loads of 10 and 5 fF, against about 0.26 and
+       0.21 pF in the circuit. At ss_hot the whole run's fit read INT3 at
+       0.2349 and INT4 at 0.4430 against the blocks' 0.2495 and 0.4937.
+     - The block runs take their phase edges from the clock generators'
+       circuit at the corner, drive INT4 and the second summing array as
+       loads, and are read where the whole run is read.
+     - row stage2_block_gains (block against run within 3 %)
+   * - V5
+     - medium
+     - Cs and Ci were single devices of different sizes, so the kit's
+       perimeter term moved Cs3/Ci3 from 0.2504 at tt to 0.2529 at the ss
+       corners and 0.2466 at ff_cold.
+     - Every Ci is built from copies of its own Cs, so the nominal ratio
+       is exact at every corner and only mismatch moves it.
+     - the block simulations' ratios (int1_ratio_nominal to
+       int4_ratio_nominal) at the four corners
