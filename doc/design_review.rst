@@ -456,9 +456,10 @@ charge, and capacitor ratios that move with the corner.
        read where the second stage samples. b3 and a3 come from the run's
        own fit of INT3's step on X2[n-1], X2[n], X2[n+1], Y2[n-1] and Y2[n],
        and the neighbour terms stay under 10 %. The second stage is read
-       0.1 ns before P1_2 falls, because bottom-plate sampling fixes the
-       charge there and I3 takes a kick of about 12 % from the opening
-       switches by the time P1D_2 falls.
+       0.3 ns before P1_2's 50 % fall, before its edge starts to open the
+       top plates. Bottom-plate sampling fixes the charge there, and I3
+       takes a kick of about 12 % from the opening switches by the time
+       P1D_2 falls.
      - rows interstage_transfer and interstage_neighbours; tests on the
        ideal equations (I2 a cycle late reads 100 %, Y2 a cycle late
        reads a3 = 0, a sign error reads 200 %, the correct equations

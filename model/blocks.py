@@ -564,7 +564,7 @@ CLOCKED_LATCH_DELAY_NS = 0.41   # comparator outputs part this long after P1 fal
 CLOCKED_RELEASE_DELAY_NS = 0.44  # and rest again this long after P2D falls
 CLOCKED_SOURCE_OHM = 1000       # about the closed-loop output resistance of the driving OTA in its hold phase
 CLOCKED_STEP = "20p"
-SAMPLE_LEAD_NS = 0.1             # held state read this long before P1 falls, as in the whole run
+SAMPLE_LEAD_NS = 0.3             # held state read this long before P1 falls, as in the whole run
 CLOCKED_SEED = 3
 
 # INT3 and INT4 instances of the clocked runs, in one place for their port lists
@@ -818,8 +818,9 @@ def clocked_deck(stage, header, netlist, root, phases):
               f"xsum enp enn p2l p1 p1b vcm {plates} i3p i3n i4p i4n pxp pxn pap pan pbp pbn sp sn rst vdd 0 ffsum",
               "xcap sp sn pxp pxn pap pan pbp pbn 0 ffcap2"]
 
-    # Read where the next stage samples, just before P1 opens the top plates. By P1D's fall the
-    # output carries the kick of the opening switches (about 12 % of a step on I3 at tt).
+    # Read where the next stage samples, just before P1's falling edge (at most 0.25 ns from 10 to
+    # 90 %) starts to open the top plates. Once they open, the output carries their kick (about
+    # 12 % of a step on I3 at tt by P1D's fall).
     output = "i3" if stage == "int3" else "i4"
     held = phases["p1"][1] - SAMPLE_LEAD_NS
     lines += ["", ".options klu", "", ".control", f"tran 10p {stop * 1e-9:.6g} 0 {CLOCKED_STEP}",

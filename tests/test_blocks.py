@@ -229,7 +229,7 @@ class PhaseEdges(unittest.TestCase):
         times = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran held")]
         period = blocks.CLOCK_PERIOD
         fall = PHASES["p1"][1] * 1e-9
-        np.testing.assert_allclose(times, [cycle * period + fall - 0.1e-9 for cycle in range(len(times))], rtol=1e-6)
+        np.testing.assert_allclose(times, [cycle * period + fall - blocks.SAMPLE_LEAD_NS * 1e-9 for cycle in range(len(times))], rtol=1e-6)
 
     def test_clocked_decks_carry_the_real_loads(self):
         for stage in ("int3", "int4"):
