@@ -1943,3 +1943,29 @@ CPU of the transient, blocks (s)   840, 250  1094, 259
 The block runs with the corner's phase edges and real loads cost about
 250 CPU-s a corner against 75 to 85 before, of which the phase-edge deck
 takes about 75 s and the loaded clocked runs of INT3 and INT4 about 110 s.
+
+The clean-clone CI run at commit 4f9dd05, which read the second stage
+0.1 ns before P1_2's 50 % fall, failed stage2_block_gains at the slow
+corners: 3.93 % at ss_cold and 4.86 % at ss_hot against the 3 % row (1.45 %
+at tt, 0.43 % at ff_cold). In the block runs the phases are straight ramps
+whose 10 to 90 % time is the measured 0.23 ns at ss_hot, so 0.1 ns before
+the 50 % point the ramp has already started to open the top plates. Read
+at several leads on that run's records (the whole run's waveform, and the
+block decks rerun with more measures), the block runs move by 3 % between
+0.1 and 0.2 ns and little after, and the whole run moves little:
+
+==========================  =================  =================
+lead before P1_2's fall     INT3 gain,         INT4 gain,
+(ss_hot)                    block / run        block / run
+==========================  =================  =================
+0.1 ns                      0.2420 / 0.2333    0.4676 / 0.4460
+0.3 ns                      0.2352 / 0.2331    0.4495 / 0.4444
+0.5 ns                      0.2340 / 0.2356    0.4454 / 0.4413
+==========================  =================  =================
+
+Both now read 0.3 ns before the fall, before the edge starts at every
+corner. Refitted that way, the same records agree within 1.2 % at tt,
+ss_cold and ss_hot (INT3 0.2458 / 0.2489, 0.2371 / 0.2350 and
+0.2352 / 0.2331; INT4 0.4842 / 0.4800, 0.4561 / 0.4527 and
+0.4495 / 0.4444), and interstage_transfer reads 2.49, 3.68 and 4.48 %.
+
