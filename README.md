@@ -34,19 +34,20 @@ by the reference REFP - REFN.
                                                                                      ▼ ▼
  CLK ─► clkgen (in stage1): P1, P2, their delayed copies, taps ─┐                cancellation
  MODE ─► clkgen2: MODE synchroniser ─► EN2, cycle-enable latches,◄┘                logic ─► YOUT[5:0], VALID
-         the second stage's phase gates and drivers, BIAS2_ON
+         the second stage's phase gates and drivers, BIAS2_ON, CLR2 (INT3 and INT4 reset),
+         power-on clear
  IBIAS ─► bias (first stage); bias2 (second stage, on while BIAS2_ON is high)
 ```
 
 | headline figure, worst over corners and mismatch samples | GSM mode | WCDMA mode |
 |---|---|---|
 | channel, oversampling ratio | 200 kHz, 160 | 2 MHz, 16 |
-| dynamic range, noise of a -60 dBFS input (model) | 87.80 dB (at least 80) | 64.66 dB (at least 63) |
-| SNDR at -6 dBFS, near 50 kHz and near 1 MHz (model) | 80.01 dB (at least 74) | 57.17 dB (at least 57) |
-| whole-circuit power at tt (transistors) | 4.68 mW (at most 5) | 5.70 mW (at most 6) |
+| dynamic range, noise of a -60 dBFS input (model) | 87.86 dB (at least 80) | 65.78 dB (at least 63) |
+| SNDR at -6 dBFS, near 50 kHz and near 1 MHz (model) | 77.87 dB (at least 74) | 59.36 dB (at least 57) |
+| whole-circuit power at tt (transistors) | 4.57 mW (at most 5) | 5.70 mW (at most 6) |
 | sign-off | SIGNOFF PASS | SIGNOFF PASS, second summing array not drawn |
 
-Each figure is from the clean-clone CI run at commit 3ddbb91 (below). The
+Each figure is from the clean-clone CI run at commit e60eac0 (below). The
 models take every parameter from block simulations of the transistors at
 their corner, with the drawn quantizer extracted.
 
@@ -65,7 +66,12 @@ Y[n]    = Y1[n-2] + 4 (Y2[n] - 2 Y2[n-1] + Y2[n-2])
 ```
 
 In GSM mode the second stage's phases are held low and its bias branch is
-off, so the first stage sees only off-state switches and gate inputs. MODE
+off, so the first stage sees only off-state switches and gate inputs.
+While bias2 is off, CLR2 shorts Ci3 and Ci4 and holds the second stage's
+outputs at VSS, so every WCDMA session starts from empty integrators. A
+power-on clear holds the synchroniser and the cycle-enable latches at EN2
+low while the supply comes up. Every Ci is built from copies of its own
+Cs, so the integrator gains hold at every corner. MODE
 is synchronised by two flip-flops on CLK falling into EN2, and each of the
 second stage's phases goes through its own clock-gating latch, so the
 second stage starts and stops on whole cycles. The logic registers DOUT,
@@ -77,7 +83,7 @@ frozen DOUT2 never enters a second difference.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone at commit
-3ddbb91, which runs `signoff run` on `signoff/wcdma.toml`,
+e60eac0, which runs `signoff run` on `signoff/wcdma.toml`,
 `signoff/knisto.toml` and `signoff/comparator.toml` side by side at the four
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C)
 and ff_cold (1.98 V, -40 C), with 20 mismatch samples for PSRR and the
@@ -97,14 +103,14 @@ periodic noise analysis.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| peak_sndr, -6 dBFS near 50 kHz | at least 74 dB | 80.01 | ss_cold | model, extracted quantizer | met |
-| dynamic_range, noise of a -60 dBFS input | at least 80 dB | 87.80 | ss_hot | model, extracted quantizer | met |
+| peak_sndr, -6 dBFS near 50 kHz | at least 74 dB | 77.87 | ss_cold | model, extracted quantizer | met |
+| dynamic_range, noise of a -60 dBFS input | at least 80 dB | 87.86 | ss_hot | model, extracted quantizer | met |
 | model_agreement, RMS of I1, free-running model | at most 10 % | 4.52 | ss_hot | model and transistors | met |
 | ripple_tone, 50 mV at 100 kHz, 20 samples | at most -70 dBFS | -94.84 | ss_cold | model, OTA coupling on schematic | met |
 | dc_mean_tt, bitstream mean error at tt | at most 2 %FS | 0 | tt | transistors, extracted quantizer | met |
 | dc_mean, same at every corner | at most 2 %FS | 0 | all four | transistors, extracted quantizer | met |
-| int1_swing, held INT1 peak in the DC-input run | at most 0.8 V | 0.775 | ss_cold | transistors, extracted quantizer | met |
-| int2_swing, held INT2 peak in the DC-input run | at most 0.8 V | 0.415 | ss_hot | transistors, extracted quantizer | met |
+| int1_swing, held INT1 peak in the DC-input run | at most 0.8 V | 0.772 | ss_cold | transistors, extracted quantizer | met |
+| int2_swing, held INT2 peak in the DC-input run | at most 0.8 V | 0.413 | ff_cold | transistors, extracted quantizer | met |
 | int1_linear_swing | at least 0.8 V | 0.832 | ss_hot | schematic | met |
 | int2_linear_swing | at least 0.8 V | 0.835 | ss_hot | schematic | met |
 | power at tt, first stage in the DC-input run | at most 5 mW | 4.60 | tt | transistors, extracted quantizer | met |
@@ -112,51 +118,58 @@ periodic noise analysis.
 | comparator_resolve, 2 mV (both GSM configurations) | at most 3 ns | 2.21 | ss_cold | extracted | met |
 | int1_stability | at least 60 deg | 61.7 | ss_cold | schematic | met |
 | int2_stability | at least 60 deg | 63.6 | ss_cold | schematic | met |
-| int1_cm_stability | at least 45 deg | 74.5 | ff_cold | schematic | met |
-| int2_cm_stability | at least 45 deg | 67.9 | ff_cold | schematic | met |
+| int1_cm_stability | at least 45 deg | 74.6 | ff_cold | schematic | met |
+| int2_cm_stability | at least 45 deg | 68.0 | ff_cold | schematic | met |
 | clock_gap | at least 0.2 ns | 0.249 | ff_cold | transistors, extracted quantizer | met |
 | clock_lag | at least 0.1 ns | 0.140 | ff_cold | transistors, extracted quantizer | met |
 
-Both stretch rows are met: peak SNDR 80.01 dB against 77 dB, and the
-ripple tone -94.84 dBFS against -80 dBFS. The model bench runs the
+Both stretch rows are met: peak SNDR 77.87 dB against 77 dB, and the
+ripple tone -94.84 dBFS against -80 dBFS. The peak SNDR is the worst of
+five mismatch samples on one tone, and at ss_cold the samples span 77.87
+to 82.04 dB. It read 80.01 dB there before this version, which repairs the
+model's extrapolation of step errors and builds every Ci from Cs units;
+the drop has not been split between the two. The model bench runs the
 DC-input transient of the whole first stage (input at a quarter of the
-reference, 50 ps step limit), with the second stage's devices on the first
-stage's nets (INT3's sampling switches, the second summing network's I2
-switches and clkgen2's gate load) held off and the MODE pin low. The DC rows
-and the first stage's power come from that run.
+reference, 50 ps step limit, KLU), with the second stage's devices on the
+first stage's nets (INT3's sampling switches, the second summing network's
+I2 switches and clkgen2's gate load) held off and the MODE pin low. The DC
+rows and the first stage's power come from that run.
 
 | model bench figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, worst of 5 mismatch samples (dB) | 82.67 | 80.01 | 82.09 | 82.79 |
-| dynamic range, noise of a -60 dBFS input (dB) | 88.81 | 90.21 | 87.80 | 89.35 |
-| OTA1 noise in band, sampled virtual ground (dBFS) | -92.48 | -93.87 | -92.01 | -93.32 |
-| RMS of I1: transistors, free-running model (V) | 0.332, 0.338 | 0.347, 0.348 | 0.328, 0.343 | 0.331, 0.324 |
-| bits equal, free-running model (%) | 59 | 69 | 82 | 73 |
-| RMS of I2: transistors, free-running model (V) | 0.158, 0.165 | 0.170, 0.174 | 0.156, 0.166 | 0.158, 0.162 |
+| SNDR at -6 dBFS, worst of 5 mismatch samples (dB) | 82.56 | 77.87 | 82.31 | 82.89 |
+| dynamic range, noise of a -60 dBFS input (dB) | 88.92 | 90.12 | 87.86 | 89.44 |
+| OTA1 noise in band, sampled virtual ground (dBFS) | -92.49 | -93.89 | -92.02 | -93.33 |
+| RMS of I1: transistors, free-running model (V) | 0.332, 0.338 | 0.346, 0.341 | 0.327, 0.342 | 0.332, 0.325 |
+| bits equal, free-running model (%) | 59 | 69 | 82 | 69 |
+| RMS of I2: transistors, free-running model (V) | 0.159, 0.166 | 0.168, 0.171 | 0.154, 0.165 | 0.161, 0.164 |
+| Cs/Ci of INT1 and INT2 at the corner | 0.5000, 0.5000 | 0.5000, 0.5000 | 0.5000, 0.5000 | 0.5000, 0.5000 |
 | first stage's power in the DC-input run (mW) | 4.60 | 3.99 | 4.08 | 5.16 |
-| CPU of the DC-input transient (s) | 610 | 592 | 545 | 686 |
+| CPU of the DC-input transient (s) | 581 | 588 | 544 | 654 |
 
 ### WCDMA mode
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| wcdma_model_dynamic_range, noise of a -60 dBFS input in 2 MHz (the project's own) | at least 63 dB | 64.66 | ff_cold | cascade model, extracted quantizers | met |
-| wcdma_model_sndr, -6 dBFS near 1 MHz (the project's own) | at least 57 dB | 57.17 | ff_cold | cascade model, extracted quantizers | met |
-| interstage_gain, 100 abs(1 - gain) of the interstage fit (the project's own) | at most 5 % | 3.85 | ss_hot | transistors, extracted quantizers | met |
-| wcdma_dc_tt, second-stage mean error at tt | at most 2 %FS | 0.210 | tt | transistors, extracted quantizers | met |
-| wcdma_dc, same at every corner | at most 2 %FS | 0.560 | ss_hot | transistors, extracted quantizers | met |
-| int3_swing, held INT3 peak from the first running cycle | at most 0.8 V | 0.431 | tt | transistors, extracted quantizers | met |
-| int4_swing, held INT4 peak from the first running cycle | at most 0.8 V | 0.284 | ss_cold | transistors, extracted quantizers | met |
+| wcdma_model_dynamic_range, noise of a -60 dBFS input in 2 MHz (the project's own) | at least 63 dB | 65.78 | ss_hot | cascade model, extracted quantizers | met |
+| wcdma_model_sndr, -6 dBFS near 1 MHz (the project's own) | at least 57 dB | 59.36 | ss_cold | cascade model, extracted quantizers | met |
+| interstage_transfer, 100 abs(1 - G1 b3 / a3) (the project's own) | at most 5 % | 4.48 | ss_hot | transistors, extracted quantizers | met |
+| interstage_neighbours, largest neighbour term of the transfer fit (the project's own) | at most 10 % | 1.59 | ss_cold | transistors, extracted quantizers | met |
+| stage2_block_gains, block runs against the whole run's fit (the project's own) | at most 3 % | 1.77 | ff_cold | transistors, extracted quantizers | met |
+| wcdma_dc_tt, second-stage mean error at tt | at most 2 %FS | 0.578 | tt | transistors, extracted quantizers | met |
+| wcdma_dc, same at every corner | at most 2 %FS | 0.578 | tt | transistors, extracted quantizers | met |
+| int3_swing, held INT3 peak from the first running cycle | at most 0.8 V | 0.533 | tt | transistors, extracted quantizers | met |
+| int4_swing, held INT4 peak from the first running cycle | at most 0.8 V | 0.472 | ss_cold | transistors, extracted quantizers | met |
 | stage2_startup, cycles from MODE rising | at most 40 | 18 | ss_cold | transistors, extracted quantizers | met |
-| wcdma_model_agreement, RMS of I3 from cycle 41 | at most 10 % | 4.36 | ss_hot | model and transistors | met |
-| int3_linear_swing | at least 0.8 V | 0.830 | ss_hot | schematic | met |
+| wcdma_model_agreement, RMS of I3 from cycle 41 | at most 10 % | 6.69 | ff_cold | model and transistors | met |
+| int3_linear_swing | at least 0.8 V | 0.831 | ss_hot | schematic | met |
 | int4_linear_swing | at least 0.8 V | 0.831 | ss_hot | schematic | met |
-| int3_stability | at least 60 deg | 77.5 | ff_cold | schematic | met |
+| int3_stability | at least 60 deg | 77.6 | ff_cold | schematic | met |
 | int4_stability | at least 60 deg | 78.5 | ff_cold | schematic | met |
-| int3_cm_stability | at least 45 deg | 77.5 | ff_cold | schematic | met |
-| int4_cm_stability | at least 45 deg | 68.3 | tt | schematic | met |
+| int3_cm_stability | at least 45 deg | 77.6 | tt | schematic | met |
+| int4_cm_stability | at least 45 deg | 68.4 | tt | schematic | met |
 | power_wcdma_mode, whole circuit at tt (the project's own) | at most 6 mW | 5.70 | tt | transistors, extracted quantizers | met |
-| power_gsm_mode, whole circuit at tt (the project's own) | at most 5 mW | 4.68 | tt | transistors, extracted quantizers | met |
+| power_gsm_mode, whole circuit at tt (the project's own) | at most 5 mW | 4.57 | tt | transistors, extracted quantizers | met |
 | cancel_bench, words that differ from the cascade model | 0 | 0 | RTL | Icarus | met |
 | cancel_coverage, checked cycles | at least 20000 | 24000 | RTL | Icarus | met |
 | cancel_reset, unknown output bits after reset | 0 | 0 | RTL | Icarus | met |
@@ -166,64 +179,93 @@ and the first stage's power come from that run.
 | flow_setup_fast | at least 0 ns | 4.40 | ff_n40C_1v95 | OpenSTA, routed with parasitics | met |
 | flow_hold_fast | at least 0 ns | 0.19 | ff_n40C_1v95 | OpenSTA, routed with parasitics | met |
 
+The second stage is read 0.3 ns before P1_2's 50 % fall in every cycle,
+where Cs3, Cs4 and the second array's plates hold the charge that they
+take, before the edge starts to open their top-plate switches. The
+interstage row multiplies two fits of the whole run at that instant:
+
+- G1 is the least-squares gain of 4 (X2[n] - 2 X2[n-1] + X2[n-2]) against
+  X - Y1[n-2], with a constant. It is 1 when the first stage delivers its
+  scaled error with the delay that the logic assumes.
+- b3 and a3 are the coefficients of X2[n] and of -Y2[n] in the fit of
+  INT3's step I3[n+1] - I3[n] on X2[n-1], X2[n], X2[n+1], Y2[n-1] and
+  Y2[n], with a constant, so b3 / a3 is the second stage's in-band signal
+  transfer. The other three coefficients, against b3 or a3, make the
+  neighbours row.
+
+In the ideal equations the figure is exactly 0, and INT3 taking I2 a cycle
+late, its DAC taking the previous Y2, or a sign error each fail it
+(`tests/test_wcdma.py`). The block runs of INT3 and INT4 take their phase
+edges from the clock generators' circuit at the corner, carry INT4 and the
+second summing array as loads, and are read at the same instant, and
+stage2_block_gains holds their per-cycle gains within 3 % of the whole
+run's.
+
+The wcdma bench starts with Ci3 and Ci4 charged to 0.8 V of opposite signs
+(`.ic`), the worst state that an earlier session could leave. The reset
+clears it during the 16 GSM cycles, and I3 and I4 read 0.0000 V (the
+bench prints four decimals) before MODE rises at every corner. The start-up and swing rows count from
+the first running cycle.
+
 Both planted faults of this configuration were caught in the same run: the
 logic switching back to the GSM word one cycle late after EN2 falls, on
 cancel_bench, and INT4's integrating capacitors drawn at twice their size,
-on wcdma_model_sndr at every corner (53.0 to 54.2 dB in the patched copy,
-read in the clean-clone run at 3049ecc, which has the same cells). The drawn second summing array still
+on wcdma_model_sndr at every corner. The drawn second summing array still
 stands in `signoff/pending`.
 
 The cascade model (wcdma_model bench) runs both stages' block simulations
 at the corner and the 2-2 cascade over 2^16 samples, with five fixed
-mismatch samples, and forms the word as `rtl/cancel.sv` does. The dynamic
-range and noise figures are those of the worst sample. Noise by source is
-the in-band part of each source's own run, so the parts do not add up to
-the total exactly.
+mismatch samples, and forms the word as `rtl/cancel.sv` does. Each figure
+is the mean over three tones near 1 MHz (0.85, 1.0 and 1.15 MHz) with
+their own seeds, noise averaged as power, and the rows take the worst
+sample of those means. Noise by source is the in-band part of each source's
+own run, so the parts do not add up to the total exactly.
 
 | wcdma_model figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| dynamic range, noise of a -60 dBFS input (dB) | 65.84 | 65.79 | 65.90 | 64.66 |
-| SNDR at -6 dBFS near 1 MHz, worst of 5 samples (dB) | 59.53 | 58.37 | 58.93 | 57.17 |
-| peak SNDR over -12 to -2 dBFS, worst sample (dB, at dBFS) | 60.88, -4 | 60.70, -3 | 60.48, -4 | 58.81, -3 |
-| quantization (dBFS) | -66.26 | -66.27 | -66.19 | -64.92 |
-| leakage of the first stage's error (dBFS) | -83.79 | -81.35 | -81.51 | -81.54 |
+| dynamic range, noise of a -60 dBFS input (dB) | 65.81 | 65.86 | 65.78 | 66.19 |
+| SNDR at -6 dBFS near 1 MHz, worst of 5 samples (dB) | 59.55 | 59.36 | 59.60 | 59.66 |
+| peak SNDR over -12 to -2 dBFS, weakest sample (dB, at dBFS) | 60.96, -4 | 60.94, -3 | 61.19, -3 | 61.29, -4 |
+| quantization (dBFS) | -66.21 | -65.99 | -65.89 | -66.13 |
+| leakage of the first stage's error (dBFS) | -83.88 | -82.94 | -82.05 | -83.08 |
 | kT/C of the first stage (dBFS) | -83.30 | -84.92 | -83.06 | -83.84 |
-| OTA1 (dBFS) | -82.47 | -83.90 | -82.04 | -83.29 |
-| second stage (dBFS) | -95.64 | -97.30 | -95.38 | -96.20 |
-| INT3 and INT4 charge transfer a cycle, clocked block runs | 0.2491, 0.4961 | 0.2494, 0.4939 | 0.2495, 0.4937 | 0.2461, 0.4926 |
+| OTA1 (dBFS) | -82.48 | -83.91 | -82.05 | -83.30 |
+| second stage (dBFS) | -95.65 | -97.31 | -95.39 | -96.22 |
+| INT3 and INT4 charge transfer a cycle, clocked block runs | 0.2458, 0.4842 | 0.2371, 0.4561 | 0.2352, 0.4495 | 0.2488, 0.4975 |
+| Cs/Ci of INT3 and INT4 at the corner | 0.2500, 0.5000 | 0.2500, 0.5000 | 0.2500, 0.5000 | 0.2500, 0.5000 |
 
 The plan puts the ideal cascade at 66.2 dB of dynamic range and 59.7 dB
 of SNDR at -6 dBFS, and the model's unit tests hold its ideal cascade
-within 0.5 dB of both. The SNDR row holds at ff_cold by 0.17 dB, which is less than the
-spread of that figure between cells that differ only in their bias and
-drivers (0.4 dB), and `doc/design_notes.rst` says what is known of the
-1.2 dB of extra quantization noise there.
+within 0.5 dB of both. The SNDR row holds with 2.36 dB of margin at its
+worst corner. The 1.2 dB of extra quantization noise that the last version
+read at ff_cold came from two errors in the model's settling of INT3, both
+repaired (`doc/design_notes.rst`, "Extra quantization noise at ff_cold").
 
 | wcdma bench figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| whole-circuit power, WCDMA / GSM mode (mW) | 5.70 / 4.68 | 4.90 / 4.05 | 5.02 / 4.14 | 6.42 / 5.24 |
-| second stage in WCDMA mode: INT3 + INT4 + bias2 (mW) | 0.67 | 0.60 | 0.61 | 0.75 |
+| whole-circuit power, WCDMA / GSM mode (mW) | 5.70 / 4.57 | 4.90 / 3.95 | 5.02 / 4.05 | 6.42 / 5.12 |
+| INT3, INT4 and bias2 in WCDMA mode (mW) | 0.27, 0.27, 0.13 | 0.24, 0.24, 0.11 | 0.25, 0.25, 0.11 | 0.30, 0.30, 0.14 |
 | clock generators, comparators and SR latches, WCDMA (mW) | 1.06 | 0.77 | 0.84 | 1.30 |
 | DAC gating and summing logic of both stages, WCDMA (mW) | 0.27 | 0.19 | 0.22 | 0.33 |
-| interstage gain of the whole run | 0.9616 | 0.9765 | 0.9615 | 0.9733 |
-| RMS of I3: transistors, model driven by the run's bits (V) | 0.178, 0.178 | 0.165, 0.170 | 0.158, 0.165 | 0.162, 0.158 |
-| INT3 gain: whole run's fit, clocked block run | 0.2488, 0.2491 | 0.2352, 0.2494 | 0.2349, 0.2495 | 0.2502, 0.2461 |
-| INT4 gain: whole run's fit, clocked block run | 0.4791, 0.4961 | 0.4532, 0.4939 | 0.4430, 0.4937 | 0.4899, 0.4926 |
-| INT4 leak a cycle: whole run's fit, clocked block run (%) | 2.08, 0.16 | 3.14, 0.10 | 4.43, 0.14 | 0.66, 0.16 |
-| first stage's static error in the cascaded word (%FS) | 0.0002 | 0.0022 | 0.00004 | 0.0200 |
-| static CM offset of INT3, INT4 (mV) | -3.0, -3.2 | -5.2, -7.9 | -1.4, -2.3 | -3.1, -3.3 |
-| CPU of the whole-circuit transient (s) | 1399 | 1464 | 1202 | 1884 |
+| G1, b3, a3 | 0.9667, 0.2481, 0.2460 | 0.9808, 0.2340, 0.2383 | 0.9718, 0.2325, 0.2366 | 0.9831, 0.2532, 0.2489 |
+| neighbours X2[n-1], X2[n+1], Y2[n-1] (%) | 0.07, 0.21, 0.03 | 1.59, 0.45, 1.53 | 0.96, 0.66, 0.79 | 0.02, 0.08, 0.02 |
+| condition number of the transfer fit | 2.14 | 2.50 | 2.29 | 2.52 |
+| INT3 gain: whole run's fit, clocked block run | 0.2489, 0.2458 | 0.2350, 0.2371 | 0.2331, 0.2352 | 0.2533, 0.2488 |
+| INT4 gain: whole run's fit, clocked block run | 0.4800, 0.4842 | 0.4527, 0.4561 | 0.4444, 0.4495 | 0.4955, 0.4975 |
+| INT4 leak a cycle: whole run's fit, clocked block run (%) | 1.34, 0.67 | 2.12, 1.16 | 3.46, 1.84 | 0.56, 0.18 |
+| RMS of I3: transistors, model from cycle 41 (V) | 0.160, 0.164 | 0.158, 0.154 | 0.161, 0.157 | 0.162, 0.173 |
+| static CM offset of INT3, INT4 (mV) | -3.1, -3.2 | -5.0, -8.4 | -1.4, -2.2 | -3.1, -3.3 |
+| P1_2 rise and fall after CLK rises (ns) | 2.25, 8.65 | 3.70, 9.04 | 3.11, 8.97 | 1.76, 8.48 |
+| CPU of the whole-circuit transient, block runs (s) | 1167, 286 | 1194, 291 | 1107, 299 | 1566, 287 |
 
-Power is a row at tt only. The whole run reads the held states 50 ps before
-CLK falls, while the outputs still recover from the loads that P1 lands on
-them, so its fits of INT4 read low and leaky where the clocked block runs,
-read at the ends of the phases, do not (`doc/design_notes.rst`,
-"Cancellation and the second stage's coefficients"). The cascaded word's
+Power is a row at tt only. GSM-mode power at tt reads 4.57 mW against
+4.68 mW before the reset and the power-on clear, and the breakdown of the
+two runs was not compared. The INT4 leak of the whole run stays about twice that of
+the block run, while the gains agree within 1.8 %. The cascaded word's
 windowed DC error reads only the first stage's static gain and offset
-error: with any second stage the cancelled word equals the first stage's
-effective input. Cancellation is judged by the interstage fit and by the
-cascade model. CLK falling to DOUT reads 1.52, 3.34, 2.24 and 1.15 ns at
-tt, ss_cold, ss_hot and ff_cold, and the logic's input delay takes 3.4 ns.
+error, so cancellation is judged by the interstage rows and by the cascade
+model. CLK falling to DOUT reads 1.52, 3.34, 2.24 and 1.15 ns at tt,
+ss_cold, ss_hot and ff_cold, and the logic's input delay takes 3.4 ns.
 
 ![layout of the comparator, SR latch and feedforward array](doc/quantizer_layout.png)
 
@@ -239,69 +281,70 @@ findings and their fixes, and `doc/design_notes.rst` the failures met.
 
 ## Run time of CI
 
-`bash .ci/run` at commit 3ddbb91 took 2675 s of wall time on an 8-core
-machine (AMD EPYC, 23 GiB) and 252 CPU-minutes in all (249.7 minutes user,
-2.8 minutes system, as `times` prints them). The three configurations run
-side by side with five, three and one workers for wcdma, knisto and
-comparator. The table gives each bench's longest run and the CPU time of
-all its runs, read by sampling every process of the run every 5 s, so runs
-shorter than that are missing and the sum is 10 minutes below the total.
-psrr, ripple and ron were timed alone at tt after the run
-(`signoff sim signoff/knisto.toml BENCH --corner tt`).
+`bash .ci/run` at commit e60eac0 took 3165 s of wall time on an 8-core
+machine (AMD EPYC, 23 GiB) and 299 CPU-minutes in all (295.8 minutes user,
+3.6 minutes system, as `times` prints them at its end). The three
+configurations run side by side with six, three and one workers for wcdma,
+knisto and comparator. `make test` prints each configuration's wall and CPU
+time (`times` around each `signoff run`), and then each bench's and fault's
+run times, read from the run folders that signoff leaves in build/signoff
+(`.ci/times.py`, from each run's command file to the last write of its
+log). The last column sums the CPU figures that a command bench prints about
+its own simulations. The figures below are that run's own output.
 
-| bench or fault | configuration | runs | longest run, wall (s) | CPU of all runs (s) | minutes a run |
-|---|---|---|---|---|---|
-| wcdma, whole-circuit transient and block runs | wcdma | 4 | 1998 | 6222 | 120 |
-| model, GSM block runs, DC-input transient and model | knisto | 4 | 896 | 3128 | 60 |
-| wcdma_model | wcdma | 4 | 386 | 1349 | 30 |
-| int3_loop | wcdma | 4 | 160 | 550 | 30 |
-| int4_loop | wcdma | 4 | 155 | 509 | 30 |
-| clockgen | knisto | 4 | 85 | 318 | 30 |
-| comparator | comparator | 4 | 80 | 237 | 30 |
-| comparator | knisto | 4 | 55 | 202 | 30 |
-| int2_loop | knisto | 4 | 35 | 116 | 30 |
-| int1_loop | knisto | 4 | 30 | 106 | 30 |
-| flow | wcdma | 1 | 60 | 31 | 30 |
-| ripple, 20 samples (alone at tt) | knisto | 4 | 8 | 39 at tt | 30 |
-| psrr, 20 samples (alone at tt) | knisto | 4 | 4 | 10 at tt | 30 |
-| ron (alone at tt) | knisto | 4 | 3 | 2 at tt | 30 |
-| fault: INT4's capacitors drawn double, wcdma_model | wcdma | 4 | 641 for all four | 1201 | 30 |
-| fault: P1 ignores reset, clockgen | knisto | 4 | 305 for all four | 299 | 30 |
-| fault: DAC filter copied at half, comparator | knisto | 4 | 220 for all four | 208 | 30 |
-| fault: OTA1 input load on VDD, ripple | knisto | 4 | 180 for all four | 44 | 30 |
-| fault: late switch of the logic, cancel | wcdma | 1 | under 5 | not sampled | - |
-| fault: array unit on the wrong plate, LVS | comparator | 1 | 4 | not sampled | - |
+| configuration | wall (s) | CPU, user and system (minutes) |
+|---|---|---|
+| wcdma | 3139 | 198.3 |
+| knisto | 2464 | 95.9 |
+| comparator | 346 | 4.8 |
+
+| configuration | bench or fault | runs | longest run, wall (s) | all runs, wall (s) | CPU figures the bench printed, summed over runs (s) | minutes a run |
+|---|---|---|---|---|---|---|
+| wcdma | wcdma | 4 | 2061 | 7048 | transients 5033, block runs 1163 | 120 |
+| wcdma | wcdma_model | 4 | 660 | 2385 | stage 1 blocks 732, stage 2 blocks 1208, model 272 | 40 |
+| wcdma | int3_loop | 4 | 256 | 891 | - | 30 |
+| wcdma | int4_loop | 4 | 254 | 842 | - | 30 |
+| wcdma | flow | 1 | 98 | 98 | 83 | 30 |
+| wcdma | cancel | 1 | 3 | 3 | 0 | 30 |
+| wcdma | fault int4_ci_drawn_double (wcdma_model) | 1 | 957 for all four | 957 | - | 40 |
+| wcdma | fault cancel_late_switch (cancel) | 1 | 3 | 3 | - | 30 |
+| knisto | model | 4 | 988 | 3662 | DC-input transients 2367, block runs 765 | 60 |
+| knisto | clockgen | 4 | 229 | 826 | - | 30 |
+| knisto | comparator | 4 | 73 | 273 | - | 30 |
+| knisto | int2_loop | 4 | 47 | 168 | - | 30 |
+| knisto | int1_loop | 4 | 45 | 167 | - | 30 |
+| knisto | ripple, 20 samples | 80 | 3 | 186 | - | 30 |
+| knisto | psrr, 20 samples | 80 | 1 | 52 | - | 30 |
+| knisto | fault p1_ignores_reset (clockgen) | 1 | 591 for all four | 591 | - | 30 |
+| knisto | fault dac_filter_copied_half (comparator) | 1 | 279 for all four | 279 | - | 30 |
+| knisto | fault ota1_input_load_on_vdd (ripple) | 1 | 201 for all four | 201 | - | 30 |
+| comparator | comparator | 4 | 169 | 583 | - | 30 |
+| comparator | fault ffcap_unit_on_wrong_plate (LVS) | 1 | 2 | 2 | - | 30 |
 
 | aim | measured | status |
 |---|---|---|
-| wall time on 8 cores at most 30 minutes | 44.6 minutes | missed |
-| CPU time at most 200 minutes | 252 minutes | missed |
-| no transient over 20 CPU-minutes | whole-circuit transients 20.0 to 31.4, DC-input transients 9.1 to 11.4 | missed at three corners |
-| every bench's minutes at least three times its wall time | the longest run against its limit is 33 of 120 minutes | met |
+| wall time on 8 cores at most 30 minutes | 52.8 minutes | missed |
+| CPU time at most 200 minutes | 299 minutes | missed |
+| no transient over 20 CPU-minutes | whole-circuit transients 18.4 to 26.1 CPU-minutes, DC-input transients 9.1 to 10.9 | missed at ff_cold |
+| every bench's minutes at least three times its wall time | the longest run against its limit is 34 of 120 minutes (wcdma), 11 of 40 (wcdma_model) | met |
 
-The wall and CPU aims are missed after three recorded attempts, each in
-`doc/design_notes.rst`:
-
-1. The second stage's control and bias2 moved out of stage1 into clkgen2
-   beside it, and the DC-input run happens once a corner, in the model
-   bench. The GSM DC-input transient at tt went from 954 to 631 CPU-s, and
-   the four runs of the dc bench are gone.
-2. The step-limit study against a 20 ps reference set the DC-input run at
-   50 ps and the whole-circuit run at 100 ps, which took the latter from
-   3484 to 1576 CPU-s at tt. Its CPU time does not fall above 100 ps.
-3. The whole-circuit run's lead-in and GSM preamble were cut from 500 to
-   300 ns and from 40 to 16 cycles. The cascade model keeps 2^16 samples,
-   whose ideal figures lie within 0.2 dB of those at 2^17, while 2^14 and
-   2^15 move the noise by up to 0.7 dB.
-
-CI came down from 3666 s and 433 CPU-minutes at commit dca52e5 to 2675 s
-and 252 CPU-minutes. A second clean-clone run at 3049ecc, which changes
-only documents, gave the same figures in 2513 s and 235 CPU-minutes. What is left over the aims is mostly the four
-whole-circuit transients, 104 of the 252 CPU-minutes. Their time points are
-set by the clock edges of both stages over 256 cycles rather than by the
-step limit, and their 200 used cycles feed the interstage fit, the
-agreement and the start-up figure. On a 2-core machine the same CPU time
-would need over two hours, so CI would not land there.
+The wall and CPU aims were missed after three recorded attempts
+(`doc/design_notes.rst`): the second stage's control moved beside stage1
+and the DC-input run once a corner, the step-limit study, and the shorter
+lead-in and preamble. This version adds KLU in the three kinds of
+transient, which took the whole-circuit transient at tt from 1367 to 812
+CPU-s and the DC-input transient from 555 to 415 CPU-s when each ran alone
+("KLU in the transients"). The second stage's block runs now take the
+corner's phase edges from the clock generators' circuit and carry INT4 and
+the second summing array, which costs about 290 CPU-s a corner against
+about 80, and they run in the wcdma bench, in the wcdma_model bench and in
+its fault. The clockgen bench carries a second clkgen2 for the power-on
+figures. With nine to ten processes on eight cores the transients ran
+longer than alone (1107 to 1566 CPU-s against 812 to 1094). So this run
+took 3165 s and 299 CPU-minutes, against 2675 s and 252 CPU-minutes at
+3ddbb91 and 3120 s and 294 CPU-minutes at 40073e1 on this machine. On a
+2-core machine of the same speed the CPU time alone would need about
+2.5 hours, over CI's 2-hour limit, so CI would not land there.
 
 ## Getting started
 
@@ -366,10 +409,10 @@ The modulator (`cells/knisto.spice`):
 | VCM | input | common mode, VDD/2 |
 | IBIAS | input | 10 uA into the pin |
 | CLK | input | 64 MHz, 50 % duty, P1 follows CLK high |
-| MODE | input | 0 = GSM, 1 = WCDMA, asynchronous |
+| MODE | input | 0 = GSM, 1 = WCDMA, asynchronous; held low for 0.5 us after the supply ramp, while the power-on clear holds EN2 low |
 | DOUT | output | first-stage bitstream, 1 = +REF, valid 3.4 ns after CLK falls (1.15 to 3.34 ns over the corners), read on CLK rising |
 | DOUT2 | output | second-stage bitstream, same timing as DOUT |
-| EN2 | output | MODE synchronised to CLK after 1 to 2 cycles; the second stage runs while it is high |
+| EN2 | output | MODE synchronised to CLK after 1 to 2 cycles, low from power-up for supply ramps up to 1 us; the second stage runs while it is high, and INT3 and INT4 are reset while it is off |
 
 The cancellation logic (`rtl/cancel.sv`):
 
