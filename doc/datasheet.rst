@@ -55,8 +55,9 @@ DOUT     output    bitstream, 1 = +REF, valid 3.4 ns after CLK falls
                    CLK rising
 MODE     input     0 = GSM, 1 = WCDMA, asynchronous
 DOUT2    output    second-stage bitstream, same timing as DOUT
-EN2      output    MODE synchronised to CLK, the second stage runs while
-                   it is high
+EN2      output    MODE synchronised to CLK, low from power-up for supply
+                   ramps up to 1 us; the second stage runs while it is
+                   high, and INT3 and INT4 are reset while it is low
 ======== ========= ====================================================
 
 CLK falling to DOUT at 50 % of both, on the 2 mV cycles of the comparator
@@ -105,7 +106,7 @@ Performance
 -----------
 
 Every row of the specification over the four corners, from ``bash
-.ci/run`` on a clean clone at commit 3ddbb91 (SIGNOFF PASS on all three
+.ci/run`` on a clean clone at commit e60eac0 (SIGNOFF PASS on all three
 configurations). Rows with mismatch give the worst sample at each corner.
 The source says what was simulated: the model takes its block figures with
 the extracted comparator, SR latch and array, "transistors" is the whole
@@ -118,36 +119,36 @@ held off.
 =================================== ========= ======== ======== ======== ========= ==========================
 row                                 limit     min      typ (tt) max      worst at  source
 =================================== ========= ======== ======== ======== ========= ==========================
-peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     80.01    82.67    82.79    ss_cold   model, extracted quantizer
-dynamic range in 200 kHz (dB)       >= 80     87.80    88.81    90.21    ss_hot    model, extracted quantizer
-free-running model against          <= 10     0.18     1.79     4.52     ss_hot    model and transistors
+peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     77.87    82.56    82.89    ss_cold   model, extracted quantizer
+dynamic range in 200 kHz (dB)       >= 80     87.86    88.92    90.12    ss_hot    model, extracted quantizer
+free-running model against          <= 10     1.39     1.79     4.52     ss_hot    model and transistors
 transistors, RMS of I1 (%)
 ripple tone, 50 mV at 100 kHz,      <= -70    -95.97   -95.69   -94.84   ss_cold   model, OTA coupling on
 20 samples (dBFS)                                                                  schematic
 DC-input bitstream mean error (%FS) <= 2      0        0        0        every     transistors, extracted
                                                                                    quantizer
-INT1 held peak, DC-input run (V)    <= 0.8    0.752    0.756    0.775    ss_cold   transistors, extracted
+INT1 held peak, DC-input run (V)    <= 0.8    0.755    0.756    0.772    ss_cold   transistors, extracted
                                                                                    quantizer
-INT2 held peak, DC-input run (V)    <= 0.8    0.399    0.402    0.415    ss_hot    transistors, extracted
+INT2 held peak, DC-input run (V)    <= 0.8    0.398    0.408    0.413    ff_cold    transistors, extracted
                                                                                    quantizer
-INT1 linear swing (V)               >= 0.8    0.832    1.063    1.311    ss_hot    schematic
-INT2 linear swing (V)               >= 0.8    0.835    1.064    1.314    ss_hot    schematic
+INT1 linear swing (V)               >= 0.8    0.832    1.062    1.311    ss_hot    schematic
+INT2 linear swing (V)               >= 0.8    0.835    1.065    1.314    ss_hot    schematic
 power at tt (mW)                    <= 5               4.60                        transistors, extracted
                                                                                    quantizer
 OTA1 PSRR at 100 kHz, 20 samples    >= 55     69.24    69.68    69.91    ss_cold   schematic
 (dB)
 comparator resolves 2 mV (ns)       <= 3      0.57     0.81     2.21     ss_cold   extracted
 INT1 phase margin (deg)             >= 60     61.7     66.9     71.5     ss_cold   schematic
-INT1 CM phase margin (deg)          >= 45     74.5     75.8     83.5     ff_cold   schematic
-INT2 phase margin (deg)             >= 60     63.6     68.6     73.6     ss_cold   schematic
-INT2 CM phase margin (deg)          >= 45     67.9     68.1     69.7     ff_cold   schematic
+INT1 CM phase margin (deg)          >= 45     74.6     75.8     83.5     ff_cold   schematic
+INT2 phase margin (deg)             >= 60     63.6     68.7     73.6     ss_cold   schematic
+INT2 CM phase margin (deg)          >= 45     68.0     68.2     69.8     ff_cold   schematic
 clock non-overlap gap (ns)          >= 0.2    0.249    0.359    0.544    ff_cold   transistors, extracted
                                                                                    quantizer
 delayed-phase lag (ns)              >= 0.1    0.140    0.168    0.276    ff_cold   transistors, extracted
                                                                                    quantizer
 =================================== ========= ======== ======== ======== ========= ==========================
 
-The stretch rows are met too: peak SNDR of at least 77 dB (80.01 dB) and a
+The stretch rows are met too: peak SNDR of at least 77 dB (77.87 dB) and a
 ripple tone of at most -80 dBFS (-94.84 dBFS). Power is a row at tt only;
 it reads 3.99, 4.08 and 5.16 mW at ss_cold, ss_hot and ff_cold. For the
 ripple and PSRR rows, min and max are taken over the four corners' worst
@@ -158,23 +159,26 @@ Figures of the model bench and the loop benches in the same run:
 ================================== ======== ======== ======== ========
 figure                             tt       ss_cold  ss_hot   ff_cold
 ================================== ======== ======== ======== ========
-in-band noise at -60 dBFS (dBFS)   -88.81   -90.21   -87.80   -89.35
-OTA1 noise in band, sampled, at    -92.48   -93.87   -92.01   -93.32
+in-band noise at -60 dBFS (dBFS)   -88.92   -90.12   -87.86   -89.44
+OTA1 noise in band, sampled, at    -92.49   -93.89   -92.02   -93.33
 INT1's input (dBFS)
-OTA2 noise in band, sampled, at    -93.51   -95.00   -92.97   -94.40
+OTA2 noise in band, sampled, at    -93.52   -95.01   -92.98   -94.41
 INT2's input (dBFS)
-RMS of I1, transistors (V)         0.3321   0.3474   0.3279   0.3311
-RMS of I1, model driven by the     0.3343   0.3514   0.3332   0.3312
+RMS of I1, transistors (V)         0.3321   0.3463   0.3268   0.3323
+RMS of I1, model driven by the     0.3343   0.3503   0.3321   0.3324
 transistors' bits (V)
-RMS of I1, free-running model (V)  0.3380   0.3481   0.3427   0.3237
+RMS of I1, free-running model (V)  0.3381   0.3414   0.3415   0.3249
 OTA1 error of the largest P2 step  0.27     0.39     0.47     0.25
 at 6.5 ns (%)
 OTA1 DC gain (dB)                  58.6     57.7     57.1     59.1
 OTA1 gain at 0.9 V output (dB)     56.3     54.0     46.6     58.0
 ================================== ======== ======== ======== ========
 
-The free-running model differs from the transistors by up to 4.5 %
-(ss_hot), and that is the row. At exactly a quarter of the reference the
+The peak SNDR at ss_cold is the worst of five samples on one tone, which
+span 77.87 to 82.04 dB there. It read 80.01 dB at commit 3ddbb91, before
+the repair of the model's step-error extrapolation and the unit
+capacitors. The free-running model differs from the transistors by up to
+4.5 % (ss_hot), and that is the row. At exactly a quarter of the reference the
 loop ties on some cycles, and the way the ties fall moves the RMS of I1 by
 17 % in the ideal loop (0.342 or 0.293 V). Driven by the transistors' own
 bits, the model agrees within 1.7 %.
