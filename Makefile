@@ -15,7 +15,7 @@ JOBS_wcdma      := $(shell echo $$(( ($(CORES) * 6 + 7) / 8 )))
 JOBS_knisto     := $(shell echo $$(( ($(CORES) * 3 + 7) / 8 )))
 JOBS_comparator := 1
 
-.PHONY: all deps layout picture dc wcdma sim test unit signoff pending ron crossings records plots clean
+.PHONY: all deps layout picture dc wcdma sim test unit signoff pending ron crossings records sine plots clean
 
 all: wcdma
 
@@ -104,6 +104,10 @@ RECORD_JOBS ?= 2
 
 records: layout deps
 	sh records/run.sh $(RECORD_JOBS)
+
+# The first stage on transistors with a -6 dBFS sine near 50 kHz, and its bitstream's harmonics.
+sine: layout deps
+	signoff sim records/knisto.toml sine --corner $(CORNER)
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

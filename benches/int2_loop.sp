@@ -30,6 +30,7 @@ cffn ffn 0 3f
 .param ci_wire=17f           ; 3% bottom plate and the strap between the units
 .param cs_side=11.02           ; Cs2, 0.25 pF
 .param cs_wire=7.51f
+.param ct_load=2f
 .param vstep=0.25              ; bottom-plate swing of the largest P2 step, a 0.5 V output step
 
 .include loop_fixture.inc

@@ -61,6 +61,7 @@ cffn ffn 0 6f
 .param ci_wire=15f           ; 3% bottom plate and the straps of the four units in int3
 .param cs_side=6.92            ; Cs3, 0.1 pF
 .param cs_wire=3f
+.param ct_load=2f
 .param vstep=0.4               ; bottom-plate swing of the largest P2 step, a 0.4 V output step
 
 .include loop_fixture.inc

@@ -50,6 +50,7 @@ cffn ffn 0 6f
 .param ci_wire=4f            ; 3% bottom plate and the strap between the units
 .param cs_side=4.85            ; Cs4, 0.05 pF
 .param cs_wire=1.5f
+.param ct_load=2f
 .param vstep=0.17              ; bottom-plate swing of the largest P2 step, a 0.34 V output step
 
 .include loop_fixture.inc

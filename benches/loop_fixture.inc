@@ -12,7 +12,7 @@ rcm vcm_src vcm 20
 * are designed separately. 10 Gohm across each Ci and each CMFB sense cap (the latter in series
 * with the voltage that cap holds) give a DC operating point and are open above a few kHz.
 * The including bench defines amp (the OTA), sense (the CMFB), nextstage (the hold-phase load)
-* and the parameters ci_side, ci_wire, cs_side, cs_wire and vstep.
+* and the parameters ci_side, ci_wire, cs_side, cs_wire, ct_load and vstep.
 
 .subckt cmdc outp outn cmc vcm vcmb r=10g
 ep outp hp vcm vcmb 1
@@ -45,8 +45,8 @@ rtp nn tp 350
 rbp bp botp 350
 rtn np tn 350
 rbn bn botn 350
-ctp tp 0 2f
-ctn tn 0 2f
+ctp tp 0 {ct_load}
+ctn tn 0 {ct_load}
 .ends phase2
 
 * HOLD PHASE: inputs see Ci only, outputs drive the next stage, refresh caps across the sense caps

@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import dc_post                                    # noqa: E402
-from model import agreement, blocks, parameters, spectrum    # noqa: E402
+from model import agreement, blocks, parameters, spectrum, transfer    # noqa: E402
 from model.loop import run                        # noqa: E402
 
 SAMPLE_RATE = 64e6
@@ -25,12 +25,6 @@ SEED = 7                     # noise draws of every model run
 PEAK_DBFS = -6
 SMALL_DBFS = -60
 DC_INPUT = 0.25
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 def environment():
@@ -49,24 +43,8 @@ def extracted_comparator(netlist):
 
 # WHOLE MODULATOR
 
-def inline(path, seen=()):
-    """The dc deck with its includes written out, so it runs outside signoff's own deck handling."""
-    folder = os.path.dirname(path)
-    lines = []
-    for line in open(path).read().splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            target = os.path.normpath(os.path.join(folder, match.group(1)))
-            if target in seen:
-                raise ValueError(f"{target} includes itself")
-            lines.extend(inline(target, seen + (target,)))
-        else:
-            lines.append(line.replace("$ROOT", ROOT))
-    return lines
-
-
 def dc_deck(header, netlist, step):
-    body = inline(os.path.join(ROOT, "benches", "dc.sp"))
+    body = blocks.inline(os.path.join(ROOT, "benches", "dc.sp"), ROOT)
     controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
     if len(controls) != 1:
         raise ValueError(f"benches/dc.sp has {len(controls)} .control lines, expected one")
@@ -84,13 +62,13 @@ def step_limit(text):
 def run_dc(folder, header, netlist, step):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        handle.write(blocks.SPICEINIT)
     with open(os.path.join(folder, "dc.sp"), "w") as handle:
         handle.write(dc_deck(header, netlist, step))
     with open(os.path.join(folder, "dc.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(folder, "dc.log")).read()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):
+    if result.returncode != 0 or any(blocks.RAMP_FAULT.search(line) for line in text.splitlines()):
         raise RuntimeError(f"the dc transient failed, see {folder}/dc.log")
     timing = dc_post.read_timing(os.path.join(folder, "dc_timing.txt"))
     waves = dc_post.read_waves(os.path.join(folder, "dc_wave.txt"))
@@ -133,9 +111,10 @@ def main():
 
     started = children_cpu()
     figures = blocks.measure(os.path.join(folder, "blocks"), header, netlist, ROOT)
+    blocks_cpu = children_cpu() - started
+    figures.update(transfer.measure(os.path.join(folder, "blocks"), header, netlist, ROOT, step))
     with open(os.path.join(folder, "block_figures.json"), "w") as handle:
         json.dump(figures, handle, indent=1)
-    blocks_cpu = children_cpu() - started
 
     transistor, bits, dc_cpu = run_dc(os.path.join(folder, "dc"), header, netlist, step)
 
@@ -180,6 +159,14 @@ def main():
     print(f"int2_noise_dbfs = {parameters.ota_noise_dbfs(figures, 'int2'):.2f}")
     for name in ("int1", "int2"):
         print(f"{name}_ratio_nominal = {figures[f'{name}_cs_f'] / figures[f'{name}_ci_f']:.5f}")
+    print(f"int1_transfer_rejection_db = {-figures['int1_transfer_thd_dbc']:.2f}")
+    for name in ("hd2_dbc", "hd3_dbc"):
+        print(f"int1_transfer_{name} = {figures[f'int1_transfer_{name}']:.2f}")
+    for name, value, spread in zip(("c2", "c3"), figures["int1_transfer_error"], figures["int1_transfer_spread"]):
+        print(f"int1_transfer_{name} = {value:.4e}")
+        print(f"int1_transfer_{name}_spread = {spread:.2e}")
+    print(f"int1_transfer_residual_uv = {figures['int1_transfer_residual_v'] * 1e6:.1f}")
+    print(f"int1_transfer_peak_v = {figures['int1_transfer_peak_v']:.4f}")
     print(f"mean_error_pct = {transistor['mean_error_pct']:.4g}")
     print(f"int1_peak_v = {transistor['int1_peak_v']:.4f}")
     print(f"int2_peak_v = {transistor['int2_peak_v']:.4f}")
@@ -187,6 +174,7 @@ def main():
         print(f"{name} = {transistor[name]:.4f}")
     print(f"step_limit_ps = {float(step[:-1]):g}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"transfer_cpu_s = {figures['int1_transfer_cpu_s']:.1f}")
     print(f"dc_cpu_s = {dc_cpu:.1f}")
 
 

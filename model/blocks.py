@@ -44,8 +44,10 @@ NGSPICE_FAULT = re.compile(r"error|failed|warning|abort|singular|too small|no co
 GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
 STEPPING_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$")
 PLACEHOLDER = re.compile(r"@[A-Z_]+@")
+RAMP_FAULT = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small")   # faults of a deck that starts from a supply ramp
 CAPACITOR_NAMES = ("xcsp", "xcsn", "xcip", "xcin")
-CAPACITOR_UNIT = re.compile(r"^(xcsp|xcsn|xcip|xcin)(\d*)$")
+TOP_NAMES = ("xctp", "xctn")    # top-plate capacitors, where a parent has them
+CAPACITOR_UNIT = re.compile(r"^(xcsp|xcsn|xcip|xcin|xctp|xctn)(\d*)$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 CLOCK_START = 4e-9              # first CLK fall of the comparator deck
@@ -62,6 +64,14 @@ DECISION_INPUTS_V = (0.002, 0.01, 0.1)  # at the comparator input
 PRESET_V = 0.02                 # at the comparator input
 HYSTERESIS_TESTS = 7
 HYSTERESIS_STEP_V = 0.001       # first step at the comparator input
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
 class SimulationError(RuntimeError):
@@ -87,6 +97,23 @@ def subcircuits(path, names):
     if missing:
         raise SimulationError(f"{path}: no subcircuit {', '.join(missing)}")
     return "\n".join("\n".join(blocks[name]) for name in names)
+
+
+def inline(path, root, seen=()):
+    """The lines of a deck with its includes written out and $ROOT replaced, so it runs outside
+    signoff's own deck handling."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = (path.parent / match.group(1)).resolve()
+            if target in seen:
+                raise SimulationError(f"{target} includes itself")
+            lines.extend(inline(target, root, seen + (target,)))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return lines
 
 
 def deck_params(path):
@@ -127,8 +154,11 @@ def read_figures(path, names):
         raise SimulationError(str(error)) from None
 
 
-def simulate(folder, name, text, names, files=None):
-    """Runs one deck in its own sub-folder and returns its figures and CPU seconds."""
+def simulate(folder, name, text, names, files=None, faults=None):
+    """Runs one deck in its own sub-folder and returns its figures and CPU seconds.
+
+    faults, a pattern, takes the place of log_faults for a deck that starts from a supply ramp,
+    whose operating point may fail on nodes that only the ramp charges."""
     run = Path(folder) / name
     if run.exists():
         shutil.rmtree(run)
@@ -145,9 +175,10 @@ def simulate(folder, name, text, names, files=None):
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise SimulationError(f"{log}: ngspice exited with {code}")
-    faults = log_faults(log.read_text())
-    if faults:
-        raise SimulationError(f"{log}: {faults[0]}")
+    text = log.read_text()
+    found = log_faults(text) if faults is None else [line.strip() for line in text.splitlines() if faults.search(line)]
+    if found:
+        raise SimulationError(f"{log}: {found[0]}")
     return read_figures(log, names), cpu
 
 
@@ -168,7 +199,7 @@ def stage_decks(stage, header, netlist, root):
 
     # fixture capacitors and step size as in the loop bench
     params = deck_params(root / setup["bench"])
-    wanted = ("ci_side", "ci_wire", "cs_side", "cs_wire", "vstep")
+    wanted = ("ci_side", "ci_wire", "cs_side", "cs_wire", "ct_load", "vstep")
     if any(key not in params for key in wanted):
         raise SimulationError(f"{setup['bench']}: expected parameters {', '.join(wanted)}")
     fixture = root / "benches/loop_fixture.inc"
@@ -269,7 +300,8 @@ def check_operating_point(stage, figures):
 # MISMATCH SAMPLES
 
 def parent_capacitors(stage, root):
-    """Cs and Ci of a parent, each as the parameters of its unit instances (xcip1, xcip2, ... are units of xcip)."""
+    """Cs, Ci and any top-plate capacitors of a parent, each as the parameters of its unit instances
+    (xcip1, xcip2, ... are units of xcip)."""
     path = root / (STAGES.get(stage) or SECOND_STAGES[stage])["parent"]
     found = {}
     for line in path.read_text().splitlines():
@@ -277,8 +309,10 @@ def parent_capacitors(stage, root):
         match = CAPACITOR_UNIT.match(words[0].lower()) if words else None
         if match and len(words) > 3 and words[3] == MIM:
             found.setdefault(match.group(1), []).append(" ".join(words[4:]))
-    if sorted(found) != sorted(CAPACITOR_NAMES):
-        raise SimulationError(f"{path}: expected the capacitors {', '.join(CAPACITOR_NAMES)}")
+    tops = sorted(set(found) & set(TOP_NAMES))
+    if sorted(set(found) - set(TOP_NAMES)) != sorted(CAPACITOR_NAMES) or tops not in ([], sorted(TOP_NAMES)):
+        raise SimulationError(f"{path}: expected the capacitors {', '.join(CAPACITOR_NAMES)}, and both or neither of "
+                              f"{', '.join(TOP_NAMES)}")
     return found
 
 
@@ -308,7 +342,7 @@ def sample_values(header, netlist, root):
 
 def run_sample(folder, name, values, root, times, files=None):
     names = ["offset1_v", "offset2_v", "cm_error_v", "weight_x", "weight_a", "weight_b"]
-    names += [f"{stage}_{capacitor}_f" for stage in STAGES for capacitor in CAPACITOR_NAMES]
+    names += [f"{stage}_{capacitor}_f" for stage in STAGES for capacitor in parent_capacitors(stage, root)]
     text = render(root / "benches/model/sample.sp", values)
     figures, times[name] = simulate(folder, name, text, names, files)
     if figures["cm_error_v"] > 0.02:
@@ -323,6 +357,7 @@ def measure_samples(folder, header, netlist, root, times):
     for stage in STAGES:
         result[f"{stage}_cs_f"] = (nominal[f"{stage}_xcsp_f"] + nominal[f"{stage}_xcsn_f"]) / 2
         result[f"{stage}_ci_f"] = (nominal[f"{stage}_xcip_f"] + nominal[f"{stage}_xcin_f"]) / 2
+        result[f"{stage}_ct_f"] = (nominal.get(f"{stage}_xctp_f", 0.0) + nominal.get(f"{stage}_xctn_f", 0.0)) / 2
         result[f"{stage}_offset_v"] = []
         result[f"{stage}_ratio"] = []
     result["ff_weights"] = []
@@ -946,6 +981,8 @@ def measure(folder, header, netlist, root):
 
 def summary(result):
     figures = {key: value for key, value in result.items() if isinstance(value, float)}
+    for name, value in zip(("c2", "c3"), result.get("int1_transfer_error", ())):
+        figures[f"int1_transfer_{name}"] = value
     for stage in STAGES:
         figures[f"{stage}_step_error_last_max"] = max(abs(row[-1]) for row in result[f"{stage}_step_error"])
         figures[f"{stage}_offset_rms_v"] = float(np.sqrt(np.mean(np.square(result[f"{stage}_offset_v"]))))
@@ -959,7 +996,10 @@ def summary(result):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path(__file__).resolve().parent.parent
+    from model import transfer
     result = measure(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
+    result.update(transfer.measure(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                   root, transfer.STEP))
     (folder / "blocks.json").write_text(json.dumps(result, indent=1))
     for key, value in summary(result).items():
         print(f"{key} = {value:.6g}")

@@ -144,7 +144,10 @@ def cascade(figures, temperature_c, sample):
     not one draw.
     """
     count = samples(figures)
-    first = parameters.loop(figures, temperature_c, sample)
+
+    # The cascade's block runs leave out INT1's transfer run, whose third harmonic of a tone near
+    # 1 MHz falls outside the 2 MHz band.
+    first = parameters.loop(figures, temperature_c, sample, transfer=False)
     for name, stage in (("int1", first.int1), ("int2", first.int2)):
         stage.flicker_v2 = wideband_flicker(float(parameters.require(figures, f"{name}_noise_flicker_2mhz_v2")))
 

@@ -29,6 +29,7 @@ class Stage:
     ripple_v: float = 0.0                # supply ripple at the stage input, amplitude
     leak: float = 0.0                    # share of the held output lost each transfer, beyond finite gain
     reference_scale: float = 1.0         # DAC charge per transfer against the input's
+    transfer_error: tuple = (0.0, 0.0)   # charge error c2 x^2 + c3 x^3 at the stage input, from its transfer run
 
 
 @dataclass
@@ -219,6 +220,8 @@ def run(loop, x, seed, bits=None, noise=True, start=(0.0, 0.0)):
     noise1 = scale * sample_noise_v(loop, loop.int1) * rng.standard_normal(count)
     noise2 = scale * sample_noise_v(loop, loop.int2) * rng.standard_normal(count)
     input1 = x + noise1 + loop.int1.offset_v + loop.int1.ripple_v * ripple
+    square, cube = loop.int1.transfer_error
+    input1 = input1 + square * x ** 2 + cube * x ** 3
     extra2 = noise2 + loop.int2.offset_v + loop.int2.ripple_v * ripple
     table1 = None if loop.int1.step_error is None else dynamic_error_table(loop.int1)
     table2 = None if loop.int2.step_error is None else dynamic_error_table(loop.int2)

@@ -53,6 +53,15 @@ def amplifier(figures, name):
             "step_out_v": sizes, "step_times_ns": times, "step_error": step_error}
 
 
+def ktc_capacitance(figures, name):
+    """Capacitance whose kT/C is the stage's sampled noise at its input: Cs^2 / (Cs + Ct), since
+    the top plate's own capacitor Ct adds its charge noise to the transfer. The second stage's
+    parents have no top-plate capacitor."""
+    sampling = float(require(figures, f"{name}_cs_f"))
+    top = float(require(figures, f"{name}_ct_f")) if name in STAGES else 0.0
+    return sampling ** 2 / (sampling + top)
+
+
 def stage(figures, name, sample):
     """One integrator. sample None is the circuit without mismatch."""
     get = lambda key: require(figures, f"{name}_{key}")
@@ -61,7 +70,7 @@ def stage(figures, name, sample):
         ratio=nominal_ratio if sample is None else float(get("ratio")[sample]),
         thermal_v2=float(get("noise_thermal_v2")),
         flicker_v2=float(get("noise_flicker_v2")),
-        cs_f=float(get("cs_f")),
+        cs_f=ktc_capacitance(figures, name),
         offset_v=0.0 if sample is None else float(get("offset_v")[sample]),
         **amplifier(figures, name),
     )
@@ -73,8 +82,18 @@ def quiet_stage(figures, name):
                  **amplifier(figures, name))
 
 
-def loop(figures, temperature_c, sample=None, comparator_offset_v=None):
-    """The model at one corner: sample None has no mismatch, an index takes that mismatch sample."""
+def transfer_error(figures):
+    """INT1's input-referred charge error c2 x^2 + c3 x^3 from its transfer run, as (c2, c3)."""
+    terms = require(figures, "int1_transfer_error")
+    if terms.shape != (2,):
+        raise ValueError(f"int1_transfer_error holds {terms.size} terms, not c2 and c3")
+    return tuple(float(value) for value in terms)
+
+
+def loop(figures, temperature_c, sample=None, comparator_offset_v=None, transfer=True):
+    """The model at one corner: sample None has no mismatch, an index takes that mismatch sample.
+
+    transfer=False leaves out INT1's input-dependent charge error, for figures without its run."""
     if require(figures, "comparator_extracted") != 1:
         raise ValueError("the comparator figures do not come from its extracted netlist")
     weights = require(figures, "ff_weights")
@@ -90,8 +109,11 @@ def loop(figures, temperature_c, sample=None, comparator_offset_v=None):
         offset = float(require(figures, "comparator_offset_v")[sample])
     if offset is None:
         raise ValueError("the nominal loop needs a comparator offset to break ties")
+    int1 = stage(figures, "int1", sample)
+    if transfer:
+        int1.transfer_error = transfer_error(figures)
     return Loop(
-        int1=stage(figures, "int1", sample),
+        int1=int1,
         int2=stage(figures, "int2", sample),
         feedforward=feedforward,
         comparator_offset_v=offset,

@@ -60,9 +60,9 @@ class Decks(unittest.TestCase):
             blocks.render(ROOT / "benches/model/int_gain.sp", {"HEADER": "h", "NETLIST": "n"})
 
     def test_parent_capacitors(self):
-        for stage in blocks.STAGES:
+        for stage, tops in (("int1", blocks.TOP_NAMES), ("int2", ())):
             found = blocks.parent_capacitors(stage, ROOT)
-            self.assertEqual(sorted(found), sorted(blocks.CAPACITOR_NAMES))
+            self.assertEqual(sorted(found), sorted(blocks.CAPACITOR_NAMES + tops))
             self.assertTrue(all("w=" in text and "l=" in text for units in found.values() for text in units))
 
     def test_integrating_capacitors_are_sampling_units(self):
@@ -82,6 +82,16 @@ class Decks(unittest.TestCase):
                                                       if not line.startswith("xcin")))
             with self.assertRaises(blocks.SimulationError):
                 blocks.parent_capacitors("int3", Path(folder))
+
+    def test_parent_with_one_top_plate_capacitor_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells"
+            path.mkdir()
+            text = (ROOT / "cells/int1.spice").read_text()
+            (path / "int1.spice").write_text("\n".join(line for line in text.splitlines()
+                                                      if not line.startswith("xctn")))
+            with self.assertRaises(blocks.SimulationError):
+                blocks.parent_capacitors("int1", Path(folder))
 
     def test_units_are_summed(self):
         lines, total = blocks.capacitor_units("xint3_xcip", ["w=6.92 l=6.92"] * 4)

@@ -33,6 +33,7 @@ def stage_figures(name, cs, thermal_v2, flicker_v2=0.0):
         f"{name}_offset_v": [1e-3, -2e-3],
         f"{name}_cs_f": cs,
         f"{name}_ci_f": 2 * cs,
+        f"{name}_ct_f": 0.0,
         f"{name}_ratio": [0.5, 0.5],
     }
 
@@ -49,6 +50,7 @@ def figures(thermal_v2=8e-8, flicker_v2=0.0):
         "comparator_decision_ns": [1.0, 0.8, 0.6],
         "comparator_extracted": 1.0,
         "seeds": [1.0, 2.0],
+        "int1_transfer_error": [0.0, 0.0],
     })
     return result
 
@@ -98,6 +100,40 @@ class KnownNoise(unittest.TestCase):
         self.assertEqual(loop.comparator_offset_v, -1e-3)
 
 
+# TOP-PLATE CAPACITOR
+
+class TopPlate(unittest.TestCase):
+    def test_top_plate_capacitor_adds_its_charge_noise(self):
+        plain = parameters.loop(figures(), TEMPERATURE_C, 0)
+        given = dict(figures(), int1_ct_f=0.2e-12)
+        loaded = parameters.loop(given, TEMPERATURE_C, 0)
+        self.assertAlmostEqual(plain.int1.cs_f, 0.5e-12, delta=1e-20)
+        self.assertAlmostEqual(loaded.int1.cs_f, 0.5e-12 ** 2 / 0.7e-12, delta=1e-20)
+        self.assertEqual(loaded.int1.ratio, plain.int1.ratio)
+
+    def test_missing_top_plate_figure_fails(self):
+        given = figures()
+        given.pop("int1_ct_f")
+        with self.assertRaises(ValueError):
+            parameters.loop(given, TEMPERATURE_C, 0)
+
+
+# INT1'S TRANSFER ERROR
+
+class TransferError(unittest.TestCase):
+    def test_carried_into_int1_alone(self):
+        given = dict(figures(), int1_transfer_error=[1e-3, -2e-3])
+        loop = parameters.loop(given, TEMPERATURE_C, 1)
+        self.assertEqual(loop.int1.transfer_error, (1e-3, -2e-3))
+        self.assertEqual(loop.int2.transfer_error, (0.0, 0.0))
+
+    def test_left_out_on_request_where_the_figures_lack_it(self):
+        given = figures()
+        given.pop("int1_transfer_error")
+        loop = parameters.loop(given, TEMPERATURE_C, 0, transfer=False)
+        self.assertEqual(loop.int1.transfer_error, (0.0, 0.0))
+
+
 # MISSING OR GARBLED FIGURES
 
 class BadFigures(unittest.TestCase):
@@ -111,6 +147,7 @@ class BadFigures(unittest.TestCase):
         self.check_fails(lambda f: f.pop("int1_noise_thermal_v2"))
         self.check_fails(lambda f: f.pop("int2_noise_flicker_v2"))
         self.check_fails(lambda f: f.pop("comparator_decision_ns"))
+        self.check_fails(lambda f: f.pop("int1_transfer_error"))
 
     def test_not_a_number(self):
         self.check_fails(lambda f: f.update(int2_noise_thermal_v2=float("nan")))
@@ -120,6 +157,7 @@ class BadFigures(unittest.TestCase):
         self.check_fails(lambda f: f.update(int1_step_error=[[0.0] * 3] * 2))
         self.check_fails(lambda f: f.update(int1_gain_out_v=[-1.5, 0.0, -0.9, 0.9, 1.5]))
         self.check_fails(lambda f: f.update(int1_gain_out_v=[-0.5, -0.2, 0.0, 0.2, 0.5]))
+        self.check_fails(lambda f: f.update(int1_transfer_error=[1e-3, 2e-3, 0.0, 0.0]))
 
     def test_schematic_comparator(self):
         self.check_fails(lambda f: f.update(comparator_extracted=0.0))
