@@ -88,10 +88,10 @@ cwrst2 rst2 0 10f
 
 * P1 LOADS
 * INT1 and INT2 top plates to VCM, CMFB sampling
-xs1a vcm t1a p1 p1b vdd 0 sw_int1
-xs1b vcm t1b p1 p1b vdd 0 sw_int1
-xs1c vcm t1c p1 p1b vdd 0 sw_int1
-xs1d vcm t1d p1 p1b vdd 0 sw_int1
+xs1a vcm t1a p1 p1b vdd 0 sw_top1
+xs1b vcm t1b p1 p1b vdd 0 sw_top1
+xs1c vcm t1c p1 p1b vdd 0 sw_top1
+xs1d vcm t1d p1 p1b vdd 0 sw_top1
 xs1e vcm t2a p1 p1b vdd 0 sw_int2
 xs1f vcm t2b p1 p1b vdd 0 sw_int2
 xs1g vcm t2c p1 p1b vdd 0 sw_int2

@@ -38,7 +38,7 @@ cffn ffn 0 3f
 .param ci_wire=32f           ; 3% bottom plate and the strap between the units
 .param cs_side=15.58           ; Cs1, 0.5 pF
 .param cs_wire=15f
-.param ct_load=2f
+.param ct_load=204f            ; top plate: its 0.2 pF MIM and wiring
 .param vstep=0.5               ; bottom-plate swing of the largest P2 step, a 1.0 V output step
 
 .include loop_fixture.inc

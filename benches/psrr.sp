@@ -37,6 +37,8 @@ rtn np tn 350
 rbn bn botn 350
 ctp tp 0 2f
 ctn tn 0 2f
+xctp tp 0 sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xctn tn 0 sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 .ends phase2
 
 

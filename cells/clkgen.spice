@@ -52,14 +52,14 @@ xmn21 p1_true1 p1_bar VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as
 xmp21 p1_true1 p1_bar VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P1 predriver
 xmn22 p1_true2 p1_true1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ P1 predriver
 xmp22 p1_true2 p1_true1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P1 predriver
-xmn23 P1 p1_true2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ P1 driver, 4 sw_int1 and 10 sw_int2 nfet gates
-xmp23 P1 p1_true2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P1 driver, 4 sw_int1 and 10 sw_int2 nfet gates
+xmn23 P1 p1_true2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ P1 driver, 4 sw_top1 and 10 sw_int2 nfet gates
+xmp23 P1 p1_true2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P1 driver, 4 sw_top1 and 10 sw_int2 nfet gates
 xmn24 p1_bar1 p1_true VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P1B predriver
 xmp24 p1_bar1 p1_true VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ P1B predriver
 xmn25 p1_bar2 p1_bar1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ P1B predriver
 xmp25 p1_bar2 p1_bar1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ P1B predriver
-xmn26 P1B p1_bar2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1B driver, 4 sw_int1 and 10 sw_int2 pfet gates, about 3 pF
-xmp26 P1B p1_bar2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1B driver, 4 sw_int1 and 10 sw_int2 pfet gates, about 3 pF
+xmn26 P1B p1_bar2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1B driver, 4 sw_top1 and 10 sw_int2 pfet gates
+xmp26 P1B p1_bar2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ P1B driver, 4 sw_top1 and 10 sw_int2 pfet gates
 xmn27 p1d_true p1_lag4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ split
 xmp27 p1d_true p1_lag4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ split, wide pull-up to match the pass gate
 xmn28 p1d_bar VDD p1_lag4 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass gate, one inverter delay
