@@ -1969,3 +1969,85 @@ ss_cold and ss_hot (INT3 0.2458 / 0.2489, 0.2371 / 0.2350 and
 0.2352 / 0.2331; INT4 0.4842 / 0.4800, 0.4561 / 0.4527 and
 0.4495 / 0.4444), and interstage_transfer reads 2.49, 3.68 and 4.48 %.
 
+
+INT1's input-dependent charge
+-----------------------------
+
+The first stage had never run a sine on transistors. A run of the whole
+first stage at tt (the cells of commit b69ed1c, a -6 dBFS sine at 50 kHz,
+1575 cycles at a 100 ps step, scratch decks that ``records/sine.py`` now
+builds) gave a third harmonic of -77.0 dBc in the low-passed bitstream, and
+-76.2 dBc with the sine started at 90 degrees. The same least-squares fit
+at 1.5, 2.5 and 3.5 times the tone read -80 to -82 dBc, so a one-period fit
+of this loop's bitstream cannot resolve anything below about -80 dBc. The
+second, fourth and fifth harmonics (-92.6, -99.5 and -105.0 dBc at 0
+degrees) sit under that floor, and so did the -82 to -88 dBc that an
+earlier reading of the same kind gave them.
+
+The model had no term for this, so we measure it. The model bench now runs
+the whole first stage on a staircase that holds one level of a -6 dBFS sine
+each cycle (0.0271 cycles a sample, 24 cycles to settle, 128 fitted) and
+fits INT1's state of the next cycle on its state, the level, the decision,
+the decision before, OTA1's curvature in the state and six input terms
+(``model/transfer.py``). The in-band sums of the input terms go into the
+model as c2 x^2 + c3 x^3 at INT1's input, and the row
+int1_transfer_distortion holds their harmonics 80 dB below the tone. The
+state is first read as the output 50 ps before CLK falls, as the DC-input
+run reads it. That left 440 uV of residual at ss_cold, because OTA1 is
+still moving its output by about 1 mV/ns late in the hold phase. The
+voltage across Ci1 holds its charge there, and read that way the residual
+is 5 to 7 uV at tt and 60 to 90 uV at ss_cold, where the settling of each
+transfer still varies with the decision time. A 20 ps step gave the same
+terms as 50 ps at tt (third harmonic -76.0 and -76.6 dBc).
+
+On the cells of b69ed1c the transfer run reads a third harmonic of -75.9,
+-80.7, -85.4 and -76.1 dBc at tt, ss_cold, ss_hot and ff_cold, and with it
+the model bench (on a copy of the project with those cells) gives peak_sndr
+76.20 dB at tt and 76.41 dB at ff_cold. That meets 74 dB but misses the
+77 dB stretch, and int1_transfer_distortion fails at both corners (75.89
+and 76.08 dB). So the first stage's own distortion had cost about 6 dB of
+peak SNDR at tt. It did not take peak_sndr below 74 dB at tt, as an estimate
+that added the noise-floor harmonics above to the model's SNDR had
+suggested.
+
+Transfer runs with one change at a time (scratch copies of int1, tt and
+ss_cold; third harmonic in dBc):
+
+=======================================  ======  =======
+top-plate switch and top-plate load      tt      ss_cold
+=======================================  ======  =======
+sw_int1 (4 x 6 um nfet, 6 x 16 um pfet)  -75.9   -80.7
+4 x 6 um nfet alone                      -100.6  -71.0
+8 x 6 um nfet alone                      -105.8  -77.5
+2 x 6 um nfet, 3 x 16 um pfet            -96.3   -80.9
+4 x 6 um nfet, 2 x 16 um pfet            -102.2  -78.7
+the same, 0.1 pF on each top plate       -103.2  -80.6
+the same, 0.15 pF on each top plate              -109.4
+the same, 0.2 pF on each top plate       -105.0  -105.2
+sw_int1, 0.1 pF on each top plate                -91.8
+sw_int1, 0.2 pF on each top plate        -86.0   -99.8
+=======================================  ======  =======
+
+Two standard deviations of c3 at ss_cold are about 1.2e-3 (-82.5 dBc), so
+the ss_cold column tells 0.15 and 0.2 pF apart from none, and little finer.
+The two 0.1 pF runs disagree. Other single changes at ss_cold left the third
+harmonic between -78 and -81 dBc: the input switches doubled, the summing
+network's X plates moved to P1D, 20 pF on VCM and 12 fF more on P1D's lag
+chain.
+
+So two parts add up. At tt and ff_cold the top-plate switch's 96 um of
+pfet carries most of the channel charge, and the share of it that stays on
+the floating plate follows the input. At ss_cold a part that all the
+transmission gates share, and that grows as the switch weakens, dominates.
+The switch is now sw_top1, the same nfet with a third of the pfet, and each
+top plate carries a 0.2 pF MIM to VSS, so that the charge the opening switch
+leaves there does not divide by the input switch's resistance. The
+capacitor costs settling, because OTA1 now drives it in P2: the largest
+int1_loop step leaves 0.66 % at 6.5 ns at ss_cold (0.39 % before) and 0.88 %
+at ss_hot (0.47 %), and the model's dynamic range at ss_cold reads 86.6 dB
+(``signoff sim`` on this version) against 90.12 dB in the CI run at
+e60eac0. Its kT/C is counted in the model as Cs^2 / (Cs + Ct).
+
+The cascade model leaves the transfer terms out: its block runs don't
+include the transfer run, and a third harmonic of a tone near 1 MHz falls
+outside the 2 MHz band.

@@ -510,3 +510,9 @@ charge, and capacitor ratios that move with the corner.
        is exact at every corner and only mismatch moves it.
      - the block simulations' ratios (int1_ratio_nominal to
        int4_ratio_nominal) at the four corners
+   * - V6
+     - high
+     - INT1's top-plate switch left input-dependent charge on Cs1, a
+       -75.9 dBc third harmonic at tt that the model lacked.
+     - sw_top1 with a third of the pfet, 0.2 pF on each top plate.
+     - row int1_transfer_distortion, transfer terms in peak_sndr
