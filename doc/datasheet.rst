@@ -25,7 +25,10 @@ array in the ratio 1 : 4 : 4 the loop is
 which gives NTF = (1 - z^-1)^2. Both integrators are fully differential,
 bottom-plate sampled, with Cs1 = 0.5 pF and Ci1 = 1.0 pF per side in the
 first and Cs2 = 0.25 pF and Ci2 = 0.5 pF in the second. Each Ci is two
-copies of its Cs, so the ratio holds at every corner. Their amplifiers are
+copies of its Cs, so the ratio holds at every corner. INT1's top plates go
+to VCM through a transmission gate with a small pfet, and each carries
+0.2 pF to VSS, so the charge that the opening switch leaves on a plate does
+not follow the input. Their amplifiers are
 folded cascodes with an lvt NMOS input pair and switched-capacitor CMFB,
 biased from one block with wide-swing cascode references. A StrongARM latch
 decides on the summed charge and drives the DAC enables directly, and an SR
@@ -213,8 +216,10 @@ ideal loop's peaks. Both integrators clip at the end of the measured gain
 curve (1.05 V at ss_hot, 1.2 to 1.3 V elsewhere) during the overload, and
 every corner recovered. The third harmonic near 150 kHz reads -98 to
 -103 dBFS in the 2^20-point spectra (92 to 97 dB below the signal, noise in
-its bins included). In the model it can only come from the OTA gain curve
-and the step-dependent settling, and we did not split it between them.
+its bins included). These records predate INT1's transfer terms in the
+model and the top-plate repair, and were not run again. In them the third
+harmonic could only come from the OTA gain curve and the step-dependent
+settling.
 
 The model
 ---------
@@ -238,8 +243,12 @@ decision time            time left for INT1 after   LATCH to ENP/ENN at 2, 10 an
 OTA noise                white at each stage input  .noise of each integrator from
                          with the in-band power of  1 kHz to 200 kHz, referred to
                          the .noise estimate        its input
-kT/C                     4kT/Cs per sample at each  Cs of the parents, corner
-                         stage input                temperature
+INT1's input-dependent   c2 x^2 + c3 x^3 at INT1's  transfer run of the whole first
+charge                   input                      stage on a staircase of -6 dBFS
+                                                    levels, fitted cycle by cycle
+kT/C                     4kT (Cs + Ct)/Cs^2 per     Cs and the top-plate capacitor
+                         sample at each stage input Ct of the parents, corner
+                                                    temperature
 OTA offset               DC at each stage input     five fixed mismatch seeds
 capacitor mismatch       Cs/Ci of both stages and   the same seeds
                          the 1:4:4 array weights
@@ -254,6 +263,15 @@ transient, so the OTA noise is an estimate from ``.noise`` at the
 integration-phase operating point, spread white over the Nyquist band.
 Flicker noise below 1 kHz and the comparator's own noise are not in the
 model.
+
+INT1's transfer run is a transient of the whole first stage like the
+DC-input run, with one level of a -6 dBFS sine a cycle for 152 cycles. A
+least-squares fit of the voltage across Ci1 from one cycle to the next
+separates the square and cube of the input, with the decisions' in-band part
+taken as the input, from the state, the decisions and OTA1's curvature. Row
+int1_transfer_distortion holds the harmonics that these terms give a
+-6 dBFS sine at least 80 dB below it. The cascade model of WCDMA mode
+leaves them out.
 
 The model agrees with the transistors on the RMS of I1 in the DC-input run.
 The bench runs the whole modulator at its corner, drives the model's
@@ -339,10 +357,15 @@ GSM mode is this modulator. The changes and their reasons:
 What was not run
 ----------------
 
-- No transistor-level run with a sine input. Peak SNDR, dynamic range and
-  the ripple tone are model figures. The whole modulator runs on
-  transistors only with a DC input over 240 cycles, at each corner and
-  without mismatch.
+- Peak SNDR, dynamic range and the ripple tone are model figures. The whole
+  first stage runs on transistors in CI with a DC input over 240 cycles and
+  with INT1's transfer staircase over 152 cycles, at each corner and without
+  mismatch. A -6 dBFS sine at 50 kHz ran on transistors once, at tt
+  (``make sine`` on this version, 1575 cycles): its third harmonic read
+  -90.4 dBc, at the -89 to -96 dBc that the same fit reads half-way between
+  the harmonics, against -77.0 dBc on the cells before the top-plate
+  repair. A fit over one period resolves nothing below that floor, so the
+  transfer run gives the model its harmonics.
 - No periodic noise analysis. OTA noise is the ``.noise`` estimate above.
   Comparator noise and flicker below 1 kHz are left out.
 - Only the comparator, SR latch and array are drawn. The OTAs, CMFB,
