@@ -361,7 +361,7 @@ What was not run
   first stage runs on transistors in CI with a DC input over 240 cycles and
   with INT1's transfer staircase over 152 cycles, at each corner and without
   mismatch. A -6 dBFS sine at 50 kHz ran on transistors once, at tt
-  (``make sine`` on this version, 1575 cycles): its third harmonic read
+  (``make sine`` at commit 410c295, 1575 cycles): its third harmonic read
   -90.4 dBc, at the -89 to -96 dBc that the same fit reads half-way between
   the harmonics, against -77.0 dBc on the cells before the top-plate
   repair. A fit over one period resolves nothing below that floor, so the
