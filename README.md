@@ -362,8 +362,10 @@ SR latch and feedforward array into `build/layout/`, and every simulation
 target builds it first. Outside CI, `make crossings` runs each GSM block's
 shortest bench at the crossing corners of `crossings/knisto.toml`, `make
 records` runs the long model records of the GSM stage into
-`build/records/`, `make plots` draws the datasheet's curves from them, and
-`make picture` renders the layout picture.
+`build/records/`, `make plots` draws the datasheet's curves from them,
+`make sine CORNER=tt` runs the first stage on transistors with a -6 dBFS
+sine and prints its bitstream's harmonics, and `make picture` renders the
+layout picture.
 
 GSM benches (`signoff/knisto.toml`) are model, int1_loop, int2_loop, psrr,
 comparator, clockgen, ron and ripple. WCDMA benches
