@@ -109,7 +109,7 @@ Performance
 -----------
 
 Every row of the specification over the four corners, from ``bash
-.ci/run`` on a clean clone at commit e60eac0 (SIGNOFF PASS on all three
+.ci/run`` on a clean clone at commit 737ed91 (SIGNOFF PASS on all three
 configurations). Rows with mismatch give the worst sample at each corner.
 The source says what was simulated: the model takes its block figures with
 the extracted comparator, SR latch and array, "transistors" is the whole
@@ -122,69 +122,73 @@ held off.
 =================================== ========= ======== ======== ======== ========= ==========================
 row                                 limit     min      typ (tt) max      worst at  source
 =================================== ========= ======== ======== ======== ========= ==========================
-peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     77.87    82.56    82.89    ss_cold   model, extracted quantizer
-dynamic range in 200 kHz (dB)       >= 80     87.86    88.92    90.12    ss_hot    model, extracted quantizer
-free-running model against          <= 10     1.39     1.79     4.52     ss_hot    model and transistors
+peak SNDR, -6 dBFS near 50 kHz (dB) >= 74     76.62    82.30    82.80    ss_cold   model, extracted quantizer
+dynamic range in 200 kHz (dB)       >= 80     86.60    88.82    89.08    ss_cold   model, extracted quantizer
+free-running model against          <= 10     0.59     1.78     1.78     tt        model and transistors
 transistors, RMS of I1 (%)
 ripple tone, 50 mV at 100 kHz,      <= -70    -95.97   -95.69   -94.84   ss_cold   model, OTA coupling on
 20 samples (dBFS)                                                                  schematic
 DC-input bitstream mean error (%FS) <= 2      0        0        0        every     transistors, extracted
                                                                                    quantizer
-INT1 held peak, DC-input run (V)    <= 0.8    0.755    0.756    0.772    ss_cold   transistors, extracted
+INT1 held peak, DC-input run (V)    <= 0.8    0.755    0.755    0.769    ss_hot    transistors, extracted
                                                                                    quantizer
-INT2 held peak, DC-input run (V)    <= 0.8    0.398    0.408    0.413    ff_cold    transistors, extracted
+INT2 held peak, DC-input run (V)    <= 0.8    0.387    0.417    0.418    ff_cold   transistors, extracted
                                                                                    quantizer
-INT1 linear swing (V)               >= 0.8    0.832    1.062    1.311    ss_hot    schematic
+INT1 linear swing (V)               >= 0.8    0.832    1.063    1.311    ss_hot    schematic
 INT2 linear swing (V)               >= 0.8    0.835    1.065    1.314    ss_hot    schematic
-power at tt (mW)                    <= 5               4.60                        transistors, extracted
+power at tt (mW)                    <= 5               4.58                        transistors, extracted
                                                                                    quantizer
-OTA1 PSRR at 100 kHz, 20 samples    >= 55     69.24    69.68    69.91    ss_cold   schematic
+OTA1 PSRR at 100 kHz, 20 samples    >= 55     68.83    69.27    69.52    ss_cold   schematic
 (dB)
 comparator resolves 2 mV (ns)       <= 3      0.57     0.81     2.21     ss_cold   extracted
 INT1 phase margin (deg)             >= 60     61.7     66.9     71.5     ss_cold   schematic
-INT1 CM phase margin (deg)          >= 45     74.6     75.8     83.5     ff_cold   schematic
+INT1 CM phase margin (deg)          >= 45     74.6     75.8     83.0     ff_cold   schematic
 INT2 phase margin (deg)             >= 60     63.6     68.7     73.6     ss_cold   schematic
 INT2 CM phase margin (deg)          >= 45     68.0     68.2     69.8     ff_cold   schematic
-clock non-overlap gap (ns)          >= 0.2    0.249    0.359    0.544    ff_cold   transistors, extracted
+clock non-overlap gap (ns)          >= 0.2    0.247    0.358    0.544    ff_cold   transistors, extracted
                                                                                    quantizer
-delayed-phase lag (ns)              >= 0.1    0.140    0.168    0.276    ff_cold   transistors, extracted
+delayed-phase lag (ns)              >= 0.1    0.139    0.169    0.276    ff_cold   transistors, extracted
                                                                                    quantizer
+INT1's input-dependent charge,      >= 80     85.27    103.56   103.56   ss_cold   transistors (transfer
+harmonics below a -6 dBFS tone                                                     run), extracted
+(dB), the project's own row                                                        quantizer
 =================================== ========= ======== ======== ======== ========= ==========================
 
-The stretch rows are met too: peak SNDR of at least 77 dB (77.87 dB) and a
-ripple tone of at most -80 dBFS (-94.84 dBFS). Power is a row at tt only;
-it reads 3.99, 4.08 and 5.16 mW at ss_cold, ss_hot and ff_cold. For the
-ripple and PSRR rows, min and max are taken over the four corners' worst
-samples.
+The peak SNDR stretch row is missed at ss_cold (76.62 dB against 77 dB).
+The ripple stretch row is met (-94.84 dBFS against -80 dBFS). Power is a row
+at tt only; it reads 3.98, 4.06 and 5.13 mW at ss_cold, ss_hot and
+ff_cold. For the ripple and PSRR rows, min and max are taken over the four
+corners' worst samples.
 
 Figures of the model bench and the loop benches in the same run:
 
 ================================== ======== ======== ======== ========
 figure                             tt       ss_cold  ss_hot   ff_cold
 ================================== ======== ======== ======== ========
-in-band noise at -60 dBFS (dBFS)   -88.92   -90.12   -87.86   -89.44
-OTA1 noise in band, sampled, at    -92.49   -93.89   -92.02   -93.33
+in-band noise at -60 dBFS (dBFS)   -88.82   -86.60   -86.98   -89.08
+OTA1 noise in band, sampled, at    -93.16   -94.49   -92.64   -94.04
 INT1's input (dBFS)
 OTA2 noise in band, sampled, at    -93.52   -95.01   -92.98   -94.41
 INT2's input (dBFS)
-RMS of I1, transistors (V)         0.3321   0.3463   0.3268   0.3323
-RMS of I1, model driven by the     0.3343   0.3503   0.3321   0.3324
+RMS of I1, transistors (V)         0.3338   0.3369   0.3336   0.3375
+RMS of I1, model driven by the     0.3361   0.3408   0.3391   0.3379
 transistors' bits (V)
-RMS of I1, free-running model (V)  0.3381   0.3414   0.3415   0.3249
-OTA1 error of the largest P2 step  0.27     0.39     0.47     0.25
+RMS of I1, free-running model (V)  0.3398   0.3349   0.3384   0.3324
+OTA1 error of the largest P2 step  0.43     0.66     0.88     0.32
 at 6.5 ns (%)
 OTA1 DC gain (dB)                  58.6     57.7     57.1     59.1
-OTA1 gain at 0.9 V output (dB)     56.3     54.0     46.6     58.0
+OTA1 gain at 0.9 V output (dB)     56.3     54.1     46.6     58.0
 ================================== ======== ======== ======== ========
 
-The peak SNDR at ss_cold is the worst of five samples on one tone, which
-span 77.87 to 82.04 dB there. It read 80.01 dB at commit 3ddbb91, before
-the repair of the model's step-error extrapolation and the unit
-capacitors. The free-running model differs from the transistors by up to
-4.5 % (ss_hot), and that is the row. At exactly a quarter of the reference the
-loop ties on some cycles, and the way the ties fall moves the RMS of I1 by
-17 % in the ideal loop (0.342 or 0.293 V). Driven by the transistors' own
-bits, the model agrees within 1.7 %.
+The peak SNDR at each corner is the worst of five mismatch samples on one
+tone and one noise seed. At ss_cold the samples span 76.62 to 77.55 dB, and
+at the other corners 82.30 to 83.45 dB. A single record moves with the noise
+seed and the tone, so the 2.62 dB left on the row at ss_cold is that draw's
+margin, not a bound. The free-running model differs from the transistors by
+up to 1.8 % (tt), and that is the row. At exactly a quarter of the
+reference the loop ties on some cycles, and the way the ties fall moves
+the RMS of I1 by 17 % in the ideal loop (0.342 or 0.293 V). Driven by the
+transistors' own bits, the model agrees within 1.7 %.
 
 Output spectrum and SNDR
 ------------------------
@@ -290,11 +294,11 @@ block                                 tt      ss_cold ss_hot  ff_cold
 OTA1                                  1.870   1.687   1.698   2.049
 OTA2                                  0.936   0.845   0.850   1.026
 bias, with the 10 uA IBIAS feed       0.847   0.765   0.768   0.929
-clock generator and drivers,          0.783   0.566   0.623   0.961
+clock generator and drivers,          0.757   0.551   0.603   0.927
 comparator and SR latch
-DAC gating and summing-network logic  0.133   0.094   0.106   0.164
-references (REFP, REFN, VCM)          0.023   0.025   0.025   0.020
-total                                 4.604   3.991   4.079   5.162
+DAC gating and summing-network logic  0.132   0.094   0.105   0.164
+references (REFP, REFN, VCM)          0.024   0.025   0.026   0.021
+total                                 4.577   3.976   4.059   5.129
 ===================================== ======= ======= ======= =======
 
 The OTA and bias figures sum the drain currents of their devices on VDD.
@@ -350,9 +354,10 @@ GSM mode is this modulator. The changes and their reasons:
   the amplifiers use long folding devices against the kit's NMOS flicker
   noise.
 - The published GSM mode reports about 77 dB of SNDR and 2.52 mW
-  (Section 4). Knisto reaches 82.0 to 83.2 dB of SNDR at -6 dBFS on the model
-  and 4.59 mW at tt, most of it the two OTAs, whose size is set by
-  settling over the slow corners with kit MIM.
+  (Section 4). On Knisto's model the worst of five mismatch samples at -6
+  dBFS reads 76.62 dB (ss_cold) to 82.80 dB (ff_cold) over the corners, and
+  the first stage takes 4.58 mW at tt, most of it the two OTAs, whose size
+  is set by settling over the slow corners with kit MIM.
 
 What was not run
 ----------------

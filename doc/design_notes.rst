@@ -2044,9 +2044,23 @@ top plate carries a 0.2 pF MIM to VSS, so that the charge the opening switch
 leaves there does not divide by the input switch's resistance. The
 capacitor costs settling, because OTA1 now drives it in P2: the largest
 int1_loop step leaves 0.66 % at 6.5 ns at ss_cold (0.39 % before) and 0.88 %
-at ss_hot (0.47 %), and the model's dynamic range at ss_cold reads 86.6 dB
-(``signoff sim`` on this version) against 90.12 dB in the CI run at
-e60eac0. Its kT/C is counted in the model as Cs^2 / (Cs + Ct).
+at ss_hot (0.47 %), and the model's dynamic range at ss_cold reads
+86.60 dB against 90.12 dB in the CI run at e60eac0. Its kT/C is counted in
+the model as Cs^2 / (Cs + Ct).
+
+The clean-clone CI run at 737ed91 (README) gives these figures. The
+transfer run puts INT1's harmonics 103.56, 85.27, 91.14 and 102.59 dB below
+the tone at tt, ss_cold, ss_hot and ff_cold. peak_sndr reads 82.30, 76.62,
+82.34 and 82.80 dB, against 82.56, 77.87, 82.31 and 82.89 dB at e60eac0, so
+the 77 dB stretch row is now missed at ss_cold, where the five samples span
+76.62 to 77.55 dB, and the binding row keeps 2.62 dB there. At ss_cold the
+comparator decides latest, which leaves INT1 the least time for its P2
+step; the model bench prints no split of the 1.25 dB lost there by source,
+and each figure is one tone and one noise seed. In WCDMA mode the cascade
+model's SNDR at ss_cold reads 58.74 dB against 59.36 dB, with the leakage
+of the first stage's error at -77.42 dBFS against -82.94 dBFS, and
+interstage_transfer reads 4.73 % at ss_hot against its 5 % (4.48 % at
+e60eac0).
 
 The cascade model leaves the transfer terms out: its block runs don't
 include the transfer run, and a third harmonic of a tone near 1 MHz falls

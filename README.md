@@ -42,12 +42,12 @@ by the reference REFP - REFN.
 | headline figure, worst over corners and mismatch samples | GSM mode | WCDMA mode |
 |---|---|---|
 | channel, oversampling ratio | 200 kHz, 160 | 2 MHz, 16 |
-| dynamic range, noise of a -60 dBFS input (model) | 87.86 dB (at least 80) | 65.78 dB (at least 63) |
-| SNDR at -6 dBFS, near 50 kHz and near 1 MHz (model) | 77.87 dB (at least 74) | 59.36 dB (at least 57) |
-| whole-circuit power at tt (transistors) | 4.57 mW (at most 5) | 5.70 mW (at most 6) |
+| dynamic range, noise of a -60 dBFS input (model) | 86.60 dB (at least 80) | 65.52 dB (at least 63) |
+| SNDR at -6 dBFS, near 50 kHz and near 1 MHz (model) | 76.62 dB (at least 74) | 58.74 dB (at least 57) |
+| whole-circuit power at tt (transistors) | 4.54 mW (at most 5) | 5.67 mW (at most 6) |
 | sign-off | SIGNOFF PASS | SIGNOFF PASS, second summing array not drawn |
 
-Each figure is from the clean-clone CI run at commit e60eac0 (below). The
+Each figure is from the clean-clone CI run at commit 737ed91 (below). The
 models take every parameter from block simulations of the transistors at
 their corner, with the drawn quantizer extracted.
 
@@ -83,7 +83,7 @@ frozen DOUT2 never enters a second difference.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone at commit
-e60eac0, which runs `signoff run` on `signoff/wcdma.toml`,
+737ed91, which runs `signoff run` on `signoff/wcdma.toml`,
 `signoff/knisto.toml` and `signoff/comparator.toml` side by side at the four
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C)
 and ff_cold (1.98 V, -40 C), with 20 mismatch samples for PSRR and the
@@ -103,73 +103,85 @@ periodic noise analysis.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| peak_sndr, -6 dBFS near 50 kHz | at least 74 dB | 77.87 | ss_cold | model, extracted quantizer | met |
-| dynamic_range, noise of a -60 dBFS input | at least 80 dB | 87.86 | ss_hot | model, extracted quantizer | met |
-| model_agreement, RMS of I1, free-running model | at most 10 % | 4.52 | ss_hot | model and transistors | met |
+| peak_sndr, -6 dBFS near 50 kHz | at least 74 dB | 76.62 | ss_cold | model, extracted quantizer | met |
+| dynamic_range, noise of a -60 dBFS input | at least 80 dB | 86.60 | ss_cold | model, extracted quantizer | met |
+| model_agreement, RMS of I1, free-running model | at most 10 % | 1.78 | tt | model and transistors | met |
 | ripple_tone, 50 mV at 100 kHz, 20 samples | at most -70 dBFS | -94.84 | ss_cold | model, OTA coupling on schematic | met |
 | dc_mean_tt, bitstream mean error at tt | at most 2 %FS | 0 | tt | transistors, extracted quantizer | met |
 | dc_mean, same at every corner | at most 2 %FS | 0 | all four | transistors, extracted quantizer | met |
-| int1_swing, held INT1 peak in the DC-input run | at most 0.8 V | 0.772 | ss_cold | transistors, extracted quantizer | met |
-| int2_swing, held INT2 peak in the DC-input run | at most 0.8 V | 0.413 | ff_cold | transistors, extracted quantizer | met |
+| int1_swing, held INT1 peak in the DC-input run | at most 0.8 V | 0.769 | ss_hot | transistors, extracted quantizer | met |
+| int2_swing, held INT2 peak in the DC-input run | at most 0.8 V | 0.418 | ff_cold | transistors, extracted quantizer | met |
 | int1_linear_swing | at least 0.8 V | 0.832 | ss_hot | schematic | met |
 | int2_linear_swing | at least 0.8 V | 0.835 | ss_hot | schematic | met |
-| power at tt, first stage in the DC-input run | at most 5 mW | 4.60 | tt | transistors, extracted quantizer | met |
-| psrr, OTA1 at 100 kHz, 20 samples | at least 55 dB | 69.24 | ss_cold | schematic | met |
+| power at tt, first stage in the DC-input run | at most 5 mW | 4.58 | tt | transistors, extracted quantizer | met |
+| psrr, OTA1 at 100 kHz, 20 samples | at least 55 dB | 68.83 | ss_cold | schematic | met |
 | comparator_resolve, 2 mV (both GSM configurations) | at most 3 ns | 2.21 | ss_cold | extracted | met |
 | int1_stability | at least 60 deg | 61.7 | ss_cold | schematic | met |
 | int2_stability | at least 60 deg | 63.6 | ss_cold | schematic | met |
 | int1_cm_stability | at least 45 deg | 74.6 | ff_cold | schematic | met |
 | int2_cm_stability | at least 45 deg | 68.0 | ff_cold | schematic | met |
-| clock_gap | at least 0.2 ns | 0.249 | ff_cold | transistors, extracted quantizer | met |
-| clock_lag | at least 0.1 ns | 0.140 | ff_cold | transistors, extracted quantizer | met |
+| clock_gap | at least 0.2 ns | 0.247 | ff_cold | transistors, extracted quantizer | met |
+| clock_lag | at least 0.1 ns | 0.139 | ff_cold | transistors, extracted quantizer | met |
+| int1_transfer_distortion, harmonics of INT1's input-dependent charge for a -6 dBFS sine (the project's own) | at least 80 dB below the tone | 85.27 | ss_cold | transistors (transfer run), extracted quantizer | met |
 
-Both stretch rows are met: peak SNDR 77.87 dB against 77 dB, and the
-ripple tone -94.84 dBFS against -80 dBFS. The peak SNDR is the worst of
-five mismatch samples on one tone, and at ss_cold the samples span 77.87
-to 82.04 dB. It read 80.01 dB there before this version, which repairs the
-model's extrapolation of step errors and builds every Ci from Cs units;
-the drop has not been split between the two. The model bench runs the
-DC-input transient of the whole first stage (input at a quarter of the
-reference, 50 ps step limit, KLU), with the second stage's devices on the
-first stage's nets (INT3's sampling switches, the second summing network's
-I2 switches and clkgen2's gate load) held off and the MODE pin low. The DC
-rows and the first stage's power come from that run.
+The peak SNDR stretch row is missed at ss_cold (76.62 dB against 77 dB).
+The ripple stretch row is met (-94.84 dBFS against -80 dBFS). The peak
+SNDR is the worst of five mismatch samples on one tone and one noise seed.
+At ss_cold the samples span 76.62 to 77.55 dB, and at the other corners
+82.30 to 83.45 dB. A single record moves with the noise seed and the tone,
+so the 2.62 dB left on the binding row at ss_cold is that draw's margin,
+not a bound. At ss_cold the comparator decides latest (2.21 ns), which
+leaves INT1 the least time for its P2 step; the model bench prints no split
+by source of the gap to the other corners.
+
+The model bench runs the DC-input transient of the whole first stage
+(input at a quarter of the reference, 50 ps step limit, KLU), with the
+second stage's devices on the first stage's nets (INT3's sampling switches,
+the second summing network's I2 switches and clkgen2's gate load) held off
+and the MODE pin low. The DC rows and the first stage's power come from
+that run. A second transient of the same circuit, INT1's transfer run,
+steps its input through the levels of a -6 dBFS sine for 152 cycles, and
+its fit gives the input-dependent charge terms that peak_sndr counts and
+that row int1_transfer_distortion holds.
 
 | model bench figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, worst of 5 mismatch samples (dB) | 82.56 | 77.87 | 82.31 | 82.89 |
-| dynamic range, noise of a -60 dBFS input (dB) | 88.92 | 90.12 | 87.86 | 89.44 |
-| OTA1 noise in band, sampled virtual ground (dBFS) | -92.49 | -93.89 | -92.02 | -93.33 |
-| RMS of I1: transistors, free-running model (V) | 0.332, 0.338 | 0.346, 0.341 | 0.327, 0.342 | 0.332, 0.325 |
-| bits equal, free-running model (%) | 59 | 69 | 82 | 69 |
-| RMS of I2: transistors, free-running model (V) | 0.159, 0.166 | 0.168, 0.171 | 0.154, 0.165 | 0.161, 0.164 |
+| SNDR at -6 dBFS, worst of 5 mismatch samples (dB) | 82.30 | 76.62 | 82.34 | 82.80 |
+| dynamic range, noise of a -60 dBFS input (dB) | 88.82 | 86.60 | 86.98 | 89.08 |
+| OTA1 noise in band, sampled virtual ground (dBFS) | -93.16 | -94.49 | -92.64 | -94.04 |
+| INT1's transfer run: HD2, HD3 of a -6 dBFS sine (dBc) | -107.0, -106.1 | -85.4, -102.3 | -112.2, -91.2 | -104.2, -107.7 |
+| INT1's transfer run: fit residual (uV) | 6.4 | 99.8 | 40.2 | 18.6 |
+| INT1's top-plate capacitor Ct at the corner (fF) | 202 | 230 | 230 | 176 |
+| RMS of I1: transistors, free-running model (V) | 0.334, 0.340 | 0.337, 0.335 | 0.334, 0.338 | 0.338, 0.332 |
+| bits equal, free-running model (%) | 88 | 59 | 61 | 61 |
+| RMS of I2: transistors, free-running model (V) | 0.157, 0.168 | 0.162, 0.168 | 0.156, 0.167 | 0.161, 0.160 |
 | Cs/Ci of INT1 and INT2 at the corner | 0.5000, 0.5000 | 0.5000, 0.5000 | 0.5000, 0.5000 | 0.5000, 0.5000 |
-| first stage's power in the DC-input run (mW) | 4.60 | 3.99 | 4.08 | 5.16 |
-| CPU of the DC-input transient (s) | 581 | 588 | 544 | 654 |
+| first stage's power in the DC-input run (mW) | 4.58 | 3.98 | 4.06 | 5.13 |
+| CPU of the DC-input transient, the transfer run (s) | 1006, 728 | 984, 720 | 946, 674 | 1270, 965 |
 
 ### WCDMA mode
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| wcdma_model_dynamic_range, noise of a -60 dBFS input in 2 MHz (the project's own) | at least 63 dB | 65.78 | ss_hot | cascade model, extracted quantizers | met |
-| wcdma_model_sndr, -6 dBFS near 1 MHz (the project's own) | at least 57 dB | 59.36 | ss_cold | cascade model, extracted quantizers | met |
-| interstage_transfer, 100 abs(1 - G1 b3 / a3) (the project's own) | at most 5 % | 4.48 | ss_hot | transistors, extracted quantizers | met |
-| interstage_neighbours, largest neighbour term of the transfer fit (the project's own) | at most 10 % | 1.59 | ss_cold | transistors, extracted quantizers | met |
-| stage2_block_gains, block runs against the whole run's fit (the project's own) | at most 3 % | 1.77 | ff_cold | transistors, extracted quantizers | met |
-| wcdma_dc_tt, second-stage mean error at tt | at most 2 %FS | 0.578 | tt | transistors, extracted quantizers | met |
-| wcdma_dc, same at every corner | at most 2 %FS | 0.578 | tt | transistors, extracted quantizers | met |
-| int3_swing, held INT3 peak from the first running cycle | at most 0.8 V | 0.533 | tt | transistors, extracted quantizers | met |
+| wcdma_model_dynamic_range, noise of a -60 dBFS input in 2 MHz (the project's own) | at least 63 dB | 65.52 | ss_cold | cascade model, extracted quantizers | met |
+| wcdma_model_sndr, -6 dBFS near 1 MHz (the project's own) | at least 57 dB | 58.74 | ss_cold | cascade model, extracted quantizers | met |
+| interstage_transfer, 100 abs(1 - G1 b3 / a3) (the project's own) | at most 5 % | 4.73 | ss_hot | transistors, extracted quantizers | met |
+| interstage_neighbours, largest neighbour term of the transfer fit (the project's own) | at most 10 % | 1.73 | ss_cold | transistors, extracted quantizers | met |
+| stage2_block_gains, block runs against the whole run's fit (the project's own) | at most 3 % | 1.71 | ff_cold | transistors, extracted quantizers | met |
+| wcdma_dc_tt, second-stage mean error at tt | at most 2 %FS | 0.213 | tt | transistors, extracted quantizers | met |
+| wcdma_dc, same at every corner | at most 2 %FS | 0.849 | ss_cold | transistors, extracted quantizers | met |
+| int3_swing, held INT3 peak from the first running cycle | at most 0.8 V | 0.553 | tt | transistors, extracted quantizers | met |
 | int4_swing, held INT4 peak from the first running cycle | at most 0.8 V | 0.472 | ss_cold | transistors, extracted quantizers | met |
 | stage2_startup, cycles from MODE rising | at most 40 | 18 | ss_cold | transistors, extracted quantizers | met |
-| wcdma_model_agreement, RMS of I3 from cycle 41 | at most 10 % | 6.69 | ff_cold | model and transistors | met |
+| wcdma_model_agreement, RMS of I3 from cycle 41 | at most 10 % | 4.16 | ff_cold | model and transistors | met |
 | int3_linear_swing | at least 0.8 V | 0.831 | ss_hot | schematic | met |
 | int4_linear_swing | at least 0.8 V | 0.831 | ss_hot | schematic | met |
 | int3_stability | at least 60 deg | 77.6 | ff_cold | schematic | met |
 | int4_stability | at least 60 deg | 78.5 | ff_cold | schematic | met |
 | int3_cm_stability | at least 45 deg | 77.6 | tt | schematic | met |
 | int4_cm_stability | at least 45 deg | 68.4 | tt | schematic | met |
-| power_wcdma_mode, whole circuit at tt (the project's own) | at most 6 mW | 5.70 | tt | transistors, extracted quantizers | met |
-| power_gsm_mode, whole circuit at tt (the project's own) | at most 5 mW | 4.57 | tt | transistors, extracted quantizers | met |
+| power_wcdma_mode, whole circuit at tt (the project's own) | at most 6 mW | 5.67 | tt | transistors, extracted quantizers | met |
+| power_gsm_mode, whole circuit at tt (the project's own) | at most 5 mW | 4.54 | tt | transistors, extracted quantizers | met |
 | cancel_bench, words that differ from the cascade model | 0 | 0 | RTL | Icarus | met |
 | cancel_coverage, checked cycles | at least 20000 | 24000 | RTL | Icarus | met |
 | cancel_reset, unknown output bits after reset | 0 | 0 | RTL | Icarus | met |
@@ -223,45 +235,44 @@ own run, so the parts do not add up to the total exactly.
 
 | wcdma_model figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| dynamic range, noise of a -60 dBFS input (dB) | 65.81 | 65.86 | 65.78 | 66.19 |
-| SNDR at -6 dBFS near 1 MHz, worst of 5 samples (dB) | 59.55 | 59.36 | 59.60 | 59.66 |
-| peak SNDR over -12 to -2 dBFS, weakest sample (dB, at dBFS) | 60.96, -4 | 60.94, -3 | 61.19, -3 | 61.29, -4 |
-| quantization (dBFS) | -66.21 | -65.99 | -65.89 | -66.13 |
-| leakage of the first stage's error (dBFS) | -83.88 | -82.94 | -82.05 | -83.08 |
-| kT/C of the first stage (dBFS) | -83.30 | -84.92 | -83.06 | -83.84 |
-| OTA1 (dBFS) | -82.48 | -83.91 | -82.05 | -83.30 |
+| dynamic range, noise of a -60 dBFS input (dB) | 66.06 | 65.52 | 65.76 | 66.28 |
+| SNDR at -6 dBFS near 1 MHz, worst of 5 samples (dB) | 59.37 | 58.74 | 59.43 | 59.48 |
+| peak SNDR over -12 to -2 dBFS, weakest sample (dB, at dBFS) | 60.80, -4 | 59.95, -3 | 61.32, -4 | 61.02, -4 |
+| quantization (dBFS) | -66.43 | -65.96 | -65.78 | -66.19 |
+| leakage of the first stage's error (dBFS) | -83.07 | -77.42 | -81.21 | -82.31 |
+| kT/C of the first stage (dBFS) | -81.94 | -83.56 | -81.69 | -82.49 |
+| OTA1 (dBFS) | -83.17 | -84.54 | -82.69 | -84.03 |
 | second stage (dBFS) | -95.65 | -97.31 | -95.39 | -96.22 |
 | INT3 and INT4 charge transfer a cycle, clocked block runs | 0.2458, 0.4842 | 0.2371, 0.4561 | 0.2352, 0.4495 | 0.2488, 0.4975 |
 | Cs/Ci of INT3 and INT4 at the corner | 0.2500, 0.5000 | 0.2500, 0.5000 | 0.2500, 0.5000 | 0.2500, 0.5000 |
 
 The plan puts the ideal cascade at 66.2 dB of dynamic range and 59.7 dB
 of SNDR at -6 dBFS, and the model's unit tests hold its ideal cascade
-within 0.5 dB of both. The SNDR row holds with 2.36 dB of margin at its
+within 0.5 dB of both. The SNDR row holds with 1.74 dB of margin at its
 worst corner. The 1.2 dB of extra quantization noise that the last version
 read at ff_cold came from two errors in the model's settling of INT3, both
 repaired (`doc/design_notes.rst`, "Extra quantization noise at ff_cold").
 
 | wcdma bench figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| whole-circuit power, WCDMA / GSM mode (mW) | 5.70 / 4.57 | 4.90 / 3.95 | 5.02 / 4.05 | 6.42 / 5.12 |
+| whole-circuit power, WCDMA / GSM mode (mW) | 5.67 / 4.54 | 4.88 / 3.93 | 5.00 / 4.03 | 6.39 / 5.09 |
 | INT3, INT4 and bias2 in WCDMA mode (mW) | 0.27, 0.27, 0.13 | 0.24, 0.24, 0.11 | 0.25, 0.25, 0.11 | 0.30, 0.30, 0.14 |
-| clock generators, comparators and SR latches, WCDMA (mW) | 1.06 | 0.77 | 0.84 | 1.30 |
-| DAC gating and summing logic of both stages, WCDMA (mW) | 0.27 | 0.19 | 0.22 | 0.33 |
-| G1, b3, a3 | 0.9667, 0.2481, 0.2460 | 0.9808, 0.2340, 0.2383 | 0.9718, 0.2325, 0.2366 | 0.9831, 0.2532, 0.2489 |
-| neighbours X2[n-1], X2[n+1], Y2[n-1] (%) | 0.07, 0.21, 0.03 | 1.59, 0.45, 1.53 | 0.96, 0.66, 0.79 | 0.02, 0.08, 0.02 |
-| condition number of the transfer fit | 2.14 | 2.50 | 2.29 | 2.52 |
-| INT3 gain: whole run's fit, clocked block run | 0.2489, 0.2458 | 0.2350, 0.2371 | 0.2331, 0.2352 | 0.2533, 0.2488 |
-| INT4 gain: whole run's fit, clocked block run | 0.4800, 0.4842 | 0.4527, 0.4561 | 0.4444, 0.4495 | 0.4955, 0.4975 |
-| INT4 leak a cycle: whole run's fit, clocked block run (%) | 1.34, 0.67 | 2.12, 1.16 | 3.46, 1.84 | 0.56, 0.18 |
-| RMS of I3: transistors, model from cycle 41 (V) | 0.160, 0.164 | 0.158, 0.154 | 0.161, 0.157 | 0.162, 0.173 |
-| static CM offset of INT3, INT4 (mV) | -3.1, -3.2 | -5.0, -8.4 | -1.4, -2.2 | -3.1, -3.3 |
+| clock generators, comparators and SR latches, WCDMA (mW) | 1.03 | 0.75 | 0.82 | 1.26 |
+| DAC gating and summing logic of both stages, WCDMA (mW) | 0.27 | 0.19 | 0.21 | 0.33 |
+| G1, b3, a3 | 0.9649, 0.2485, 0.2459 | 0.9794, 0.2344, 0.2383 | 0.9721, 0.2320, 0.2367 | 0.9842, 0.2530, 0.2489 |
+| neighbours X2[n-1], X2[n+1], Y2[n-1] (%) | 0.02, 0.24, 0.04 | 1.73, 0.41, 1.54 | 0.92, 0.51, 0.79 | 0.02, 0.10, 0.02 |
+| condition number of the transfer fit | 2.29 | 2.32 | 3.19 | 2.10 |
+| INT3 gain: whole run's fit, clocked block run | 0.2488, 0.2458 | 0.2353, 0.2371 | 0.2334, 0.2352 | 0.2532, 0.2488 |
+| INT4 gain: whole run's fit, clocked block run | 0.4808, 0.4842 | 0.4532, 0.4561 | 0.4435, 0.4495 | 0.4960, 0.4975 |
+| INT4 leak a cycle: whole run's fit, clocked block run (%) | 1.53, 0.67 | 1.53, 1.16 | 3.24, 1.84 | 0.51, 0.18 |
+| RMS of I3: transistors, model from cycle 41 (V) | 0.170, 0.168 | 0.157, 0.157 | 0.156, 0.160 | 0.166, 0.173 |
+| static CM offset of INT3, INT4 (mV) | -2.9, -3.2 | -5.3, -8.3 | -1.5, -2.3 | -3.3, -3.6 |
 | P1_2 rise and fall after CLK rises (ns) | 2.25, 8.65 | 3.70, 9.04 | 3.11, 8.97 | 1.76, 8.48 |
-| CPU of the whole-circuit transient, block runs (s) | 1167, 286 | 1194, 291 | 1107, 299 | 1566, 287 |
+| CPU of the whole-circuit transient, block runs (s) | 1921, 580 | 1958, 600 | 1813, 547 | 2580, 604 |
 
-Power is a row at tt only. GSM-mode power at tt reads 4.57 mW against
-4.68 mW before the reset and the power-on clear, and the breakdown of the
-two runs was not compared. The INT4 leak of the whole run stays about twice that of
-the block run, while the gains agree within 1.8 %. The cascaded word's
+Power is a row at tt only; GSM-mode power at tt reads 4.54 mW. The INT4
+leak of the whole run stays 1.3 to 2.8 times that of the block run, while
+the gains agree within 1.71 %. The cascaded word's
 windowed DC error reads only the first stage's static gain and offset
 error, so cancellation is judged by the interstage rows and by the cascade
 model. CLK falling to DOUT reads 1.52, 3.34, 2.24 and 1.15 ns at tt,
@@ -270,7 +281,8 @@ ss_cold, ss_hot and ff_cold, and the logic's input delay takes 3.4 ns.
 ![layout of the comparator, SR latch and feedforward array](doc/quantizer_layout.png)
 
 The long model records of the GSM stage (`make records` at commit ef0e383,
-outside CI, before the model repairs of this version) gave a peak SNDR of
+outside CI, before the model's step-error repair, INT1's transfer terms and
+its top-plate capacitors) gave a peak SNDR of
 82.4 to 83.2 dB at -5 or -4 dBFS, and recovery from 100 cycles at +3 dBFS
 within 4 to 11 cycles. The GSM blocks were run at four crossing corners at
 commit a60862d (`doc/crossings.rst`). Neither was run again for the
@@ -281,70 +293,65 @@ findings and their fixes, and `doc/design_notes.rst` the failures met.
 
 ## Run time of CI
 
-`bash .ci/run` at commit e60eac0 took 3165 s of wall time on an 8-core
-machine (AMD EPYC, 23 GiB) and 299 CPU-minutes in all (295.8 minutes user,
-3.6 minutes system, as `times` prints them at its end). The three
-configurations run side by side with six, three and one workers for wcdma,
-knisto and comparator. `make test` prints each configuration's wall and CPU
-time (`times` around each `signoff run`), and then each bench's and fault's
-run times, read from the run folders that signoff leaves in build/signoff
-(`.ci/times.py`, from each run's command file to the last write of its
-log). The last column sums the CPU figures that a command bench prints about
-its own simulations. The figures below are that run's own output.
+`bash .ci/run` at commit 737ed91 took 6402 s of wall time on an 8-core
+machine (Intel Xeon at 2.0 GHz, 23 GiB) and 599 CPU-minutes in all (594.2
+minutes user, 4.9 minutes system, as `times` prints them at its end). The
+three configurations run side by side with six, three and one workers for
+wcdma, knisto and comparator. `make test` prints each configuration's wall
+and CPU time (`times` around each `signoff run`), and then each bench's and
+fault's run times, read from the run folders that signoff leaves in
+build/signoff (`.ci/times.py`, from each run's command file to the last
+write of its log). The last column sums the CPU figures that a command
+bench prints about its own simulations. The figures below are that run's
+own output.
 
 | configuration | wall (s) | CPU, user and system (minutes) |
 |---|---|---|
-| wcdma | 3139 | 198.3 |
-| knisto | 2464 | 95.9 |
-| comparator | 346 | 4.8 |
+| wcdma | 6143 | 362.0 |
+| knisto | 6354 | 228.1 |
+| comparator | 621 | 8.1 |
 
 | configuration | bench or fault | runs | longest run, wall (s) | all runs, wall (s) | CPU figures the bench printed, summed over runs (s) | minutes a run |
 |---|---|---|---|---|---|---|
-| wcdma | wcdma | 4 | 2061 | 7048 | transients 5033, block runs 1163 | 120 |
-| wcdma | wcdma_model | 4 | 660 | 2385 | stage 1 blocks 732, stage 2 blocks 1208, model 272 | 40 |
-| wcdma | int3_loop | 4 | 256 | 891 | - | 30 |
-| wcdma | int4_loop | 4 | 254 | 842 | - | 30 |
-| wcdma | flow | 1 | 98 | 98 | 83 | 30 |
-| wcdma | cancel | 1 | 3 | 3 | 0 | 30 |
-| wcdma | fault int4_ci_drawn_double (wcdma_model) | 1 | 957 for all four | 957 | - | 40 |
-| wcdma | fault cancel_late_switch (cancel) | 1 | 3 | 3 | - | 30 |
-| knisto | model | 4 | 988 | 3662 | DC-input transients 2367, block runs 765 | 60 |
-| knisto | clockgen | 4 | 229 | 826 | - | 30 |
-| knisto | comparator | 4 | 73 | 273 | - | 30 |
-| knisto | int2_loop | 4 | 47 | 168 | - | 30 |
-| knisto | int1_loop | 4 | 45 | 167 | - | 30 |
-| knisto | ripple, 20 samples | 80 | 3 | 186 | - | 30 |
-| knisto | psrr, 20 samples | 80 | 1 | 52 | - | 30 |
-| knisto | fault p1_ignores_reset (clockgen) | 1 | 591 for all four | 591 | - | 30 |
-| knisto | fault dac_filter_copied_half (comparator) | 1 | 279 for all four | 279 | - | 30 |
-| knisto | fault ota1_input_load_on_vdd (ripple) | 1 | 201 for all four | 201 | - | 30 |
-| comparator | comparator | 4 | 169 | 583 | - | 30 |
-| comparator | fault ffcap_unit_on_wrong_plate (LVS) | 1 | 2 | 2 | - | 30 |
+| wcdma | wcdma | 4 | 3570 | 12049 | transients 8272, block runs 2330, clocked INT3 runs 555, clocked INT4 runs 422 | 120 |
+| wcdma | wcdma_model | 4 | 1246 | 4409 | stage 1 blocks 1388, stage 2 blocks 2274, model 450 | 40 |
+| wcdma | int3_loop | 4 | 448 | 1509 | - | 30 |
+| wcdma | int4_loop | 4 | 406 | 1419 | - | 30 |
+| wcdma | flow | 1 | 135 | 135 | 120 | 30 |
+| wcdma | cancel | 1 | 4 | 4 | 0 | 30 |
+| wcdma | fault int4_ci_drawn_double (wcdma_model) | 1 | 2245 for all four | 2245 | - | 40 |
+| wcdma | fault cancel_late_switch (cancel) | 1 | 5 | 5 | - | 30 |
+| knisto | model | 4 | 2778 | 9737 | DC-input transients 4206, transfer runs 3086, block runs 1366 | 75 |
+| knisto | clockgen | 4 | 335 | 1246 | - | 30 |
+| knisto | comparator | 4 | 142 | 513 | - | 30 |
+| knisto | int2_loop | 4 | 113 | 409 | - | 30 |
+| knisto | int1_loop | 4 | 97 | 353 | - | 30 |
+| knisto | ripple, 20 samples | 80 | 6 | 297 | - | 30 |
+| knisto | psrr, 20 samples | 80 | 2 | 79 | - | 30 |
+| knisto | fault p1_ignores_reset (clockgen) | 1 | 1324 for all four | 1324 | - | 30 |
+| knisto | fault dac_filter_copied_half (comparator) | 1 | 480 for all four | 480 | - | 30 |
+| knisto | fault ota1_input_load_on_vdd (ripple) | 1 | 317 for all four | 317 | - | 30 |
+| comparator | comparator | 4 | 306 | 1012 | - | 30 |
+| comparator | fault ffcap_unit_on_wrong_plate (LVS) | 1 | 4 | 4 | - | 30 |
 
 | aim | measured | status |
 |---|---|---|
-| wall time on 8 cores at most 30 minutes | 52.8 minutes | missed |
-| CPU time at most 200 minutes | 299 minutes | missed |
-| no transient over 20 CPU-minutes | whole-circuit transients 18.4 to 26.1 CPU-minutes, DC-input transients 9.1 to 10.9 | missed at ff_cold |
-| every bench's minutes at least three times its wall time | the longest run against its limit is 34 of 120 minutes (wcdma), 11 of 40 (wcdma_model) | met |
+| wall time on 8 cores at most 30 minutes | 106.7 minutes | missed |
+| CPU time at most 200 minutes | 599 minutes | missed |
+| no transient over 20 CPU-minutes | whole-circuit transients 30.2 to 43.0 CPU-minutes, DC-input transients 15.8 to 21.2, transfer runs 11.2 to 16.1 | missed |
+| every bench's minutes at least three times its wall time | the longest run against its limit is 59.5 of 120 minutes (wcdma), 46.3 of 75 (model), 20.8 of 40 (wcdma_model) | missed for those three |
 
 The wall and CPU aims were missed after three recorded attempts
 (`doc/design_notes.rst`): the second stage's control moved beside stage1
 and the DC-input run once a corner, the step-limit study, and the shorter
-lead-in and preamble. This version adds KLU in the three kinds of
-transient, which took the whole-circuit transient at tt from 1367 to 812
-CPU-s and the DC-input transient from 555 to 415 CPU-s when each ran alone
-("KLU in the transients"). The second stage's block runs now take the
-corner's phase edges from the clock generators' circuit and carry INT4 and
-the second summing array, which costs about 290 CPU-s a corner against
-about 80, and they run in the wcdma bench, in the wcdma_model bench and in
-its fault. The clockgen bench carries a second clkgen2 for the power-on
-figures. With nine to ten processes on eight cores the transients ran
-longer than alone (1107 to 1566 CPU-s against 812 to 1094). So this run
-took 3165 s and 299 CPU-minutes, against 2675 s and 252 CPU-minutes at
-3ddbb91 and 3120 s and 294 CPU-minutes at 40073e1 on this machine. On a
-2-core machine of the same speed the CPU time alone would need about
-2.5 hours, over CI's 2-hour limit, so CI would not land there.
+lead-in and preamble. The bench limits were set from runs on an 8-core AMD
+EPYC machine, where CI at commit e60eac0, before INT1's transfer run and
+top-plate capacitors, took 3165 s and 299 CPU-minutes. The same kinds of
+simulation took longer here: the whole-circuit transient at tt took 1921
+CPU-s against 1167 there, and the wcdma bench's block runs at tt 580
+against 286. The model bench's transfer run adds 674 to 965 CPU-s a corner. On a
+2-core machine of this speed the CPU time alone would need about 5 hours,
+over CI's 2-hour limit, so CI would not land there.
 
 ## Getting started
 
