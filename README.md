@@ -313,22 +313,22 @@ own output.
 
 | configuration | bench or fault | runs | longest run, wall (s) | all runs, wall (s) | CPU figures the bench printed, summed over runs (s) | minutes a run |
 |---|---|---|---|---|---|---|
-| wcdma | wcdma | 4 | 3570 | 12049 | transients 8272, block runs 2330, clocked INT3 runs 555, clocked INT4 runs 422 | 120 |
-| wcdma | wcdma_model | 4 | 1246 | 4409 | stage 1 blocks 1388, stage 2 blocks 2274, model 450 | 40 |
+| wcdma | wcdma | 4 | 3570 | 12049 | transients 8272, block runs 2330, clocked INT3 runs 555, clocked INT4 runs 422 | 180 |
+| wcdma | wcdma_model | 4 | 1246 | 4409 | stage 1 blocks 1388, stage 2 blocks 2274, model 450 | 65 |
 | wcdma | int3_loop | 4 | 448 | 1509 | - | 30 |
 | wcdma | int4_loop | 4 | 406 | 1419 | - | 30 |
 | wcdma | flow | 1 | 135 | 135 | 120 | 30 |
 | wcdma | cancel | 1 | 4 | 4 | 0 | 30 |
-| wcdma | fault int4_ci_drawn_double (wcdma_model) | 1 | 2245 for all four | 2245 | - | 40 |
+| wcdma | fault int4_ci_drawn_double (wcdma_model) | 1 | 2245 for all four, 1214 the longest corner | 2245 | - | 65 |
 | wcdma | fault cancel_late_switch (cancel) | 1 | 5 | 5 | - | 30 |
-| knisto | model | 4 | 2778 | 9737 | DC-input transients 4206, transfer runs 3086, block runs 1366 | 75 |
-| knisto | clockgen | 4 | 335 | 1246 | - | 30 |
+| knisto | model | 4 | 2778 | 9737 | DC-input transients 4206, transfer runs 3086, block runs 1366 | 140 |
+| knisto | clockgen | 4 | 335 | 1246 | - | 35 |
 | knisto | comparator | 4 | 142 | 513 | - | 30 |
 | knisto | int2_loop | 4 | 113 | 409 | - | 30 |
 | knisto | int1_loop | 4 | 97 | 353 | - | 30 |
 | knisto | ripple, 20 samples | 80 | 6 | 297 | - | 30 |
 | knisto | psrr, 20 samples | 80 | 2 | 79 | - | 30 |
-| knisto | fault p1_ignores_reset (clockgen) | 1 | 1324 for all four | 1324 | - | 30 |
+| knisto | fault p1_ignores_reset (clockgen) | 1 | 1324 for all four, 676 the longest corner | 1324 | - | 35 |
 | knisto | fault dac_filter_copied_half (comparator) | 1 | 480 for all four | 480 | - | 30 |
 | knisto | fault ota1_input_load_on_vdd (ripple) | 1 | 317 for all four | 317 | - | 30 |
 | comparator | comparator | 4 | 306 | 1012 | - | 30 |
@@ -339,19 +339,21 @@ own output.
 | wall time on 8 cores at most 30 minutes | 106.7 minutes | missed |
 | CPU time at most 200 minutes | 599 minutes | missed |
 | no transient over 20 CPU-minutes | whole-circuit transients 30.2 to 43.0 CPU-minutes, DC-input transients 15.8 to 21.2, transfer runs 11.2 to 16.1 | missed |
-| every bench's minutes at least three times its wall time | the longest run against its limit is 59.5 of 120 minutes (wcdma), 46.3 of 75 (model), 20.8 of 40 (wcdma_model) | missed for those three |
+| every bench's minutes at least three times its wall time | the longest run against its limit is 59.5 of 180 minutes (wcdma), 46.3 of 140 (model), 20.8 of 65 (wcdma_model), 11.3 of 35 (clockgen, under its fault) | met, with the limits set from this run |
 
 The wall and CPU aims were missed after three recorded attempts
 (`doc/design_notes.rst`): the second stage's control moved beside stage1
 and the DC-input run once a corner, the step-limit study, and the shorter
-lead-in and preamble. The bench limits were set from runs on an 8-core AMD
-EPYC machine, where CI at commit e60eac0, before INT1's transfer run and
-top-plate capacitors, took 3165 s and 299 CPU-minutes. The same kinds of
-simulation took longer here: the whole-circuit transient at tt took 1921
-CPU-s against 1167 there, and the wcdma bench's block runs at tt 580
-against 286. The model bench's transfer run adds 674 to 965 CPU-s a corner. On a
-2-core machine of this speed the CPU time alone would need about 5 hours,
-over CI's 2-hour limit, so CI would not land there.
+lead-in and preamble. On an 8-core AMD EPYC machine, CI at commit
+e60eac0, before INT1's transfer run and top-plate capacitors, took 3165 s
+and 299 CPU-minutes. The same kinds of simulation took longer here: the
+whole-circuit transient at tt took 1921 CPU-s against 1167 there, and the
+wcdma bench's block runs at tt 580 against 286. The model bench's transfer
+run adds 674 to 965 CPU-s a corner. The bench limits of wcdma, wcdma_model,
+model and clockgen, set from the EPYC runs, were under three times this
+run's times, and now are three times them (signoff/*.toml). On a 2-core
+machine of this speed the CPU time alone would need about 5 hours, over
+CI's 2-hour limit, so CI would not land there.
 
 ## Getting started
 
